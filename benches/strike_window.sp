@@ -1,0 +1,144 @@
+* calstep_ldo comparator strike window
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/circuits/divider.spice
+.include $ROOT/circuits/comparator.spice
+.include $ROOT/circuits/trim.spice
+.include $ROOT/circuits/srlatch.spice
+
+* supply
+vin VIN 0 {vdd}
+
+* clock, 200 MHz through kit buffers
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+xclk1 clk_src 0 0 VIN VIN clk_b sky130_fd_sc_hd__inv_2
+xclk2 clk_b 0 0 VIN VIN CLK sky130_fd_sc_hd__inv_4
+
+* reference through its 1 kOhm source, output 5 mV low at VFB
+vref vref_src 0 0.7
+rref vref_src VREF 1k
+vout VOUT 0 1.39
+
+* trim code 0 through 1 kOhm pad drivers
+vt4 t4_src 0 0
+vt3 t3_src 0 0
+vt2 t2_src 0 0
+vt1 t1_src 0 0
+vt0 t0_src 0 0
+rt4 t4_src TRIM4 1k
+rt3 t3_src TRIM3 1k
+rt2 t2_src TRIM2 1k
+rt1 t1_src TRIM1 1k
+rt0 t0_src TRIM0 1k
+
+* device under test
+xdiv VOUT VREF 0 VFB VREFI divider
+xcmp VIN 0 CLK VREFI VFB OUTP OUTN XP XN comparator
+xtrim VIN 0 XP XN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim
+xlatch VIN 0 OUTN OUTP DEC DECB srlatch
+
+* latch load, four pass-unit drivers and the controller flop
+xload0 DEC 0 0 VIN VIN load0 sky130_fd_sc_hd__inv_1
+xload1 DEC 0 0 VIN VIN load1 sky130_fd_sc_hd__inv_1
+xload2 DEC 0 0 VIN VIN load2 sky130_fd_sc_hd__inv_1
+xload3 DEC 0 0 VIN VIN load3 sky130_fd_sc_hd__inv_1
+cflop DEC 0 2f
+cw_dec DEC 0 20f
+cw_outp OUTP 0 3f
+cw_outn OUTN 0 3f
+
+* strikes on OUTP, which stays high while VOUT is low
+* Strike k lands (k + 0.5) x 62.5 ps ahead of the rising CLK edge of cycle
+* 3k + 2, which leaves two clean cycles after it. That edge is taken as 1.15 ns
+* after the source edge, within 30 ps of the buffered edge at every corner.
+* Equal delays on both edges of an EXP source give 0.526 mA x (exp(-t/100p) -
+* exp(-t/5p)), which is 50 fC.
+.param strike_peak = 0.526m
+.param phase_step = 62.5p
+.func strike_time(k) {1.15n + 5n*(3*k + 2) - (k + 0.5)*phase_step}
+istrike0 OUTP 0 exp(0 {strike_peak} {strike_time(0)} 5p {strike_time(0)} 100p)
+istrike1 OUTP 0 exp(0 {strike_peak} {strike_time(1)} 5p {strike_time(1)} 100p)
+istrike2 OUTP 0 exp(0 {strike_peak} {strike_time(2)} 5p {strike_time(2)} 100p)
+istrike3 OUTP 0 exp(0 {strike_peak} {strike_time(3)} 5p {strike_time(3)} 100p)
+istrike4 OUTP 0 exp(0 {strike_peak} {strike_time(4)} 5p {strike_time(4)} 100p)
+istrike5 OUTP 0 exp(0 {strike_peak} {strike_time(5)} 5p {strike_time(5)} 100p)
+istrike6 OUTP 0 exp(0 {strike_peak} {strike_time(6)} 5p {strike_time(6)} 100p)
+istrike7 OUTP 0 exp(0 {strike_peak} {strike_time(7)} 5p {strike_time(7)} 100p)
+istrike8 OUTP 0 exp(0 {strike_peak} {strike_time(8)} 5p {strike_time(8)} 100p)
+istrike9 OUTP 0 exp(0 {strike_peak} {strike_time(9)} 5p {strike_time(9)} 100p)
+istrike10 OUTP 0 exp(0 {strike_peak} {strike_time(10)} 5p {strike_time(10)} 100p)
+istrike11 OUTP 0 exp(0 {strike_peak} {strike_time(11)} 5p {strike_time(11)} 100p)
+istrike12 OUTP 0 exp(0 {strike_peak} {strike_time(12)} 5p {strike_time(12)} 100p)
+istrike13 OUTP 0 exp(0 {strike_peak} {strike_time(13)} 5p {strike_time(13)} 100p)
+istrike14 OUTP 0 exp(0 {strike_peak} {strike_time(14)} 5p {strike_time(14)} 100p)
+istrike15 OUTP 0 exp(0 {strike_peak} {strike_time(15)} 5p {strike_time(15)} 100p)
+istrike16 OUTP 0 exp(0 {strike_peak} {strike_time(16)} 5p {strike_time(16)} 100p)
+istrike17 OUTP 0 exp(0 {strike_peak} {strike_time(17)} 5p {strike_time(17)} 100p)
+istrike18 OUTP 0 exp(0 {strike_peak} {strike_time(18)} 5p {strike_time(18)} 100p)
+istrike19 OUTP 0 exp(0 {strike_peak} {strike_time(19)} 5p {strike_time(19)} 100p)
+istrike20 OUTP 0 exp(0 {strike_peak} {strike_time(20)} 5p {strike_time(20)} 100p)
+istrike21 OUTP 0 exp(0 {strike_peak} {strike_time(21)} 5p {strike_time(21)} 100p)
+istrike22 OUTP 0 exp(0 {strike_peak} {strike_time(22)} 5p {strike_time(22)} 100p)
+istrike23 OUTP 0 exp(0 {strike_peak} {strike_time(23)} 5p {strike_time(23)} 100p)
+istrike24 OUTP 0 exp(0 {strike_peak} {strike_time(24)} 5p {strike_time(24)} 100p)
+istrike25 OUTP 0 exp(0 {strike_peak} {strike_time(25)} 5p {strike_time(25)} 100p)
+istrike26 OUTP 0 exp(0 {strike_peak} {strike_time(26)} 5p {strike_time(26)} 100p)
+istrike27 OUTP 0 exp(0 {strike_peak} {strike_time(27)} 5p {strike_time(27)} 100p)
+istrike28 OUTP 0 exp(0 {strike_peak} {strike_time(28)} 5p {strike_time(28)} 100p)
+istrike29 OUTP 0 exp(0 {strike_peak} {strike_time(29)} 5p {strike_time(29)} 100p)
+istrike30 OUTP 0 exp(0 {strike_peak} {strike_time(30)} 5p {strike_time(30)} 100p)
+istrike31 OUTP 0 exp(0 {strike_peak} {strike_time(31)} 5p {strike_time(31)} 100p)
+istrike32 OUTP 0 exp(0 {strike_peak} {strike_time(32)} 5p {strike_time(32)} 100p)
+istrike33 OUTP 0 exp(0 {strike_peak} {strike_time(33)} 5p {strike_time(33)} 100p)
+istrike34 OUTP 0 exp(0 {strike_peak} {strike_time(34)} 5p {strike_time(34)} 100p)
+istrike35 OUTP 0 exp(0 {strike_peak} {strike_time(35)} 5p {strike_time(35)} 100p)
+istrike36 OUTP 0 exp(0 {strike_peak} {strike_time(36)} 5p {strike_time(36)} 100p)
+istrike37 OUTP 0 exp(0 {strike_peak} {strike_time(37)} 5p {strike_time(37)} 100p)
+istrike38 OUTP 0 exp(0 {strike_peak} {strike_time(38)} 5p {strike_time(38)} 100p)
+istrike39 OUTP 0 exp(0 {strike_peak} {strike_time(39)} 5p {strike_time(39)} 100p)
+
+* A phase is sensitive when DEC is low at the rising CLK edge that ends its
+* precharge or at the falling edge that ends the next evaluation. DEC must be
+* high at the rising edge before every strike, or the run gives no figures.
+.control
+set noaskquit
+save clk dec vin
+tran 5p 612n 0 20p
+let half_now = v(vin)[0]/2
+set half = $&half_now
+meas tran t_rise when v(clk)=$half rise=1
+meas tran t_fall when v(clk)=$half fall=1
+set t_rise = $&t_rise
+set t_fall = $&t_fall
+linearize dec
+let half_now = $half
+let sensitive = 0
+let clean = 1
+let k = 0
+while k lt 40
+  let cycle = 3*k + 2
+  let i_before = floor(($t_rise + (cycle - 1)*5n)/5p + 0.5)
+  let i_rise = floor(($t_rise + cycle*5n)/5p + 0.5)
+  let i_fall = floor(($t_fall + cycle*5n)/5p + 0.5)
+  if dec[i_before] lt half_now
+    let clean = 0
+  end
+  if (dec[i_rise] lt half_now) or (dec[i_fall] lt half_now)
+    let sensitive = sensitive + 1
+    let phase_ps = (k + 0.5)*62.5 + ($t_rise - 1.15n)*1e12
+    let at_rise = dec[i_rise] lt half_now
+    let at_fall = dec[i_fall] lt half_now
+    echo sensitive phase $&phase_ps ps before the rising edge, wrong at rise $&at_rise, at fall $&at_fall
+  end
+  let k = k + 1
+end
+
+* report
+if clean
+  let window_pct = sensitive/40*100
+  echo window_pct = $&window_pct
+  echo sensitive_phases = $&sensitive
+else
+  echo DEC was wrong in a clean cycle, no figures
+end
+.endc
+.end

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before circuit work, and a second set of cases was
+worked through the plan later. Each finding below names the testbench or run
+that covers it. A finding whose cover is not built yet is also listed in
+signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The control law taken literally (single steps, eight after three equal
+       decisions in both directions) steps 1, 1, 8. Two single steps cannot
+       undo the eight, so the count swings ten units for ever and ripple is
+       100 to 600 mV at 10 mA.
+     - serious
+     - Eight-steps go up only, armed at reset and after sixteen low decisions
+       in a row, disarmed by the first high decision. Downward steps are
+       single.
+     - ``tests/test_ctrl_law.py`` (no recurring 1, 1, 8 after start-up). The
+       ripple row at every corner.
+   * - 2
+     - At ff_cold the triode conductance of the array and the low-corner
+       capacitance form a 23 ns pole. A pure counting loop then settles into
+       runs of five to seven and 83 to 116 mV of ripple.
+     - serious
+     - Four units follow the latched decision directly for phase lead, and the
+       output capacitor is 600 pF.
+     - The regulator bench at ff_cold over at least 40 limit cycles
+       (``limit_cycles`` is printed).
+   * - 3
+     - A strike that turns one low decision high could start eight-steps in a
+       settled cycle. Excursion 285 mV at tt.
+     - serious
+     - Arming needs sixteen low decisions, more than two settled runs of seven
+       joined by one flipped decision.
+     - ``tests/test_ctrl_law.py`` flips every position of settled runs of up
+       to seven. The strike_regulator bench at every corner.
+   * - 4
+     - At ss_hot and 1 mA a 1 to 5 mA step waits twelve cycles before its
+       first eight-step. Undershoot 340 to 440 mV.
+     - serious
+     - The proportional units and single steps carry the step.
+     - The loadstep bench, four step phases in one run, at every corner.
+   * - 5
+     - Registering DEC on the falling edge with the count logic behind it
+       needs 2.73 ns at ss_cold against a 2.5 ns half-period.
+     - serious
+     - Only one flop captures DEC on the falling edge, and all count logic
+       runs from that flop on the rising edge. A decision later than the
+       falling edge is lost, and the next decision takes its place.
+     - The decision bench prints the 5 mV and 1 mV decision times. The flow
+       slack rows (not built yet).
+   * - 6
+     - The capacitor trim step follows the input pair's I/gm, about 1.33 times
+       larger at 125 C than at 27 C. With 6 mV offset sigma the worst sample
+       is left at 5.5 mV.
+     - serious
+     - Input pair of about 6.6 um2 per device for an offset sigma of 3 mV or
+       less.
+     - The offset bench at every corner, 30 samples, code found at 27 C and
+       1.8 V and held.
+   * - 7
+     - VREFI with a series resistor and no capacitor dips by a large fraction
+       of a volt when the tail switch closes.
+     - serious
+     - A capacitor on VREFI equal to the two feedback shunts in parallel, and
+       equal resistance on both inputs counting the 1 kOhm source.
+     - The regulator mean output at tt with code 0. The offset and decision
+       benches are fed through the divider and a 1 kOhm source.
+   * - 8
+     - The strike window is set by the strike charge still arriving after the
+       rising edge, not by the precharge strength.
+     - moderate
+     - At least 12 fC of integration charge per side at 5 mV overdrive.
+     - The strike_window bench at every corner.
+   * - 9
+     - ff_cold takes the low capacitor corner, so the unit step grows.
+     - moderate
+     - Loop budgets are given at the corner capacitance.
+     - Every regulator bench runs with the corner's capacitor models.
+   * - 10
+     - The unit current spreads widely from ss to ff, which costs ripple and
+       strike margin at ff_cold.
+     - moderate
+     - A series res_high_po per unit is the first remedy, more capacitance the
+       second.
+     - The regulator and strike_regulator benches at ff_cold.
+   * - 11
+     - Eight-steps from reset overshoot before the first high decision acts.
+     - moderate
+     - No row limits it. The design aims at 1.6 V or less.
+     - The startup bench prints ``peak_v`` at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At ff_cold, 1.9 V and no load, the eight-steps leave about 45 units on
+       when VOUT passes 1.40 V. Single steps down take 200 ns, VOUT reaches
+       VIN, and only the divider discharges 600 pF, which takes about 10 us.
+     - serious
+     - A discharge transistor on VOUT (block discharge) is switched on after
+       sixteen high decisions at count zero and off at the first low
+       decision.
+     - The light_load bench (start-up and release from 10 mA at no load) with
+       the project's rows light_startup and light_release.
+       ``tests/test_ctrl_law.py`` checks the dis output.
+   * - 2
+     - A strike on RB during precharge can reset the SR latch directly when
+       the precharge device cannot hold the struck output, and a bench that
+       reads the decision only after evaluation misses it.
+     - serious
+     - The output precharge devices hold a struck output above the NAND
+       threshold at the 0.43 mA strike peak. A phase counts as sensitive if
+       DEC is wrong at the next rising or the next falling edge.
+     - The strike_window bench at every corner.
+   * - 3
+     - When DEC feeds many controller flops directly, a strike or a slow
+       decision near the sampling edge can step some bits up and others down.
+     - serious
+     - DEC is captured in one flop on the falling edge and all logic runs
+       from it. The integral path still acts about 1.2 cycles after the
+       sample.
+     - ``tests/test_ctrl_law.py`` applies DEC within a few ps of the rising
+       edge and checks every step and the thermometer code.

@@ -1,0 +1,370 @@
+"""calstep_ctrl control law in Icarus"""
+
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "calstep_ctrl.sv"
+TESTBENCH = ROOT / "tests" / "ctrl_tb.sv"
+
+UNITS = 60
+RUN_LIMIT = 16
+PERIOD_PS = 5000
+
+LOW = 1
+HIGH = 0
+
+FINISH = re.compile(r"^\S+: \$finish called at \d+ \(1ps\)$")
+
+
+class OutputError(Exception):
+    """Testbench output that is missing, garbled or unknown."""
+
+
+def law(decisions):
+    """Return the count and dis after each decision, by the control law."""
+    count, armed, low_run, high_run, dis = 0, True, 0, 0, False
+    counts, discharges = [], []
+    for decision in decisions:
+        if decision == LOW:
+            step = 8 if armed and low_run >= 2 else 1
+            count = min(UNITS, count + step)
+            low_run = min(RUN_LIMIT, low_run + 1)
+            if low_run == RUN_LIMIT:
+                armed = True
+            high_run, dis = 0, False
+        else:
+            if count == 0:
+                if high_run == RUN_LIMIT - 1:
+                    dis = True
+                high_run = min(RUN_LIMIT, high_run + 1)
+            else:
+                high_run = 0
+            count = max(0, count - 1)
+            low_run, armed = 0, False
+        counts.append(count)
+        discharges.append(dis)
+    return counts, discharges
+
+
+def parse(text, expected):
+    """Read the testbench output. Return the reset state and the per-cycle counts and dis."""
+    lines = [line.split() for line in text.splitlines()
+             if line.strip() and not FINISH.match(line)]
+
+    def state(words, where):
+        if len(words) != 2:
+            raise OutputError(f"{where}: expected en and dis, got {words}")
+        en, dis = words
+        if len(en) != UNITS or len(dis) != 1:
+            raise OutputError(f"{where}: wrong width in {words}")
+        if set(en + dis) - set("01"):
+            raise OutputError(f"{where}: unknown output bit in en={en} dis={dis}")
+        count = en.count("1")
+        if en != "0" * (UNITS - count) + "1" * count:
+            raise OutputError(f"{where}: en is not a thermometer: {en}")
+        if dis == "1" and count:
+            raise OutputError(f"{where}: dis asserted at count {count}")
+        return count, dis == "1"
+
+    if len(lines) != expected + 3:
+        raise OutputError(f"expected {expected + 3} lines, got {len(lines)}")
+    if lines[0][:2] != ["decisions", str(expected)]:
+        raise OutputError(f"bad header {lines[0]}")
+    if lines[1][0] != "reset":
+        raise OutputError(f"bad reset line {lines[1]}")
+    reset = state(lines[1][1:], "reset")
+    counts, discharges = [], []
+    for index, words in enumerate(lines[2:-1]):
+        if words[:2] != ["cycle", str(index)]:
+            raise OutputError(f"expected cycle {index}, got {words}")
+        count, dis = state(words[2:], f"cycle {index}")
+        counts.append(count)
+        discharges.append(dis)
+    if lines[-1] != ["done", str(expected)]:
+        raise OutputError(f"bad last line {lines[-1]}")
+    return reset, counts, discharges
+
+
+def steps_of(counts):
+    return [after - before for before, after in zip([0] + counts[:-1], counts)]
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    """Compile the testbench once and return a function that runs one decision sequence."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed")
+    folder = tmp_path_factory.mktemp("ctrl_law")
+    binary = folder / "ctrl_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "ctrl_tb", "-o", str(binary), str(RTL), str(TESTBENCH)],
+                   check=True, capture_output=True, text=True)
+    serial = iter(range(1_000_000))
+
+    def simulate(name, decisions, apply_ps=1000, release_ps=4000):
+        print(f"case {name}: {len(decisions)} decisions, apply {apply_ps} ps, release {release_ps} ps", flush=True)
+        path = folder / f"decisions_{next(serial)}.txt"
+        path.write_text("".join(f"{decision}\n" for decision in decisions))
+        result = subprocess.run(["vvp", "-n", str(binary), f"+decisions={path}", f"+apply_ps={apply_ps}",
+                                 f"+release_ps={release_ps}"], capture_output=True, text=True, timeout=60)
+        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+            raise OutputError(f"vvp failed: {result.stdout}{result.stderr}")
+        return parse(result.stdout, len(decisions))
+
+    return simulate
+
+
+def loop_decisions(cycles=420):
+    """Decisions of a simple regulator loop: start-up at 10 mA, then 1 mA, then 10 mA again."""
+    capacitance, unit, period, reference, supply = 600e-12, 0.4e-3, 5e-9, 1.4, 1.8
+    voltage, decisions, counts = 0.0, [], [0, 0]
+    for cycle in range(cycles):
+        load = 1e-3 if 160 <= cycle < 300 else 10e-3
+        decision = LOW if voltage < reference else HIGH
+        decisions.append(decision)
+
+        # Use triode units, the count of one cycle earlier and the proportional units after the latch
+        current = unit * min(1.0, (supply - voltage) / 0.4)
+        total = counts[-2] * current + 0.6 * 4 * current * decision - load
+        voltage = max(0.0, voltage + total * period / capacitance)
+        counts = [0] + law(decisions)[0]
+    return decisions
+
+
+def low_runs(decisions):
+    """Return (end index, length) of every run of low decisions."""
+    runs, length = [], 0
+    for index, decision in enumerate(decisions + [HIGH]):
+        if decision == LOW:
+            length += 1
+        elif length:
+            runs.append((index - 1, length))
+            length = 0
+    return runs
+
+
+def eight_step_allowed(decisions, index):
+    """An upward step of more than one unit needs three lows, and sixteen if a high came before."""
+    history = decisions[:index + 1]
+    if history[-3:] != [LOW] * 3:
+        return False
+    if HIGH not in history:
+        return True
+    return len(history) >= 17 and history[-17:] == [LOW] * 17
+
+
+# Parser
+
+GOOD = """decisions 3 apply_ps 1000 release_ps 4000
+reset {zero} 0
+cycle 0 {zero} 1
+cycle 1 {one} 0
+cycle 2 {zero} 0
+done 3
+tests/ctrl_tb.sv:92: $finish called at 27501 (1ps)
+""".format(zero="0" * 60, one="0" * 59 + "1")
+
+
+def test_parser_reads_known_output():
+    print("case parser known output", flush=True)
+    reset, counts, discharges = parse(GOOD, 3)
+    assert reset == (0, False)
+    assert counts == [0, 1, 0]
+    assert discharges == [True, False, False]
+
+
+@pytest.mark.parametrize("text, expected", [
+    (GOOD.replace("done 3\n", ""), 3),
+    (GOOD, 4),
+    ("", 3),
+    (GOOD.replace("cycle 1", "cycle 2"), 3),
+    (GOOD.replace("0" * 59 + "1", "0" * 58 + "x1"), 3),
+    (GOOD.replace("0" * 59 + "1", "0" * 58 + "10"), 3),
+    (GOOD.replace("0" * 59 + "1", "0" * 58 + "1"), 3),
+    (GOOD.replace(f"{'0' * 59}1 0", f"{'0' * 59}1 1"), 3),
+    (GOOD.replace("reset " + "0" * 60 + " 0", "reset " + "0" * 60 + " z"), 3),
+], ids=["no_done", "short", "empty", "cycle_order", "unknown", "broken_thermometer", "narrow", "dis_at_count",
+        "unknown_dis"])
+def test_parser_rejects_bad_output(text, expected):
+    print("case parser bad output", flush=True)
+    with pytest.raises(OutputError):
+        parse(text, expected)
+
+
+def test_law_model_known_steps():
+    print("case law model", flush=True)
+    assert steps_of(law([LOW] * 5)[0]) == [1, 1, 8, 8, 8]
+    counts, _ = law([LOW] * 3 + [HIGH] + [LOW] * 18)
+    assert steps_of(counts) == [1, 1, 8, -1] + [1] * 16 + [8, 8]
+
+
+def test_bad_decision_file_fails(run):
+    with pytest.raises(OutputError):
+        run("garbled decisions", [LOW, 2, LOW])
+
+
+# Law
+
+def test_start_up_pattern_does_not_recur(run):
+    decisions = loop_decisions()
+    _, counts, _ = run("regulator loop", decisions)
+    assert counts == law(decisions)[0]
+
+    steps = steps_of(counts)
+    first_high = decisions.index(HIGH)
+    for index, step in enumerate(steps):
+        if step > 1:
+            assert eight_step_allowed(decisions, index), f"eight-step at decision {index}"
+
+    # Check that the sequence holds the cases that the law must ride through
+    runs = [(end, length) for end, length in low_runs(decisions) if end > first_high]
+    assert sum(1 for _, length in runs if 3 <= length < RUN_LIMIT) >= 10, runs
+    assert any(length > RUN_LIMIT for _, length in runs), runs
+    for end, length in runs:
+        start = end - length + 1
+        for index in range(start, start + min(length, RUN_LIMIT)):
+            assert steps[index] == 1 or counts[index] == UNITS, f"step {steps[index]} at decision {index}"
+    assert any(step == 8 for step in steps[first_high:]), "no eight-step after re-arming"
+
+
+PREFIX = [LOW] * 4
+SETTLED = {
+    "runs_7": [(HIGH, 7), (LOW, 7)],
+    "runs_3_to_7": [(level, length) for length in range(3, 8) for level in (HIGH, LOW)],
+    "runs_7_joined": [(HIGH, 1), (LOW, 7), (HIGH, 7), (LOW, 1), (HIGH, 7), (LOW, 7)],
+}
+
+
+def expand(runs):
+    return [level for level, length in runs for _ in range(length)]
+
+
+@pytest.mark.parametrize("pattern", sorted(SETTLED))
+def test_no_eight_step_with_one_wrong_decision(run, pattern):
+    period = expand(SETTLED[pattern])
+    settled = PREFIX + period * 2
+    for position in range(len(period)):
+        flipped = period.copy()
+        flipped[position] = 1 - flipped[position]
+        decisions = settled + flipped + period * 2
+        _, counts, _ = run(f"{pattern} flip {position}", decisions)
+        assert counts == law(decisions)[0]
+        steps = steps_of(counts)
+        assert steps[:len(PREFIX)] == [1, 1, 8, 8]
+        late = steps[len(PREFIX):]
+        assert all(step in (-1, 1) for step in late), f"{pattern} flip {position}: steps {late}"
+
+
+def test_seventeen_lows_after_flip_do_step_by_eight(run):
+    period = expand([(HIGH, 1), (LOW, 8), (HIGH, 8), (LOW, 1), (HIGH, 8), (LOW, 8)])
+    flipped = period.copy()
+    flipped[0] = LOW
+    start = len(PREFIX) + 2 * len(period)
+    decisions = PREFIX + period * 2 + flipped + period
+    _, counts, _ = run("runs of 8 joined by a flip", decisions)
+    steps = steps_of(counts)
+    assert counts == law(decisions)[0]
+    assert [index for index, step in enumerate(steps) if index >= len(PREFIX) and step > 1] == [start + 8]
+
+    # Check the unflipped control without any eight-step
+    decisions = PREFIX + period * 4
+    _, counts, _ = run("runs of 8 unflipped", decisions)
+    assert all(step in (-1, 1) for step in steps_of(counts)[len(PREFIX):])
+
+
+@pytest.mark.parametrize("release_ps", [500, 2000, 3000, 4900])
+def test_eight_steps_from_reset(run, release_ps):
+    decisions = [LOW] * 9 + [HIGH] * 40 + [LOW] * 19
+    reset, counts, _ = run("eight-steps from reset", decisions, release_ps=release_ps)
+    assert reset == (0, False)
+    steps = steps_of(counts)
+    assert steps[:9] == [1, 1, 8, 8, 8, 8, 8, 8, 8]
+    assert counts[8] == 58
+    assert steps[9:49] == [-1] * 40
+    assert steps[49:65] == [1] * 16
+    assert steps[65:68] == [8, 8, 8]
+    assert counts == law(decisions)[0]
+
+
+def test_eight_steps_after_sixteen_lows(run):
+    decisions = [LOW] * 3 + [HIGH] + [LOW] * 15 + [HIGH] + [LOW] * 18
+    _, counts, _ = run("re-arm after sixteen lows", decisions)
+    steps = steps_of(counts)
+    assert steps[:4] == [1, 1, 8, -1]
+    assert steps[4:19] == [1] * 15
+    assert steps[19] == -1
+    assert steps[20:36] == [1] * 16
+    assert steps[36:38] == [8, 8]
+    assert counts == law(decisions)[0]
+
+
+def test_saturation(run):
+    decisions = [LOW] * 20 + [HIGH] * 70 + [LOW] * 70 + [HIGH] * 3
+    _, counts, _ = run("saturation", decisions)
+    assert counts == law(decisions)[0]
+    assert counts[9:20] == [UNITS] * 11
+    assert counts[79:90] == [0] * 11
+    assert counts[159] == UNITS and counts[-1] == UNITS - 3
+    assert min(counts) == 0 and max(counts) == UNITS
+
+
+def test_discharge(run):
+    # Reach sixteen highs at zero count from reset
+    decisions = [HIGH] * 20 + [LOW] + [HIGH]
+    _, counts, discharges = run("discharge from reset", decisions)
+    assert counts[:20] == [0] * 20
+    assert discharges[:20] == [False] * 15 + [True] * 5
+    assert (counts[20], discharges[20]) == (1, False)
+    assert (counts[21], discharges[21]) == (0, False)
+
+    # Count only the highs taken at zero count
+    decisions = [LOW] * 4 + [HIGH] * 18 + [HIGH] * 16 + [LOW]
+    _, counts, discharges = run("discharge after the count empties", decisions)
+    assert counts[21] == 0 and counts[20] == 1
+    assert not any(discharges[:37])
+    assert discharges[37]
+    assert not discharges[38] and counts[38] == 1
+
+    # Restart the run after a low decision
+    decisions = [HIGH] * 10 + [LOW, HIGH] + [HIGH] * 15 + [HIGH]
+    _, counts, discharges = run("discharge run broken by a low", decisions)
+    assert not any(discharges[:27])
+    assert discharges[27]
+    assert (counts, discharges) == law(decisions)
+
+
+def random_decisions(seed, length=300):
+    generator = random.Random(seed)
+    decisions, level = [], LOW
+    while len(decisions) < length:
+        decisions += [level] * generator.randint(1, 10)
+        level = 1 - level
+    return decisions[:length]
+
+
+@pytest.mark.parametrize("apply_ps", [0, 2, 2499, 2500, 2501, 4998])
+def test_decision_at_clock_edges(run, apply_ps):
+    decisions = [LOW] * 5 + random_decisions(apply_ps)
+    _, counts, _ = run("decision near a clock edge", decisions, apply_ps=apply_ps)
+    steps = steps_of(counts)
+    for index, step in enumerate(steps):
+        assert step in (-1, 0, 1, 8) or (step > 1 and counts[index] == UNITS), (index, step)
+
+    # Check the latency: a decision after the falling edge is taken one cycle later
+    if apply_ps < PERIOD_PS // 2:
+        assert counts == law(decisions)[0]
+    elif apply_ps > PERIOD_PS // 2:
+        assert counts == law([HIGH] + decisions[:-1])[0]
+
+
+@pytest.mark.parametrize("release_ps", [0, 1000, 2499, 2501, 4999])
+def test_no_unknown_after_reset(run, release_ps):
+    decisions = random_decisions(release_ps, 100)
+    reset, counts, discharges = run("unknown outputs", decisions, release_ps=release_ps)
+    assert reset == (0, False)
+    assert (counts, discharges) == law(decisions)

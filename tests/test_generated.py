@@ -1,0 +1,38 @@
+"""Generated netlists and decks match their generators."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize(
+    "generator, function, target",
+    [
+        ("gen_passarray", "netlist", "circuits/passarray.spice"),
+        ("gen_harness", "harness", "benches/harness.spice"),
+        ("gen_benches", "loadstep", "benches/loadstep.sp"),
+        ("gen_benches", "strike_regulator", "benches/strike_regulator.sp"),
+    ],
+)
+def test_committed_file_matches_generator(generator, function, target):
+    print(f"checking {target} against scripts/{generator}.py")
+    text = getattr(load(generator), function)()
+    assert (ROOT / target).read_text() == text, f"{target} is stale: run scripts/{generator}.py"
+
+
+def test_passarray_has_every_unit():
+    text = (ROOT / "circuits" / "passarray.spice").read_text()
+    passes = [line for line in text.splitlines() if line.startswith("xpass")]
+    assert len(passes) == 64
+    assert sum(" DEC " in line for line in text.splitlines() if line.startswith("xd1p")) == 4
+    assert " m=" not in text
