@@ -58,8 +58,21 @@ def harness():
         ".model ctrl_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=60p fall_delay=60p",
         "",
         "* controller RTL in Icarus, 300 ps clock to output",
-        f"actrl [clk_d rst_n_d dec_d] [{' '.join(o + '_d' for o in outputs)}] ctrl",
+        "* The wrapper sends each output XORed with a phase that toggles on every",
+        "* rising edge, so that an output event lost at an abandoned timestep costs",
+        "* one cycle. The phase flop below tracks the wrapper's own.",
+        f"actrl [clk_d rst_n_d dec_d] [{' '.join(o + '_x' for o in outputs)}] ctrl",
         '.model ctrl d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/calstep_ctrl.vvp"]',
+        "areset_inv rst_n_d reset_d reset_inverter",
+        ".model reset_inverter d_inverter rise_delay=1p fall_delay=1p",
+        "aphase phase_n clk_d zero_d reset_d phase phase_n phase_flop",
+        ".model phase_flop d_dff clk_delay=300p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
+        "azero zero_d tie_low",
+        ".model tie_low d_pulldown",
+    ]
+    lines += [f"aunphase_{o} [{o}_x phase] {o}_d unphase" for o in outputs]
+    lines += [
+        ".model unphase d_xor rise_delay=1p fall_delay=1p",
         "",
         "* controller outputs at VIN levels",
         f"actrl_out [{' '.join(o + '_d' for o in outputs)}] [{' '.join(outputs)}] ctrl_out",

@@ -23,7 +23,7 @@ EDGE = 100e-12
 
 # The order of the output vector, en[59] first
 OUTPUTS = [f"en{index}" for index in range(UNITS - 1, -1, -1)] + ["dis"]
-INSTANCE = "actl [clk_d rst_n_d dec_d] [" + " ".join(OUTPUTS) + "] ctl"
+INSTANCE = "actl [clk_d rst_n_d dec_d] [" + " ".join(f"{name}_x" for name in OUTPUTS) + "] ctl"
 
 
 class WaveformError(Exception):
@@ -82,6 +82,17 @@ def deck(binary, decisions, output):
         f".model adc adc_bridge in_low={SUPPLY / 2} in_high={SUPPLY / 2} rise_delay=50p fall_delay=50p",
         f'.model ctl d_cosim simulation="ivlng" delay=300p sim_args=["{binary}"]',
         INSTANCE,
+        "",
+        "* Phase that the wrapper XORs onto every output",
+        "ainv rst_n_d reset_d inv",
+        ".model inv d_inverter rise_delay=1p fall_delay=1p",
+        "aphase phase_n clk_d zero_d reset_d phase phase_n flop",
+        ".model flop d_dff clk_delay=300p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
+        "azero zero_d low",
+        ".model low d_pulldown",
+        *[f"ax{name} [{name}_x phase] {name} unphase" for name in OUTPUTS],
+        ".model unphase d_xor rise_delay=1p fall_delay=1p",
+        "",
         "adac [" + " ".join(OUTPUTS) + "] [" + " ".join(analog) + "] dac",
         f".model dac dac_bridge out_low=0 out_high={SUPPLY} out_undef={SUPPLY / 2} t_rise=100p t_fall=100p",
         "",

@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix that is now in the design or testbench.
+
+Pass units too strong for the ripple limit
+------------------------------------------
+
+With 4 um pass units the regulator at tt held 1.400 V but showed 45.6 mV of
+ripple over a 0.7 us window (``signoff sim`` of the regulator bench on a
+shortened copy of the deck). The limit cycle moves VOUT by the unit current
+times the run length squared over the capacitance, so the unit current sets
+the ripple. The units are now 3.2 um wide. The same shortened run gave 31.8 mV
+at tt and 33.8 mV at ff_cold. At ss, -40 C and 1.7 V the 64 units still carry
+about 11 mA at 1.40 V.
+
+Comparator decision depended on the latch state
+-----------------------------------------------
+
+SB and RB first drove the upper nfet of each NAND stack. The gate load of that
+device follows the held state, so at zero input the decision followed the
+previous decision, a state-dependent offset of about 1.9 mV at tt. SB and RB
+now drive the lower nfet, whose source and drain sit at VSS in either state,
+and the hysteresis fell below 0.5 mV.
+
+Output precharge too weak for a strike
+--------------------------------------
+
+With 2 um output precharge devices, a 50 fC strike on OUTP during precharge
+pulled it to 0.64 V at ss_cold, below the NAND threshold of the latch (about
+0.8 V). The latch survived only because the pulse was short. The devices are
+now 4 um, and a struck output stays at 1.23 V or more at ss.
+
+VREFI dipped at tail switch closing
+-----------------------------------
+
+A run without the VREFI capacitor showed VREFI dipping to 0.527 V at tt when
+the tail switch closed, while VFB, which has its shunt capacitors, moved a few
+millivolts. With the capacitor both inputs dip by the same 7 to 8 mV.
+
+Reset value of the decision flop taken as a high decision
+---------------------------------------------------------
+
+When RST_N rose while CLK was low, the first rising edge used the reset value
+of the captured decision (0, a high decision) and disarmed the eight-step
+before any real decision. Start-up then took about 16 cycles longer. A second
+falling-edge flop (``dec_valid``), cleared by reset, now holds the count logic
+until the first real capture.
+
+Controller outputs wider than 32 bits hung ngspice
+--------------------------------------------------
+
+The Icarus shim of d_cosim passes at most 32 bits of a port, and ngspice hung
+at the first change of a higher bit of the 60-bit ``en`` port. The cosimulation
+wrapper ``calstep_ctrl_cosim`` splits ``en`` into two 30-bit ports.
+
+Controller output events lost in the regulator
+----------------------------------------------
+
+In the no-load start-up run at ff_cold the d_cosim output node of en59 stayed
+high for 1.5 us after the count had left 60, and later en45 stayed high after
+the count had fallen to zero. One pass unit was left on, and VOUT sat at
+1.78 V with the discharge device on. The controller RTL gave the right
+thermometer code for the same decision sequence in Icarus. d_cosim cannot
+abandon a timestep, and an output event that lies beyond an abandoned analog
+timestep is lost. Scalar ports, a 1 ps d_cosim delay and ``irreversible=0``
+did not help (the last stopped every output). The wrapper now sends every
+output XORed with a phase that toggles on each rising edge, and the harness
+XORs its own copy of the phase back in XSPICE, so a lost event corrupts its
+bit for at most one cycle.
+
+Decision file accepted an unknown value
+---------------------------------------
+
+The controller testbench read decisions with ``%d``, which accepted ``x`` and
+took it as a high decision. Decisions are now read as text and must be exactly
+0 or 1.
