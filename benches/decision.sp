@@ -75,12 +75,24 @@ while k lt 4
   let vset = ($vrefi + overdrive[k])/$ratio
   alter vout dc = vset
   tran 5p 17n
+
+  * stop without figures when a crossing is missing
+  let t_clk = -1
   meas tran t_clk when v(clk)=$half rise=3
+  if t_clk lt 0
+    echo "no third CLK edge, no figures"
+    quit 1
+  end
   set t_clk = $&t_clk
+  let t_out = -1
   if overdrive[k] lt 0
     meas tran t_out when v(outn)=$half fall=1 td=$t_clk
   else
     meas tran t_out when v(outp)=$half fall=1 td=$t_clk
+  end
+  if t_out lt 0
+    echo "no output decision, no figures"
+    quit 1
   end
   let delay_now = (t_out - t_clk)*1e9
   set delay_now = $&delay_now

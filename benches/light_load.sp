@@ -11,6 +11,12 @@ bload vload 0 i=1m*v(profile)*tanh(v(vload)/0.2)
 save vout
 tran 100p 3.5u
 
+* stop without figures if the run ended early
+if time[length(time)-1] lt 3.49u
+  echo "run ended before 3.5 us, no figures"
+  quit 1
+end
+
 * start-up settling at no load
 meas tran peak_v max v(vout) from=30n to=1.5u
 meas tran startup_low when v(vout)=1.37 cross=last from=30n to=1.5u

@@ -10,6 +10,12 @@ bload vload 0 i=10m*tanh(v(vload)/0.2)
 save vout
 tran 100p 2.5u
 
+* stop without figures if the run ended early
+if time[length(time)-1] lt 2.49u
+  echo "run ended before 2.5 us, no figures"
+  quit 1
+end
+
 * last exit from the 30 mV band after reset release
 meas tran peak_v max v(vout) from=30n to=2.5u
 meas tran last_low when v(vout)=1.37 cross=last

@@ -103,12 +103,33 @@ istrike39 OUTP 0 exp(0 {strike_peak} {strike_time(39)} 5p {strike_time(39)} 100p
 set noaskquit
 save clk dec vin
 tran 5p 612n 0 20p
+
+* stop without figures if the run ended early
+if time[length(time)-1] lt 611n
+  echo "run ended before 612 ns, no figures"
+  quit 1
+end
+
 let half_now = v(vin)[0]/2
 set half = $&half_now
+
+* stop without figures when a clock edge or DEC is missing
+let t_rise = -1
+let t_fall = -1
 meas tran t_rise when v(clk)=$half rise=1
 meas tran t_fall when v(clk)=$half fall=1
+if (t_rise lt 0) or (t_fall lt 0)
+  echo "no CLK edge, no figures"
+  quit 1
+end
 set t_rise = $&t_rise
 set t_fall = $&t_fall
+let dec_points = 0
+let dec_points = length(dec)
+if dec_points lt 2
+  echo "no DEC waveform, no figures"
+  quit 1
+end
 linearize dec
 let half_now = $half
 let sensitive = 0

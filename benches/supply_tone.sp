@@ -10,6 +10,12 @@ bload vload 0 i=10m*tanh(v(vload)/0.2)
 save vout vin
 tran 100p 3u
 
+* stop without figures if the run ended early
+if time[length(time)-1] lt 2.99u
+  echo "run ended before 3 us, no figures"
+  quit 1
+end
+
 * project VIN and VOUT onto 2 MHz over four periods from 1 us
 linearize vout vin
 let window = (time ge 1u) and (time lt 3u)

@@ -76,3 +76,19 @@ Decision file accepted an unknown value
 The controller testbench read decisions with ``%d``, which accepted ``x`` and
 took it as a high decision. Decisions are now read as text and must be exactly
 0 or 1.
+
+Measurements gave figures from missing or short waveforms
+---------------------------------------------------------
+
+The known-answer tests in ``tests/test_measures.py`` run each testbench's own
+measurement text on ideal waveforms. They showed that a failed ``meas`` keeps
+the previous value of its vector and that ``max``, ``min`` and ``avg`` over a
+window beyond the end of a run give 0. With OUTP missing, the decision
+testbench printed the delay of the previous overdrive, and with its third
+clock edge beyond the run it printed ``decision_ns = 1`` from the initial
+vector. The strike window testbench printed ``window_pct = 0`` without DEC or
+CLK, which passes its limit. Every testbench now quits without figures when
+its run ends early or a crossing or waveform is missing. The regulator
+testbench also counted DEC already high at the start of its window as a limit
+cycle (51 for 50). A rise now counts only when the sample before it lies in
+the window.

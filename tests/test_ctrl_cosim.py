@@ -12,6 +12,7 @@ from test_ctrl_law import HIGH, LOW, UNITS, law
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "calstep_ctrl.sv"
 WRAPPER = ROOT / "rtl" / "calstep_ctrl_cosim.sv"
+HARNESS = ROOT / "benches" / "harness.spice"
 SHIM = Path("/usr/local/lib/ngspice/ivlng.so")
 
 SUPPLY = 1.8
@@ -56,6 +57,14 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4e} {value:g}" for time, value in points) + ")"
 
 
+def input_bridge():
+    """Return the regulator harness's own input bridge model, so that the case sees its thresholds."""
+    lines = [line for line in HARNESS.read_text().splitlines() if line.startswith(".model ctrl_in ")]
+    if len(lines) != 1:
+        raise WaveformError(f"{HARNESS} has {len(lines)} ctrl_in bridge models, expected 1")
+    return lines[0]
+
+
 def deck(binary, decisions, output):
     """Write a plain deck that runs the controller on a decision sequence."""
     dec_points = [(0.0, 0.0)]
@@ -78,8 +87,9 @@ def deck(binary, decisions, output):
         f"vdec dec 0 {pwl(dec_points)}",
         "",
         "* Controller",
-        "aadc [clk rst_n dec] [clk_d rst_n_d dec_d] adc",
-        f".model adc adc_bridge in_low={SUPPLY / 2} in_high={SUPPLY / 2} rise_delay=50p fall_delay=50p",
+        f".param vdd={SUPPLY}",
+        "aadc [clk rst_n dec] [clk_d rst_n_d dec_d] ctrl_in",
+        input_bridge(),
         f'.model ctl d_cosim simulation="ivlng" delay=300p sim_args=["{binary}"]',
         INSTANCE,
         "",

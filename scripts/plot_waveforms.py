@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Waveform plots for the datasheet."""
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "build" / "signoff" / "calstep_ldo" / "spec"
+
+PLOTS = {
+    "regulator": {
+        "signals": ["v(vout)", "v(dec)"],
+        "window": (3.5e-6, 4.5e-6),
+        "title": "VOUT and DEC at 10 mA",
+    },
+    "startup": {
+        "signals": ["v(vout)"],
+        "window": None,
+        "title": "Start-up from reset at 10 mA",
+    },
+    "loadstep": {
+        "signals": ["v(vout)"],
+        "window": None,
+        "title": "Load steps between 1 and 5 mA",
+    },
+}
+
+
+def run_deck(bench, corner, work):
+    source = SPEC / bench / corner
+    if not (source / "run.sp").is_file():
+        sys.exit(f"no {source / 'run.sp'}: run signoff sim for {bench} at {corner} first")
+    if work.exists():
+        shutil.rmtree(work)
+    shutil.copytree(source, work)
+
+    # Write the waveforms right after the analysis
+    deck = (work / "run.sp").read_text().splitlines()
+    signals = " ".join(PLOTS[bench]["signals"])
+    for index, line in enumerate(deck):
+        if line.strip().lower().startswith("tran "):
+            deck.insert(index + 1, f"wrdata waves.txt {signals}")
+            break
+    else:
+        sys.exit(f"{bench}: no tran line in run.sp")
+    (work / "run.sp").write_text("\n".join(deck) + "\n")
+
+    print(f"running {bench} at {corner} in {work}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    (work / "plot.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (work / "waves.txt").is_file():
+        sys.exit(f"{bench}: ngspice failed, see {work / 'plot.log'}")
+    return np.loadtxt(work / "waves.txt")
+
+
+def plot(bench, corner, data, output):
+    setup = PLOTS[bench]
+    time = data[:, 0]
+    if setup["window"]:
+        keep = (time >= setup["window"][0]) & (time <= setup["window"][1])
+        data, time = data[keep], time[keep]
+    with_dec = len(setup["signals"]) > 1
+
+    # Draw VOUT, with DEC below it where saved
+    if with_dec:
+        figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0),
+                                             gridspec_kw={"height_ratios": [3, 1]})
+    else:
+        figure, top = plt.subplots(figsize=(6.4, 3.2))
+        bottom = top
+    top.plot(time * 1e6, data[:, 1], linewidth=0.8)
+    top.axhline(1.4, color="gray", linewidth=0.5, linestyle="--")
+    top.set_ylabel("VOUT (V)")
+    top.set_title(f"{setup['title']}, {corner}, schematic")
+    if with_dec:
+        bottom.plot(time * 1e6, data[:, 3], linewidth=0.6, color="tab:orange")
+        bottom.set_ylabel("DEC (V)")
+    bottom.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=sorted(PLOTS))
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+
+    work = ROOT / "build" / "plots" / f"{args.bench}_{args.corner}"
+    data = run_deck(args.bench, args.corner, work)
+    output = ROOT / "doc" / "figures" / f"{args.bench}_{args.corner}.png"
+    output.parent.mkdir(exist_ok=True)
+    plot(args.bench, args.corner, data, output)
+
+
+if __name__ == "__main__":
+    main()
