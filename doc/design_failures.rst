@@ -13,7 +13,9 @@ shortened copy of the deck). The limit cycle moves VOUT by the unit current
 times the run length squared over the capacitance, so the unit current sets
 the ripple. The units are now 3.2 um wide. The same shortened run gave 31.8 mV
 at tt and 33.8 mV at ff_cold. At ss, -40 C and 1.7 V the 64 units still carry
-about 11 mA at 1.40 V.
+about 11 mA at 1.40 V. Both runs had the double clocking of the controller
+described below, so their ripple figures are superseded by the results table
+of the README.
 
 Comparator decision depended on the latch state
 -----------------------------------------------
@@ -62,13 +64,16 @@ In the no-load start-up run at ff_cold the d_cosim output node of en59 stayed
 high for 1.5 us after the count had left 60, and later en45 stayed high after
 the count had fallen to zero. One pass unit was left on, and VOUT sat at
 1.78 V with the discharge device on. The controller RTL gave the right
-thermometer code for the same decision sequence in Icarus. d_cosim cannot
-abandon a timestep, and an output event that lies beyond an abandoned analog
-timestep is lost. Scalar ports, a 1 ps d_cosim delay and ``irreversible=0``
-did not help (the last stopped every output). The wrapper now sends every
-output XORed with a phase that toggles on each rising edge, and the harness
-XORs its own copy of the phase back in XSPICE, so a lost event corrupts its
-bit for at most one cycle.
+thermometer code for the same decision sequence in Icarus. The cause was taken
+to be lost output events, because d_cosim has no support for abandoning a
+timestep, and an output event beyond an abandoned analog timestep can be
+dropped. Scalar ports, a 1 ps d_cosim delay and ``irreversible=0`` did not help
+(the last stopped every output). The wrapper now sends every output XORed with
+a phase that toggles on each rising edge, and the harness XORs its own copy of
+the phase back in XSPICE, so a lost event corrupts its bit for at most one
+cycle. The double clocking described below was found afterwards and may have
+been the real cause. The phase toggle is kept because it bounds the effect of
+any lost event.
 
 Decision file accepted an unknown value
 ---------------------------------------
@@ -92,3 +97,16 @@ its run ends early or a crossing or waveform is missing. The regulator
 testbench also counted DEC already high at the start of its window as a limit
 cycle (51 for 50). A rise now counts only when the sample before it lies in
 the window.
+
+Controller clocked twice per cycle in the regulator
+---------------------------------------------------
+
+The input bridge of the controller had separate low and high thresholds (0.35
+and 0.65 of the supply). On every clock edge the bridge passed an unknown
+state for about 20 ps, and Icarus takes 0 to x and x to 1 as two rising edges,
+so the count logic stepped twice per cycle in every regulator testbench. With
+the output phase toggle the wrapper's phase moved twice per cycle against the
+harness flop's once, and every enable was inverted on alternate cycles (mean
+output 1.36 V and 91 mV of ripple at tt, 0.95 V at ss_cold). The bridge now has
+one threshold at half supply, and the controller cosimulation test takes its
+bridge model from the harness, so the same thresholds are tested there.
