@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "build" / "signoff" / "calstep_ldo" / "spec"
+SIGNOFF = ROOT / "build" / "signoff"
 
 PLOTS = {
     "regulator": {
@@ -36,9 +36,13 @@ PLOTS = {
 
 
 def run_deck(bench, corner, work):
-    source = SPEC / bench / corner
-    if not (source / "run.sp").is_file():
-        sys.exit(f"no {source / 'run.sp'}: run signoff sim for {bench} at {corner} first")
+    # Take the deck that signoff run or signoff sim wrote last
+    candidates = [SIGNOFF / "calstep_ldo" / "spec" / bench / corner,
+                  SIGNOFF / f"calstep_ldo.sim.{bench}" / "spec" / bench / corner]
+    found = [folder for folder in candidates if (folder / "run.sp").is_file()]
+    if not found:
+        sys.exit(f"no run.sp for {bench} at {corner}: run signoff sim for it first")
+    source = max(found, key=lambda folder: (folder / "run.sp").stat().st_mtime)
     if work.exists():
         shutil.rmtree(work)
     shutil.copytree(source, work)
