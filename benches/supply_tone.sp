@@ -19,11 +19,11 @@ end
 * project VIN and VOUT onto 2 MHz over four periods from 1 us
 linearize vout vin
 let window = (time ge 1u) and (time lt 3u)
-let phase = 2 * pi * 2meg * (time - 1u)
-let vin_cos = mean((vin - mean(vin)) * cos(phase) * window) / mean(window)
-let vin_sin = mean((vin - mean(vin)) * sin(phase) * window) / mean(window)
-let vout_cos = mean((vout - mean(vout)) * cos(phase) * window) / mean(window)
-let vout_sin = mean((vout - mean(vout)) * sin(phase) * window) / mean(window)
+let tone_phase = 2 * pi * 2meg * (time - 1u)
+let vin_cos = mean((vin - mean(vin)) * cos(tone_phase) * window) / mean(window)
+let vin_sin = mean((vin - mean(vin)) * sin(tone_phase) * window) / mean(window)
+let vout_cos = mean((vout - mean(vout)) * cos(tone_phase) * window) / mean(window)
+let vout_sin = mean((vout - mean(vout)) * sin(tone_phase) * window) / mean(window)
 let tone_in_mv = 2000 * sqrt(vin_cos^2 + vin_sin^2)
 let tone_out_mv = 2000 * sqrt(vout_cos^2 + vout_sin^2)
 let rejection_db = 20 * log10(tone_in_mv / tone_out_mv)

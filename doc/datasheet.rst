@@ -77,8 +77,9 @@ load XP or XN, the side being chosen by TRIM[4]. You find the code once, at 27 C
 1.8 V, by a binary search on the sign of the decisions with VOUT forced through
 the trip point, and hold it over temperature and supply. The offset testbench
 runs exactly this search for each mismatch sample. One code step moves the
-trip point by about 1.35 to 1.5 mV at the input, so the residual after trim is
-up to about 0.75 mV at typical.
+trip point by 0.83 to 1.66 mV at the input across the corners, against the
+budget of about 1 mV, and the residual after trim was at most 0.95 mV over 30
+samples at typical and 2.32 mV at ss_cold (signoff run of commit d794d34).
 
 Results
 -------

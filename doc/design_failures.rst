@@ -110,3 +110,21 @@ harness flop's once, and every enable was inverted on alternate cycles (mean
 output 1.36 V and 91 mV of ripple at tt, 0.95 V at ss_cold). The bridge now has
 one threshold at half supply, and the controller cosimulation test takes its
 bridge model from the harness, so the same thresholds are tested there.
+
+Supply tone measurement read the controller's phase node
+--------------------------------------------------------
+
+The whole run of ``signoff run`` at commit d794d34 printed ``tone_in_mv``
+near 1e-7 and ``rejection_db`` near -170 dB at every corner, while the same
+measurement text gave the right answers on the known-answer waveforms. The
+measurement kept its 2 MHz reference phase in a vector named ``phase``, and the
+regulator harness has a digital node of the same name (the phase toggle of the
+controller outputs). ngspice returned the event node, a 0 or 1 waveform, in
+place of the vector, so the projections onto the tone were taken against a
+square wave of the wrong period. A debug run of the tt deck with the
+intermediate vectors printed showed the phase at 0 for t = 1.2 us. The vector is
+now ``tone_phase``. The known-answer case of the supply tone testbench has a
+digital node named ``phase`` as the harness has, and fails with the old name.
+No other testbench defines a vector named after a node of the harness or of
+its own deck (checked by listing every ``let`` name of each testbench against
+the node names).
