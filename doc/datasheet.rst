@@ -84,7 +84,128 @@ samples at typical and 2.32 mV at ss_cold (signoff run of commit d794d34).
 Results
 -------
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst value
+     - Corner
+     - View
+     - Run
+   * - Mean VOUT at 10 mA, typical (function_typical)
+     - 1.370 to 1.430 V
+     - 1.4002 V
+     - tt
+     - schematic
+     - signoff run of commit d794d34
+   * - Mean VOUT at 10 mA (mean_output)
+     - 1.370 to 1.430 V
+     - 1.3986 V
+     - ss_hot
+     - schematic
+     - signoff run of commit d794d34
+   * - Ripple, peak to peak (ripple)
+     - at most 40 mV
+     - 22.9 mV
+     - ff_cold
+     - schematic
+     - signoff run of commit d794d34
+   * - Ripple at typical (ripple_typical)
+     - at most 40 mV
+     - 8.56 mV
+     - tt
+     - schematic
+     - signoff run of commit d794d34
+   * - Supply current above the load (supply_current)
+     - at most 200 uA
+     - 54.8 uA
+     - tt
+     - schematic
+     - signoff run of commit d794d34
+   * - Start-up to within 30 mV, 10 mA (startup)
+     - at most 1000 ns
+     - 264.8 ns
+     - ff_cold
+     - schematic
+     - signoff run of commit d794d34
+   * - Undershoot, 1 to 5 mA in 20 ns (undershoot)
+     - at most 250 mV
+     - 175.5 mV
+     - ss_cold
+     - schematic
+     - signoff run of commit d794d34
+   * - Comparator decision at 5 mV overdrive (decision_time)
+     - at most 2.0 ns
+     - 1.326 ns
+     - ss_cold
+     - schematic
+     - signoff run of commit d794d34
+   * - Trimmed offset at typical, 30 samples (offset_trimmed_typical)
+     - at most 2 mV
+     - 0.952 mV
+     - tt
+     - schematic
+     - signoff run of commit d794d34
+   * - Trimmed offset, 30 samples a corner (offset_trimmed)
+     - at most 5 mV
+     - 2.319 mV
+     - ss_cold
+     - schematic
+     - signoff run of commit d794d34
+   * - Untrimmed offset sigma, 30 samples (offset_sigma_untrimmed)
+     - reported
+     - 3.91 mV
+     - tt
+     - schematic
+     - signoff run of commit d794d34
+   * - Strike window, 50 fC (strike_window)
+     - at most 20 %
+     - 17.5 %
+     - tt, ss_hot, ff_cold
+     - schematic
+     - signoff run of commit d794d34
+   * - VOUT excursion from a 50 fC strike (strike_excursion)
+     - at most 25 mV
+     - 4.56 mV
+     - tt
+     - schematic
+     - signoff run of commit d794d34
+   * - Start-up at no load (light_startup, own row)
+     - at most 1000 ns
+     - 717.7 ns
+     - ss_hot
+     - schematic
+     - signoff run of commit d794d34
+   * - Release from 10 mA to no load (light_release, own row)
+     - at most 1000 ns
+     - 587.1 ns
+     - ss_hot
+     - schematic
+     - signoff run of commit d794d34
+   * - Supply rejection, 50 mV at 2 MHz on VIN (supply_rejection, stretch)
+     - at least 15 dB
+     - 31.4 dB
+     - tt only
+     - schematic
+     - signoff sim of supply_tone at tt, commit a9361aa
+
+The whole run of commit d794d34 printed wrong supply tone figures (a
+measurement vector shadowed by a node of the harness); the fixed testbench has
+been run at tt only, and CI runs it at every corner. The model ripple row, the
+controller logic rows and the flow rows are not built yet.
+
+.. figure:: figures/regulator_tt.png
+
+   VOUT and DEC in regulation at 10 mA, tt, schematic: the last microsecond of
+   the regulator testbench (rerun of the deck of the signoff run of commit
+   d794d34 by ``scripts/plot_waveforms.py``).
+
+.. figure:: figures/startup_tt.png
+
+   Start-up from reset at 10 mA, tt, schematic (rerun of the deck of the
+   signoff sim of startup at tt, commit 3fb011f, whose circuits and testbenches
+   are those of d794d34, drawn by ``scripts/plot_waveforms.py``).
 
 Every figure above comes from ngspice on the schematics of the blocks with
 junction areas and estimated wire loads (``cw_*`` capacitors). No block is

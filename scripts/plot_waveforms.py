@@ -53,6 +53,7 @@ def run_deck(bench, corner, work):
     for index, line in enumerate(deck):
         if line.strip().lower().startswith("tran "):
             deck.insert(index + 1, f"wrdata waves.txt {signals}")
+            deck.insert(index, "set num_threads=1")
             break
     else:
         sys.exit(f"{bench}: no tran line in run.sp")
