@@ -185,14 +185,15 @@ Results
      - signoff run of commit d794d34
    * - Supply rejection, 50 mV at 2 MHz on VIN (supply_rejection, stretch)
      - at least 15 dB
-     - 31.4 dB
-     - tt only
+     - 26.0 dB
+     - ss_cold
      - schematic
-     - signoff sim of supply_tone at tt, commit a9361aa
+     - signoff run in CI of commit b4736ce
 
 The whole run of commit d794d34 printed wrong supply tone figures (a
-measurement vector shadowed by a node of the harness); the fixed testbench has
-been run at tt only, and CI runs it at every corner. The model ripple row, the
+measurement vector shadowed by a node of the harness). The whole CI run of
+commit b4736ce ran the fixed testbench at every corner (26.0 to 31.4 dB) and
+gave every other figure of the table unchanged. The model ripple row, the
 controller logic rows and the flow rows are not built yet.
 
 .. figure:: figures/regulator_tt.png

@@ -33,7 +33,7 @@ internal nodes.
 
 ## Results
 
-Worst value over the corners of each row (tt, ss_cold, ss_hot, ff_cold; see the datasheet), with the regulator, controller and every block on transistors and the controller in the loop through d_cosim. No block is drawn yet, so every transistor figure is from the schematics with junction areas and estimated wire loads. The whole run of commit d794d34 ended SIGNOFF FAIL only because two stretch rows stood in the pending list with nothing failing under them; those rows are now removed, and every other failing item is listed in `signoff/pending`. Its supply tone figures were wrong (see the design notes), and the fixed testbench has been run at tt only.
+Worst value over the corners of each row (tt, ss_cold, ss_hot, ff_cold; see the datasheet), with the regulator, controller and every block on transistors and the controller in the loop through d_cosim. No block is drawn yet, so every transistor figure is from the schematics with junction areas and estimated wire loads. The whole run of commit d794d34 ended SIGNOFF FAIL only because two stretch rows stood in the pending list with nothing failing under them; those rows are now removed, and every other failing item is listed in `signoff/pending`. Its supply tone figures were wrong (see the design notes). The whole CI run of commit b4736ce (SIGNOFF OPEN, 1931 s on this machine) ran the fixed testbench at every corner and gave every other figure of the table unchanged.
 
 | Figure | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Worst value over the corners of each row (tt, ss_cold, ss_hot, ff_cold; see the 
 | VOUT excursion from a 50 fC strike (strike_excursion) | at most 25 mV | 4.56 mV | tt | schematic | signoff run of commit d794d34 |
 | Start-up at no load (light_startup, own row) | at most 1000 ns | 717.7 ns | ss_hot | schematic | signoff run of commit d794d34 |
 | Release from 10 mA to no load (light_release, own row) | at most 1000 ns | 587.1 ns | ss_hot | schematic | signoff run of commit d794d34 |
-| Supply rejection, 50 mV at 2 MHz on VIN (supply_rejection, stretch) | at least 15 dB | 31.4 dB at tt; other corners in the CI run | tt | schematic | signoff sim of supply_tone at tt, commit a9361aa |
+| Supply rejection, 50 mV at 2 MHz on VIN (supply_rejection, stretch) | at least 15 dB | 26.0 dB | ss_cold | schematic | signoff run in CI of commit b4736ce |
 | Model ripple and its agreement with the transistors (model_ripple_typical) | goal within 25 % | not built | tt | model | none |
 | Controller logic bench, reset test and flow rows | 0 failures, 0 unknowns, slack at least 0 | not built | tt | logic | none |
 
