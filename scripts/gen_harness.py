@@ -10,6 +10,24 @@ def controller_outputs():
     return [f"en{i}" for i in reversed(range(COUNTED))] + ["dis"]
 
 
+def phase_lines(outputs, suffix):
+    """Return the XSPICE copy of the wrapper's output phase: a flop that toggles on
+    every rising edge of clk_d from reset, and an XOR from each output OUT_x to
+    OUT followed by suffix. The regulator harness and the controller
+    cosimulation test both take it from here."""
+    lines = [
+        "areset_inv rst_n_d reset_d reset_inverter",
+        ".model reset_inverter d_inverter rise_delay=1p fall_delay=1p",
+        "aphase phase_n clk_d zero_d reset_d phase phase_n phase_flop",
+        ".model phase_flop d_dff clk_delay=300p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
+        "azero zero_d tie_low",
+        ".model tie_low d_pulldown",
+    ]
+    lines += [f"aunphase_{o} [{o}_x phase] {o}{suffix} unphase" for o in outputs]
+    lines.append(".model unphase d_xor rise_delay=1p fall_delay=1p")
+    return lines
+
+
 def harness():
     outputs = controller_outputs()
     pins = " ".join(f"EN{i}" for i in reversed(range(COUNTED)))
@@ -65,16 +83,7 @@ def harness():
         "* one cycle. The phase flop below tracks the wrapper's own.",
         f"actrl [clk_d rst_n_d dec_d] [{' '.join(o + '_x' for o in outputs)}] ctrl",
         '.model ctrl d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/calstep_ctrl.vvp"]',
-        "areset_inv rst_n_d reset_d reset_inverter",
-        ".model reset_inverter d_inverter rise_delay=1p fall_delay=1p",
-        "aphase phase_n clk_d zero_d reset_d phase phase_n phase_flop",
-        ".model phase_flop d_dff clk_delay=300p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
-        "azero zero_d tie_low",
-        ".model tie_low d_pulldown",
-    ]
-    lines += [f"aunphase_{o} [{o}_x phase] {o}_d unphase" for o in outputs]
-    lines += [
-        ".model unphase d_xor rise_delay=1p fall_delay=1p",
+        *phase_lines(outputs, "_d"),
         "",
         "* controller outputs at VIN levels",
         f"actrl_out [{' '.join(o + '_d' for o in outputs)}] [{' '.join(outputs)}] ctrl_out",

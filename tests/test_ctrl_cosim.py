@@ -1,5 +1,6 @@
 """calstep_ctrl in ngspice through d_cosim"""
 
+import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,6 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "calstep_ctrl.sv"
 WRAPPER = ROOT / "rtl" / "calstep_ctrl_cosim.sv"
 HARNESS = ROOT / "benches" / "harness.spice"
+
+
+def load_generator(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+GEN_HARNESS = load_generator("gen_harness")
 SHIM = Path("/usr/local/lib/ngspice/ivlng.so")
 
 SUPPLY = 1.8
@@ -93,15 +104,8 @@ def deck(binary, decisions, output):
         f'.model ctl d_cosim simulation="ivlng" delay=300p sim_args=["{binary}"]',
         INSTANCE,
         "",
-        "* Phase that the wrapper XORs onto every output",
-        "ainv rst_n_d reset_d inv",
-        ".model inv d_inverter rise_delay=1p fall_delay=1p",
-        "aphase phase_n clk_d zero_d reset_d phase phase_n flop",
-        ".model flop d_dff clk_delay=300p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
-        "azero zero_d low",
-        ".model low d_pulldown",
-        *[f"ax{name} [{name}_x phase] {name} unphase" for name in OUTPUTS],
-        ".model unphase d_xor rise_delay=1p fall_delay=1p",
+        "* Phase that the wrapper XORs onto every output, as the harness undoes it",
+        *GEN_HARNESS.phase_lines(OUTPUTS, ""),
         "",
         "adac [" + " ".join(OUTPUTS) + "] [" + " ".join(analog) + "] dac",
         f".model dac dac_bridge out_low=0 out_high={SUPPLY} out_undef={SUPPLY / 2} t_rise=100p t_fall=100p",
