@@ -8,6 +8,17 @@ PERIOD_NS = 5.0
 EDGE_NS = 2.55
 
 
+def run_end_guard(last, end):
+    """Lines that quit without figures when the run's last time point is before last."""
+    return [
+        "* stop without figures if the run ended early",
+        f"if time[length(time)-1] lt {last}",
+        f'  echo "run ended before {end}, no figures"',
+        "  quit 1",
+        "end",
+    ]
+
+
 def worst(name, items, larger=True):
     test = "gt" if larger else "lt"
     lines = [f"let {name} = {items[0]}"]
@@ -45,11 +56,7 @@ def loadstep():
         "save vout",
         "tran 100p 4.3u",
         "",
-        "* stop without figures if the run ended early",
-        "if time[length(time)-1] lt 4.29u",
-        '  echo "run ended before 4.3 us, no figures"',
-        "  quit 1",
-        "end",
+        *run_end_guard("4.29u", "4.3 us"),
         "",
         "* undershoot of each step against its 200 ns pre-step mean",
         *measures,
@@ -107,11 +114,7 @@ def strike_regulator():
         "save vout",
         f"tran 100p {stop:.0f}n",
         "",
-        "* stop without figures if the run ended early",
-        f"if time[length(time)-1] lt {stop - 1:.0f}n",
-        f'  echo "run ended before {stop:.0f} ns, no figures"',
-        "  quit 1",
-        "end",
+        *run_end_guard(f"{stop - 1:.0f}n", f"{stop:.0f} ns"),
         "",
         "* envelope of the 20 cycles before each strike and range of the 20 after",
         *measures,
