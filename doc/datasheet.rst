@@ -211,7 +211,9 @@ controller logic rows and the flow rows are not built yet.
 Every figure above comes from ngspice on the schematics of the blocks with
 junction areas and estimated wire loads (``cw_*`` capacitors). No block is
 drawn yet, so there are no extracted figures, and the Python model is not built
-yet. Figures that are not met, and parts not yet built, are listed in
+yet. The whole-regulator rows run without a mismatch sample at
+trim code 0, because the trim search at 5 mA that sets the held code is not
+built yet. Figures that are not met, and parts not yet built, are listed in
 ``signoff/pending``.
 
 Corners

@@ -33,7 +33,7 @@ internal nodes.
 
 ## Results
 
-Worst value over the corners of each row (tt, ss_cold, ss_hot, ff_cold; see the datasheet), with the regulator, controller and every block on transistors and the controller in the loop through d_cosim. No block is drawn yet, so every transistor figure is from the schematics with junction areas and estimated wire loads. The whole run of commit d794d34 ended SIGNOFF FAIL only because two stretch rows stood in the pending list with nothing failing under them; those rows are now removed, and every other failing item is listed in `signoff/pending`. Its supply tone figures were wrong (see the design notes). The whole CI run of commit b4736ce (SIGNOFF OPEN, 1931 s on this machine) ran the fixed testbench at every corner and gave every other figure of the table unchanged.
+Worst value over the corners of each row (tt, ss_cold, ss_hot, ff_cold; see the datasheet), with the regulator, controller and every block on transistors and the controller in the loop through d_cosim. No block is drawn yet, so every transistor figure is from the schematics with junction areas and estimated wire loads. The whole-regulator rows run without a mismatch sample at trim code 0; the trim search that sets the code at 5 mA is not built yet (listed in `signoff/pending`). The whole run of commit d794d34 ended SIGNOFF FAIL only because two stretch rows stood in the pending list with nothing failing under them; those rows are now removed, and every other failing item is listed in `signoff/pending`. Its supply tone figures were wrong (see the design notes). The whole CI run of commit b4736ce (SIGNOFF OPEN, 1931 s on this machine) ran the fixed testbench at every corner and gave every other figure of the table unchanged.
 
 | Figure | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
