@@ -3,18 +3,34 @@ SIGNOFF ?= signoff
 CONFIG := signoff/calstep_ldo.toml
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold
-VVP := build/rtl/calstep_ctrl.vvp
+VLIB := build/rtl/calstep_ctrl.so
+VLDIR := build/rtl/verilator
 
-.PHONY: all rtl netlists typical corners strike test clean
+.PHONY: all rtl netlists layout typical corners strike test clean
 
 all: rtl
 
-# Controller for d_cosim
-rtl: $(VVP)
+# Controller for d_cosim, a Verilator library built by ngspice's vlnggen
+# Icarus under d_cosim cannot start a second transient in one run, which the
+# benches need for the trim search at 27 C, so the benches load this library.
+rtl: $(VLIB)
 
-$(VVP): rtl/calstep_ctrl.sv rtl/calstep_ctrl_cosim.sv
+$(VLIB): rtl/calstep_ctrl_cosim.sv rtl/calstep_ctrl.sv
+	rm -rf $(VLDIR)
+	mkdir -p $(VLDIR)
+	cd $(VLDIR) && ngspice -b vlnggen $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	mv $(VLDIR)/.so $@
+
+# Drawn blocks, written for signoff under build/layout
+LAYOUTS := comparator trim srlatch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s calstep_ctrl_cosim -o $@ $^
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	test -s $@
 
 # Generated netlists
 netlists:

@@ -1,9 +1,11 @@
 // calstep_ctrl cosimulation wrapper
 `timescale 1ps/1ps
 
-// Split en into two halves. The Icarus shim of ngspice's d_cosim passes at
-// most 32 bits of a port, and a wider port hangs ngspice. The output vector
-// reads en[59] first, en[0] last, then dis.
+// The d_cosim shim for Verilator reads each port with a 32-bit shift, so no port is
+// wider than 31 bits or has a high index above 30, and it lists ports of one
+// width class in their declared order. dis rides in the lower port so that
+// both outputs are of one class. The output vector reads en[59] first, en[0]
+// and dis last.
 //
 // Send every output XORed with a phase that toggles on each rising edge. An
 // output event of d_cosim that falls beyond an abandoned analog timestep is
@@ -11,16 +13,15 @@
 // phase, a lost event corrupts its bit for at most one cycle. The testbench
 // harness keeps its own copy of the phase in XSPICE flops and XORs it back.
 module calstep_ctrl_cosim (
-    input  logic         clk,
-    input  logic         rst_n,
-    input  logic         dec,
-    output logic [59:30] en_upper,
-    output logic [29:0]  en_lower,
-    output logic         dis
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        dec,
+    output logic [29:0] en_upper,
+    output logic [30:0] en_lower_dis
 );
 
     logic [59:0] en;
-    logic        dis_core;
+    logic        dis;
     logic        phase;
 
     calstep_ctrl core (
@@ -28,7 +29,7 @@ module calstep_ctrl_cosim (
         .rst_n (rst_n),
         .dec   (dec),
         .en    (en),
-        .dis   (dis_core)
+        .dis   (dis)
     );
 
     // Toggle the phase
@@ -39,8 +40,7 @@ module calstep_ctrl_cosim (
             phase <= !phase;
     end
 
-    assign en_upper = en[59:30] ^ {30{phase}};
-    assign en_lower = en[29:0] ^ {30{phase}};
-    assign dis      = dis_core ^ phase;
+    assign en_upper     = en[59:30] ^ {30{phase}};
+    assign en_lower_dis = {en[29:0], dis} ^ {31{phase}};
 
 endmodule

@@ -16,7 +16,7 @@ module ctrl_tb;
     int count = 0;
     int apply_ps = 1000;
     int release_ps = 4000;
-    int first_edge;
+    time last_fall = 0;
     string path;
 
     calstep_ctrl dut (
@@ -38,8 +38,10 @@ module ctrl_tb;
             $fatal(1, "error: no +decisions=FILE");
         void'($value$plusargs("apply_ps=%d", apply_ps));
         void'($value$plusargs("release_ps=%d", release_ps));
-        if (apply_ps < 0 || apply_ps >= PERIOD || release_ps < 0 || release_ps >= PERIOD)
-            $fatal(1, "error: apply_ps and release_ps must lie in 0 to %0d", PERIOD - 1);
+        if (apply_ps < 0 || apply_ps >= 2 * PERIOD)
+            $fatal(1, "error: apply_ps must lie in 0 to %0d", 2 * PERIOD - 1);
+        if (release_ps < 0 || release_ps >= PERIOD)
+            $fatal(1, "error: release_ps must lie in 0 to %0d", PERIOD - 1);
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -55,7 +57,6 @@ module ctrl_tb;
         $fclose(file);
         if (count == 0)
             $fatal(1, "error: %s holds no decisions", path);
-        first_edge = (release_ps < PERIOD / 2) ? 3 : 4;
         $display("decisions %0d apply_ps %0d release_ps %0d", count, apply_ps, release_ps);
     end
 
@@ -68,23 +69,33 @@ module ctrl_tb;
     end
 
     // Apply one decision per cycle, as the latch would
-    // Cycle 0 is the cycle of the first falling edge after reset is released.
+    // Decision 0 is evaluated after the third rising edge and captured at the
+    // first rising edge after reset is released. A transport delay lets a
+    // decision land past the next rising edge, where it is captured a cycle late.
     initial begin
         #1;
-        repeat (first_edge) @(posedge clk);
+        repeat (3) @(posedge clk);
         for (int k = 0; k < count; k++) begin
-            #(apply_ps);
-            dec = decisions[k][0];
+            dec <= #(apply_ps) decisions[k][0];
             @(posedge clk);
         end
     end
 
-    // Print the outputs after each rising edge
+    // Stop if an output moves away from a falling edge
+    always @(negedge clk)
+        last_fall = $time;
+
+    always @(en or dis) begin
+        if (rst_n && $time != last_fall)
+            $fatal(1, "error: outputs moved at %0t ps, not at a falling edge", $time);
+    end
+
+    // Print the outputs after each falling edge
     initial begin
         #1;
-        repeat (first_edge) @(posedge clk);
+        repeat (4) @(posedge clk);
         for (int k = 0; k < count; k++) begin
-            @(posedge clk);
+            @(negedge clk);
             #1;
             $display("cycle %0d %b %b", k, en, dis);
         end

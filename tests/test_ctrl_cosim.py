@@ -24,7 +24,7 @@ def load_generator(name):
 
 
 GEN_HARNESS = load_generator("gen_harness")
-SHIM = Path("/usr/local/lib/ngspice/ivlng.so")
+LIBRARY = ROOT / "build" / "rtl" / "calstep_ctrl.so"
 
 SUPPLY = 1.8
 PERIOD = 5e-9
@@ -76,7 +76,7 @@ def input_bridge():
     return lines[0]
 
 
-def deck(binary, decisions, output):
+def deck(library, decisions, output):
     """Write a plain deck that runs the controller on a decision sequence."""
     dec_points = [(0.0, 0.0)]
     level = 0.0
@@ -101,7 +101,7 @@ def deck(binary, decisions, output):
         f".param vdd={SUPPLY}",
         "aadc [clk rst_n dec] [clk_d rst_n_d dec_d] ctrl_in",
         input_bridge(),
-        f'.model ctl d_cosim simulation="ivlng" delay=300p sim_args=["{binary}"]',
+        f'.model ctl d_cosim simulation="{library}" delay=300p',
         INSTANCE,
         "",
         "* Phase that the wrapper XORs onto every output, as the harness undoes it",
@@ -124,36 +124,42 @@ def deck(binary, decisions, output):
 
 
 @pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    for tool in ("iverilog", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is needed")
-    if not SHIM.exists():
-        pytest.fail(f"{SHIM} is needed for d_cosim")
-    folder = tmp_path_factory.mktemp("ctrl_cosim")
-    path = folder / "calstep_ctrl.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "calstep_ctrl_cosim", "-o", str(path), str(RTL), str(WRAPPER)], check=True, capture_output=True, text=True)
-    return path
+def library():
+    """Return the Verilator library that the regulator benches load."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed")
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY} is missing: run make rtl")
+
+    # Refuse a library older than its sources, which would test the previous controller
+    for source in (RTL, WRAPPER):
+        if source.stat().st_mtime > LIBRARY.stat().st_mtime:
+            pytest.fail(f"{LIBRARY} is older than {source.relative_to(ROOT)}: run make rtl")
+    return LIBRARY.resolve()
 
 
-def simulate(binary, decisions, folder):
+def simulate(library, decisions, folder):
     netlist = folder / "ctrl_cosim.cir"
     output = folder / "levels.txt"
-    netlist.write_text(deck(binary, decisions, output.name))
+    netlist.write_text(deck(library, decisions, output.name))
     print(f"case ngspice: {len(decisions)} decisions", flush=True)
     try:
         result = subprocess.run(["ngspice", "-b", netlist.name], cwd=folder, capture_output=True, text=True,
                                 timeout=120)
     except subprocess.TimeoutExpired:
-        pytest.fail("ngspice did not finish (a d_cosim port wider than 32 bits hangs it)")
+        pytest.fail("ngspice did not finish in 120 s")
     if result.returncode != 0:
         raise WaveformError(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
 
-    # Sample half a period after each rising edge that follows a decision
-    times = FIRST_EDGE + (np.arange(len(decisions)) + 1.5) * PERIOD
-    levels = read_levels(output, [f"v{name}" for name in OUTPUTS], times)
-    reset = read_levels(output, [f"v{name}" for name in OUTPUTS], np.array([RELEASE - 0.5 * PERIOD]))
-    return levels, reset
+    # Sample each count after the falling edge that steps it, and once more before that edge
+    # Both times lie a quarter period from the phase toggle that the wrapper and the harness make
+    # after each rising edge.
+    times = FIRST_EDGE + (np.arange(len(decisions)) + 1.75) * PERIOD
+    names = [f"v{name}" for name in OUTPUTS]
+    levels = read_levels(output, names, times)
+    before = read_levels(output, names, times - 0.5 * PERIOD)
+    reset = read_levels(output, names, np.array([RELEASE - 0.5 * PERIOD]))
+    return levels, before, reset
 
 
 # Waveform reader
@@ -187,9 +193,9 @@ def test_reader_rejects_bad_tables(tmp_path, kind):
 
 # Controller through d_cosim
 
-def test_bit_order_and_law(binary, tmp_path):
-    decisions = ([LOW, LOW, HIGH] + [LOW] * 10 + [HIGH] * 11 + [HIGH] * 16 + [LOW] * 20 + [HIGH] * 2)
-    levels, reset = simulate(binary, decisions, tmp_path)
+def test_bit_order_and_law(library, tmp_path):
+    decisions = [LOW, LOW, HIGH] + [LOW] * 10 + [HIGH] * 27 + [LOW] * 20 + [HIGH] * 18 + [LOW] * 2
+    levels, before, reset = simulate(library, decisions, tmp_path)
     counts, discharges = law(decisions)
 
     print("case reset state", flush=True)
@@ -202,6 +208,11 @@ def test_bit_order_and_law(binary, tmp_path):
         assert seen[:count].all() and not seen[count:].any(), (cycle, count, np.flatnonzero(seen))
     assert levels["vdis"].tolist() == discharges
 
+    print("case count steps at the falling edge", flush=True)
+    held = np.array([before[f"ven{index}"] for index in range(UNITS)]).sum(axis=0)
+    assert held.tolist() == [0] + counts[:-1]
+    assert before["vdis"].tolist() == [False] + discharges[:-1]
+
     print("case first units", flush=True)
     first_on = [int(np.argmax(units[index])) for index in range(8)]
     assert first_on == sorted(first_on) and len(set(first_on)) == 8, first_on
@@ -212,3 +223,7 @@ def test_bit_order_and_law(binary, tmp_path):
     assert any(discharges) and levels["vdis"].any()
     steps = np.diff([0] + counts)
     assert 8 in steps.tolist()
+
+    print("case discharge beside a non-zero count", flush=True)
+    beside = [cycle for cycle, on in enumerate(discharges) if on and counts[cycle] > 0]
+    assert beside and all(levels["vdis"][cycle] and levels["ven0"][cycle] for cycle in beside), beside

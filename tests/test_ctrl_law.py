@@ -29,24 +29,23 @@ class OutputError(Exception):
 def law(decisions):
     """Return the count and dis after each decision, by the control law."""
     count, armed, low_run, high_run, dis = 0, True, 0, 0, False
+    stepped_eight = False
     counts, discharges = [], []
     for decision in decisions:
         if decision == LOW:
-            step = 8 if armed and low_run >= 2 else 1
-            count = min(UNITS, count + step)
+            eight = armed and low_run >= 2
+            count = min(UNITS, count + (8 if eight else 1))
             low_run = min(RUN_LIMIT, low_run + 1)
             if low_run == RUN_LIMIT:
                 armed = True
             high_run, dis = 0, False
+            stepped_eight = eight
         else:
-            if count == 0:
-                if high_run == RUN_LIMIT - 1:
-                    dis = True
-                high_run = min(RUN_LIMIT, high_run + 1)
-            else:
-                high_run = 0
-            count = max(0, count - 1)
-            low_run, armed = 0, False
+            if high_run == RUN_LIMIT - 1:
+                dis = True
+            high_run = min(RUN_LIMIT, high_run + 1)
+            count = max(0, count - (8 if stepped_eight else 1))
+            low_run, armed, stepped_eight = 0, False, False
         counts.append(count)
         discharges.append(dis)
     return counts, discharges
@@ -68,8 +67,6 @@ def parse(text, expected):
         count = en.count("1")
         if en != "0" * (UNITS - count) + "1" * count:
             raise OutputError(f"{where}: en is not a thermometer: {en}")
-        if dis == "1" and count:
-            raise OutputError(f"{where}: dis asserted at count {count}")
         return count, dis == "1"
 
     if len(lines) != expected + 3:
@@ -122,17 +119,20 @@ def run(tmp_path_factory):
 def loop_decisions(cycles=420):
     """Decisions of a simple regulator loop: start-up at 10 mA, then 1 mA, then 10 mA again."""
     capacitance, unit, period, reference, supply = 600e-12, 0.4e-3, 5e-9, 1.4, 1.8
-    voltage, decisions, counts = 0.0, [], [0, 0]
+    voltage, decisions, counts = 0.0, [], [0, 0, 0]
     for cycle in range(cycles):
         load = 1e-3 if 160 <= cycle < 300 else 10e-3
         decision = LOW if voltage < reference else HIGH
         decisions.append(decision)
 
-        # Use triode units, the count of one cycle earlier and the proportional units after the latch
+        # Use triode units and the proportional units after the latch
+        # Hold the count of two decisions back for the first half cycle and of one back for the second,
+        # since the count steps at the falling edge.
         current = unit * min(1.0, (supply - voltage) / 0.4)
-        total = counts[-2] * current + 0.6 * 4 * current * decision - load
+        held = 0.5 * (counts[-3] + counts[-2])
+        total = held * current + 0.6 * 4 * current * decision - load
         voltage = max(0.0, voltage + total * period / capacitance)
-        counts = [0] + law(decisions)[0]
+        counts = [0, 0] + law(decisions)[0]
     return decisions
 
 
@@ -156,6 +156,19 @@ def eight_step_allowed(decisions, index):
     if HIGH not in history:
         return True
     return len(history) >= 17 and history[-17:] == [LOW] * 17
+
+
+def down_eight_allowed(decisions, index):
+    """A downward step of more than one unit needs an eight-step up just before it."""
+    history = decisions[:index + 1]
+    if history[-1] != HIGH or index == 0 or history[-2] != LOW:
+        return False
+    return eight_step_allowed(decisions, index - 1)
+
+
+def high_runs(decisions):
+    """Return (end index, length) of every run of high decisions."""
+    return low_runs([1 - decision for decision in decisions])
 
 
 # Parser
@@ -186,9 +199,8 @@ def test_parser_reads_known_output():
     (GOOD.replace("0" * 59 + "1", "0" * 58 + "x1"), 3),
     (GOOD.replace("0" * 59 + "1", "0" * 58 + "10"), 3),
     (GOOD.replace("0" * 59 + "1", "0" * 58 + "1"), 3),
-    (GOOD.replace(f"{'0' * 59}1 0", f"{'0' * 59}1 1"), 3),
     (GOOD.replace("reset " + "0" * 60 + " 0", "reset " + "0" * 60 + " z"), 3),
-], ids=["no_done", "short", "empty", "cycle_order", "unknown", "broken_thermometer", "narrow", "dis_at_count",
+], ids=["no_done", "short", "empty", "cycle_order", "unknown", "broken_thermometer", "narrow",
         "unknown_dis"])
 def test_parser_rejects_bad_output(text, expected):
     print("case parser bad output", flush=True)
@@ -199,8 +211,12 @@ def test_parser_rejects_bad_output(text, expected):
 def test_law_model_known_steps():
     print("case law model", flush=True)
     assert steps_of(law([LOW] * 5)[0]) == [1, 1, 8, 8, 8]
-    counts, _ = law([LOW] * 3 + [HIGH] + [LOW] * 18)
-    assert steps_of(counts) == [1, 1, 8, -1] + [1] * 16 + [8, 8]
+    counts, _ = law([LOW] * 3 + [HIGH] * 2 + [LOW] * 18)
+    assert steps_of(counts) == [1, 1, 8, -8, -1] + [1] * 16 + [8, 8]
+    counts, discharges = law([LOW] * 8 + [HIGH] + [LOW] + [HIGH] * 20)
+    assert steps_of(counts) == [1, 1, 8, 8, 8, 8, 8, 8, -8, 1] + [-1] * 20
+    assert discharges == [False] * 25 + [True] * 5
+    assert counts[25] == 27
 
 
 def test_bad_decision_file_fails(run):
@@ -212,14 +228,25 @@ def test_bad_decision_file_fails(run):
 
 def test_start_up_pattern_does_not_recur(run):
     decisions = loop_decisions()
-    _, counts, _ = run("regulator loop", decisions)
-    assert counts == law(decisions)[0]
+    _, counts, discharges = run("regulator loop", decisions)
+    assert (counts, discharges) == law(decisions)
 
     steps = steps_of(counts)
     first_high = decisions.index(HIGH)
     for index, step in enumerate(steps):
         if step > 1:
-            assert eight_step_allowed(decisions, index), f"eight-step at decision {index}"
+            assert eight_step_allowed(decisions, index), f"eight-step up at decision {index}"
+        if step < -1:
+            assert down_eight_allowed(decisions, index), f"eight-step down at decision {index}"
+
+    # Check that start-up's eight-steps up do not come back at 10 mA before the load falls
+    recurring = [index for index in range(first_high, 160) if steps[index] > 1]
+    assert not recurring, f"eight-steps up at decisions {recurring} in regulation at 10 mA"
+
+    # Check that the discharge stays off in regulation once the overshoot has been recovered
+    settled = decisions.index(LOW, first_high)
+    discharging = [index for index in range(settled, 160) if discharges[index]]
+    assert not discharging, f"dis on at decisions {discharging} in regulation at 10 mA"
 
     # Check that the sequence holds the cases that the law must ride through
     runs = [(end, length) for end, length in low_runs(decisions) if end > first_high]
@@ -232,7 +259,8 @@ def test_start_up_pattern_does_not_recur(run):
     assert any(step == 8 for step in steps[first_high:]), "no eight-step after re-arming"
 
 
-PREFIX = [LOW] * 4
+PREFIX = [LOW] * 5
+PREFIX_STEPS = [1, 1, 8, 8, 8, -8]
 SETTLED = {
     "runs_7": [(HIGH, 7), (LOW, 7)],
     "runs_3_to_7": [(level, length) for length in range(3, 8) for level in (HIGH, LOW)],
@@ -244,6 +272,7 @@ def expand(runs):
     return [level for level, length in runs for _ in range(length)]
 
 
+# Every settled pattern begins with a high decision, which undoes the last eight-step of the prefix
 @pytest.mark.parametrize("pattern", sorted(SETTLED))
 def test_no_eight_step_with_one_wrong_decision(run, pattern):
     period = expand(SETTLED[pattern])
@@ -252,12 +281,30 @@ def test_no_eight_step_with_one_wrong_decision(run, pattern):
         flipped = period.copy()
         flipped[position] = 1 - flipped[position]
         decisions = settled + flipped + period * 2
-        _, counts, _ = run(f"{pattern} flip {position}", decisions)
-        assert counts == law(decisions)[0]
+        _, counts, discharges = run(f"{pattern} flip {position}", decisions)
+        assert (counts, discharges) == law(decisions)
         steps = steps_of(counts)
-        assert steps[:len(PREFIX)] == [1, 1, 8, 8]
-        late = steps[len(PREFIX):]
+        assert steps[:len(PREFIX_STEPS)] == PREFIX_STEPS
+        late = steps[len(PREFIX_STEPS):]
         assert all(step in (-1, 1) for step in late), f"{pattern} flip {position}: steps {late}"
+        assert not any(discharges), f"{pattern} flip {position}: dis on"
+
+
+def test_fifteen_joined_highs_step_singly(run):
+    period = expand([(HIGH, 1), (LOW, 7), (HIGH, 7), (LOW, 1), (HIGH, 7), (LOW, 7)])
+    flipped = period.copy()
+    flipped[15] = HIGH
+    start = len(PREFIX) + 2 * len(period)
+    decisions = PREFIX + period * 2 + flipped + period * 2
+    _, counts, discharges = run("runs of 7 joined into fifteen highs", decisions)
+    assert (counts, discharges) == law(decisions)
+    assert max(length for _, length in high_runs(decisions[len(PREFIX):])) == 15
+    steps = steps_of(counts)
+    assert steps[:len(PREFIX_STEPS)] == PREFIX_STEPS
+    assert steps[start + 8:start + 23] == [-1] * 15
+    assert min(counts[start + 8:start + 23]) > 0
+    assert all(step in (-1, 1) for step in steps[len(PREFIX_STEPS):])
+    assert not any(discharges)
 
 
 def test_seventeen_lows_after_flip_do_step_by_eight(run):
@@ -269,33 +316,91 @@ def test_seventeen_lows_after_flip_do_step_by_eight(run):
     _, counts, _ = run("runs of 8 joined by a flip", decisions)
     steps = steps_of(counts)
     assert counts == law(decisions)[0]
-    assert [index for index, step in enumerate(steps) if index >= len(PREFIX) and step > 1] == [start + 8]
+    late = range(len(PREFIX), len(steps))
+    assert [index for index in late if steps[index] > 1] == [start + 8]
+
+    # Check that the first high after that eight-step undoes it
+    assert [index for index in late if steps[index] < -1] == [len(PREFIX), start + 9]
 
     # Check the unflipped control without any eight-step
     decisions = PREFIX + period * 4
     _, counts, _ = run("runs of 8 unflipped", decisions)
-    assert all(step in (-1, 1) for step in steps_of(counts)[len(PREFIX):])
+    steps = steps_of(counts)
+    assert steps[:len(PREFIX_STEPS)] == PREFIX_STEPS
+    assert all(step in (-1, 1) for step in steps[len(PREFIX_STEPS):])
+
+
+def test_seventeen_highs_after_flip_step_singly(run):
+    period = expand([(HIGH, 1), (LOW, 8), (HIGH, 8), (LOW, 1), (HIGH, 8), (LOW, 8)])
+    flipped = period.copy()
+    flipped[17] = HIGH
+    start = len(PREFIX) + 2 * len(period)
+    decisions = PREFIX + period * 2 + flipped + period
+    _, counts, discharges = run("runs of 8 joined into seventeen highs", decisions)
+    steps = steps_of(counts)
+    assert (counts, discharges) == law(decisions)
+    late = range(len(PREFIX_STEPS), len(steps))
+    assert all(steps[index] in (-1, 1) for index in late)
+
+    # Turn dis on at the sixteenth high and off at the next low
+    assert steps[start + 9:start + 26] == [-1] * 17
+    assert [index for index, on in enumerate(discharges) if on] == [start + 24, start + 25]
+    assert counts[start + 24] > 0
+    assert steps[start + 26] == 1
 
 
 @pytest.mark.parametrize("release_ps", [500, 2000, 3000, 4900])
 def test_eight_steps_from_reset(run, release_ps):
     decisions = [LOW] * 9 + [HIGH] * 40 + [LOW] * 19
-    reset, counts, _ = run("eight-steps from reset", decisions, release_ps=release_ps)
+    reset, counts, discharges = run("eight-steps from reset", decisions, release_ps=release_ps)
     assert reset == (0, False)
     steps = steps_of(counts)
     assert steps[:9] == [1, 1, 8, 8, 8, 8, 8, 8, 8]
     assert counts[8] == 58
-    assert steps[9:49] == [-1] * 40
+    assert steps[9:49] == [-8] + [-1] * 39
+    assert counts[48] == 11
     assert steps[49:65] == [1] * 16
     assert steps[65:68] == [8, 8, 8]
+    assert discharges == [False] * 24 + [True] * 25 + [False] * 19
+    assert (counts, discharges) == law(decisions)
+
+
+def test_first_high_after_start_up_undoes_eight_step(run):
+    decisions = [LOW] * 6 + [HIGH] * 5 + [LOW] * 3 + [HIGH] * 3
+    _, counts, _ = run("start-up eight-steps then highs", decisions)
+    steps = steps_of(counts)
+    assert steps[:6] == [1, 1, 8, 8, 8, 8]
+    assert counts[5] == 34
+    assert steps[6:11] == [-8, -1, -1, -1, -1]
+    assert steps[11:14] == [1, 1, 1]
+    assert steps[14:17] == [-1, -1, -1]
     assert counts == law(decisions)[0]
+
+
+@pytest.mark.parametrize("length", [20, 40])
+def test_long_high_runs_step_singly(run, length):
+    decisions = [LOW] * 12 + [HIGH] + [LOW] * 2 + [HIGH] * length + [LOW] + [HIGH] * 3
+    _, counts, discharges = run(f"high run of {length}", decisions)
+    steps = steps_of(counts)
+    assert counts[11] == UNITS
+    assert steps[12:15] == [-8, 1, 1]
+    assert counts[14] == 54
+    end = 15 + length
+    assert steps[15:end] == [-1] * length
+    assert counts[end - 1] == 54 - length
+    assert steps[end:end + 4] == [1, -1, -1, -1]
+
+    # Turn dis on at the sixteenth high at a non-zero count, off at the first low
+    assert discharges == [False] * 30 + [True] * (length - 15) + [False] * 4
+    assert counts[30] == 38
+    assert (counts, discharges) == law(decisions)
 
 
 def test_eight_steps_after_sixteen_lows(run):
     decisions = [LOW] * 3 + [HIGH] + [LOW] * 15 + [HIGH] + [LOW] * 18
     _, counts, _ = run("re-arm after sixteen lows", decisions)
     steps = steps_of(counts)
-    assert steps[:4] == [1, 1, 8, -1]
+    assert steps[:4] == [1, 1, 8, -8]
     assert steps[4:19] == [1] * 15
     assert steps[19] == -1
     assert steps[20:36] == [1] * 16
@@ -305,11 +410,19 @@ def test_eight_steps_after_sixteen_lows(run):
 
 def test_saturation(run):
     decisions = [LOW] * 20 + [HIGH] * 70 + [LOW] * 70 + [HIGH] * 3
-    _, counts, _ = run("saturation", decisions)
-    assert counts == law(decisions)[0]
+    _, counts, discharges = run("saturation", decisions)
+    assert (counts, discharges) == law(decisions)
+    assert counts[8:10] == [58, UNITS]
     assert counts[9:20] == [UNITS] * 11
-    assert counts[79:90] == [0] * 11
-    assert counts[159] == UNITS and counts[-1] == UNITS - 3
+
+    # Undo the clipped eight-step, then step singly down to zero and hold there
+    assert counts[20] == UNITS - 8
+    assert steps_of(counts)[21:73] == [-1] * 52
+    assert counts[72:90] == [0] * 18
+    assert discharges == [False] * 35 + [True] * 55 + [False] * 73
+    assert counts[105:112] == [16, 24, 32, 40, 48, 56, UNITS]
+    assert counts[111:160] == [UNITS] * 49
+    assert counts[160:] == [UNITS - 8, UNITS - 9, UNITS - 10]
     assert min(counts) == 0 and max(counts) == UNITS
 
 
@@ -322,19 +435,26 @@ def test_discharge(run):
     assert (counts[20], discharges[20]) == (1, False)
     assert (counts[21], discharges[21]) == (0, False)
 
-    # Count only the highs taken at zero count
-    decisions = [LOW] * 4 + [HIGH] * 18 + [HIGH] * 16 + [LOW]
-    _, counts, discharges = run("discharge after the count empties", decisions)
-    assert counts[21] == 0 and counts[20] == 1
-    assert not any(discharges[:37])
-    assert discharges[37]
-    assert not discharges[38] and counts[38] == 1
+    # Count the highs at any count
+    decisions = [LOW] * 6 + [HIGH] * 16 + [LOW]
+    _, counts, discharges = run("discharge at a non-zero count", decisions)
+    assert counts[5] == 34 and counts[6] == 26
+    assert discharges == [False] * 21 + [True, False]
+    assert counts[21:23] == [11, 12]
+    assert (counts, discharges) == law(decisions)
+
+    # Keep dis off for fifteen highs
+    decisions = [LOW] * 6 + [HIGH] * 15 + [LOW]
+    _, counts, discharges = run("fifteen highs without discharge", decisions)
+    assert not any(discharges)
+    assert (counts, discharges) == law(decisions)
 
     # Restart the run after a low decision
     decisions = [HIGH] * 10 + [LOW, HIGH] + [HIGH] * 15 + [HIGH]
     _, counts, discharges = run("discharge run broken by a low", decisions)
-    assert not any(discharges[:27])
-    assert discharges[27]
+    assert counts[10:12] == [1, 0]
+    assert not any(discharges[:26])
+    assert discharges[26:] == [True, True]
     assert (counts, discharges) == law(decisions)
 
 
@@ -347,24 +467,30 @@ def random_decisions(seed, length=300):
     return decisions[:length]
 
 
-@pytest.mark.parametrize("apply_ps", [0, 2, 2499, 2500, 2501, 4998])
+@pytest.mark.parametrize("apply_ps", [0, 2, 2300, 2499, 2500, 2501, 4998, 5002, 7499])
 def test_decision_at_clock_edges(run, apply_ps):
     decisions = [LOW] * 5 + random_decisions(apply_ps)
     _, counts, _ = run("decision near a clock edge", decisions, apply_ps=apply_ps)
     steps = steps_of(counts)
+    previous = [0] + counts[:-1]
     for index, step in enumerate(steps):
-        assert step in (-1, 0, 1, 8) or (step > 1 and counts[index] == UNITS), (index, step)
+        clipped = (step > 1 and counts[index] == UNITS) or (step < -1 and counts[index] == 0)
+        assert step in (-8, -1, 0, 1, 8) or clipped, (index, step)
+        assert step != 0 or previous[index] in (0, UNITS), (index, step)
 
-    # Check the latency: a decision after the falling edge is taken one cycle later
-    if apply_ps < PERIOD_PS // 2:
+    # Check the latency: a decision is taken at the next rising edge, whatever the falling edge between
+    if apply_ps < PERIOD_PS:
         assert counts == law(decisions)[0]
-    elif apply_ps > PERIOD_PS // 2:
+    else:
         assert counts == law([HIGH] + decisions[:-1])[0]
 
 
-@pytest.mark.parametrize("release_ps", [0, 1000, 2499, 2501, 4999])
+RELEASES = sorted(set(range(0, PERIOD_PS, 250)) | {1, 2499, 2501, 4999})
+
+
+@pytest.mark.parametrize("release_ps", RELEASES)
 def test_no_unknown_after_reset(run, release_ps):
-    decisions = random_decisions(release_ps, 100)
+    decisions = [LOW] * 4 + random_decisions(release_ps, 100)
     reset, counts, discharges = run("unknown outputs", decisions, release_ps=release_ps)
     assert reset == (0, False)
     assert (counts, discharges) == law(decisions)
