@@ -47,6 +47,9 @@ module calstep_ctrl (
     // Step the thermometer count
     // Every register below updates on the falling edge, half a cycle after
     // the capture, so the pass units move while the comparator precharges.
+    // The first high decision after an eight-step takes back sixteen units,
+    // the two eight-steps that the loop applies between the sample that sees
+    // VOUT cross and the step that answers it.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             en <= '0;
@@ -56,7 +59,7 @@ module calstep_ctrl (
             else if (low)
                 en <= {en[58:0], 1'b1};
             else if (stepped_eight)
-                en <= {8'h00, en[59:8]};
+                en <= {16'h0000, en[59:16]};
             else
                 en <= {1'b0, en[59:1]};
         end
@@ -66,7 +69,7 @@ module calstep_ctrl (
     // The sixteenth low decision of a run arms, so only the seventeenth
     // and later ones step by eight after a disarm. An eight-step clipped at
     // 60 still marks stepped_eight, so the first high after it steps down by
-    // eight as well.
+    // sixteen as well.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             low_run       <= '0;

@@ -44,7 +44,7 @@ def law(decisions):
             if high_run == RUN_LIMIT - 1:
                 dis = True
             high_run = min(RUN_LIMIT, high_run + 1)
-            count = max(0, count - (8 if stepped_eight else 1))
+            count = max(0, count - (16 if stepped_eight else 1))
             low_run, armed, stepped_eight = 0, False, False
         counts.append(count)
         discharges.append(dis)
@@ -212,11 +212,11 @@ def test_law_model_known_steps():
     print("case law model", flush=True)
     assert steps_of(law([LOW] * 5)[0]) == [1, 1, 8, 8, 8]
     counts, _ = law([LOW] * 3 + [HIGH] * 2 + [LOW] * 18)
-    assert steps_of(counts) == [1, 1, 8, -8, -1] + [1] * 16 + [8, 8]
+    assert steps_of(counts) == [1, 1, 8, -10, 0] + [1] * 16 + [8, 8]
     counts, discharges = law([LOW] * 8 + [HIGH] + [LOW] + [HIGH] * 20)
-    assert steps_of(counts) == [1, 1, 8, 8, 8, 8, 8, 8, -8, 1] + [-1] * 20
+    assert steps_of(counts) == [1, 1, 8, 8, 8, 8, 8, 8, -16, 1] + [-1] * 20
     assert discharges == [False] * 25 + [True] * 5
-    assert counts[25] == 27
+    assert counts[25] == 19
 
 
 def test_bad_decision_file_fails(run):
@@ -260,7 +260,7 @@ def test_start_up_pattern_does_not_recur(run):
 
 
 PREFIX = [LOW] * 5
-PREFIX_STEPS = [1, 1, 8, 8, 8, -8]
+PREFIX_STEPS = [1, 1, 8, 8, 8, -16]
 SETTLED = {
     "runs_7": [(HIGH, 7), (LOW, 7)],
     "runs_3_to_7": [(level, length) for length in range(3, 8) for level in (HIGH, LOW)],
@@ -272,7 +272,7 @@ def expand(runs):
     return [level for level, length in runs for _ in range(length)]
 
 
-# Every settled pattern begins with a high decision, which undoes the last eight-step of the prefix
+# Every settled pattern begins with a high decision, which takes back the last two eight-steps of the prefix
 @pytest.mark.parametrize("pattern", sorted(SETTLED))
 def test_no_eight_step_with_one_wrong_decision(run, pattern):
     period = expand(SETTLED[pattern])
@@ -319,7 +319,7 @@ def test_seventeen_lows_after_flip_do_step_by_eight(run):
     late = range(len(PREFIX), len(steps))
     assert [index for index in late if steps[index] > 1] == [start + 8]
 
-    # Check that the first high after that eight-step undoes it
+    # Check that the first high after that eight-step takes back sixteen units
     assert [index for index in late if steps[index] < -1] == [len(PREFIX), start + 9]
 
     # Check the unflipped control without any eight-step
@@ -357,21 +357,21 @@ def test_eight_steps_from_reset(run, release_ps):
     steps = steps_of(counts)
     assert steps[:9] == [1, 1, 8, 8, 8, 8, 8, 8, 8]
     assert counts[8] == 58
-    assert steps[9:49] == [-8] + [-1] * 39
-    assert counts[48] == 11
+    assert steps[9:49] == [-16] + [-1] * 39
+    assert counts[48] == 3
     assert steps[49:65] == [1] * 16
     assert steps[65:68] == [8, 8, 8]
     assert discharges == [False] * 24 + [True] * 25 + [False] * 19
     assert (counts, discharges) == law(decisions)
 
 
-def test_first_high_after_start_up_undoes_eight_step(run):
+def test_first_high_after_start_up_takes_back_sixteen(run):
     decisions = [LOW] * 6 + [HIGH] * 5 + [LOW] * 3 + [HIGH] * 3
     _, counts, _ = run("start-up eight-steps then highs", decisions)
     steps = steps_of(counts)
     assert steps[:6] == [1, 1, 8, 8, 8, 8]
     assert counts[5] == 34
-    assert steps[6:11] == [-8, -1, -1, -1, -1]
+    assert steps[6:11] == [-16, -1, -1, -1, -1]
     assert steps[11:14] == [1, 1, 1]
     assert steps[14:17] == [-1, -1, -1]
     assert counts == law(decisions)[0]
@@ -383,16 +383,16 @@ def test_long_high_runs_step_singly(run, length):
     _, counts, discharges = run(f"high run of {length}", decisions)
     steps = steps_of(counts)
     assert counts[11] == UNITS
-    assert steps[12:15] == [-8, 1, 1]
-    assert counts[14] == 54
+    assert steps[12:15] == [-16, 1, 1]
+    assert counts[14] == 46
     end = 15 + length
     assert steps[15:end] == [-1] * length
-    assert counts[end - 1] == 54 - length
+    assert counts[end - 1] == 46 - length
     assert steps[end:end + 4] == [1, -1, -1, -1]
 
     # Turn dis on at the sixteenth high at a non-zero count, off at the first low
     assert discharges == [False] * 30 + [True] * (length - 15) + [False] * 4
-    assert counts[30] == 38
+    assert counts[30] == 30
     assert (counts, discharges) == law(decisions)
 
 
@@ -400,7 +400,7 @@ def test_eight_steps_after_sixteen_lows(run):
     decisions = [LOW] * 3 + [HIGH] + [LOW] * 15 + [HIGH] + [LOW] * 18
     _, counts, _ = run("re-arm after sixteen lows", decisions)
     steps = steps_of(counts)
-    assert steps[:4] == [1, 1, 8, -8]
+    assert steps[:4] == [1, 1, 8, -10]
     assert steps[4:19] == [1] * 15
     assert steps[19] == -1
     assert steps[20:36] == [1] * 16
@@ -415,14 +415,14 @@ def test_saturation(run):
     assert counts[8:10] == [58, UNITS]
     assert counts[9:20] == [UNITS] * 11
 
-    # Undo the clipped eight-step, then step singly down to zero and hold there
-    assert counts[20] == UNITS - 8
-    assert steps_of(counts)[21:73] == [-1] * 52
-    assert counts[72:90] == [0] * 18
+    # Take back sixteen after the clipped eight-step, then step singly down to zero and hold there
+    assert counts[20] == UNITS - 16
+    assert steps_of(counts)[21:65] == [-1] * 44
+    assert counts[64:90] == [0] * 26
     assert discharges == [False] * 35 + [True] * 55 + [False] * 73
     assert counts[105:112] == [16, 24, 32, 40, 48, 56, UNITS]
     assert counts[111:160] == [UNITS] * 49
-    assert counts[160:] == [UNITS - 8, UNITS - 9, UNITS - 10]
+    assert counts[160:] == [UNITS - 16, UNITS - 17, UNITS - 18]
     assert min(counts) == 0 and max(counts) == UNITS
 
 
@@ -438,9 +438,9 @@ def test_discharge(run):
     # Count the highs at any count
     decisions = [LOW] * 6 + [HIGH] * 16 + [LOW]
     _, counts, discharges = run("discharge at a non-zero count", decisions)
-    assert counts[5] == 34 and counts[6] == 26
+    assert counts[5] == 34 and counts[6] == 18
     assert discharges == [False] * 21 + [True, False]
-    assert counts[21:23] == [11, 12]
+    assert counts[21:23] == [3, 4]
     assert (counts, discharges) == law(decisions)
 
     # Keep dis off for fifteen highs
@@ -475,7 +475,7 @@ def test_decision_at_clock_edges(run, apply_ps):
     previous = [0] + counts[:-1]
     for index, step in enumerate(steps):
         clipped = (step > 1 and counts[index] == UNITS) or (step < -1 and counts[index] == 0)
-        assert step in (-8, -1, 0, 1, 8) or clipped, (index, step)
+        assert step in (-16, -1, 0, 1, 8) or clipped, (index, step)
         assert step != 0 or previous[index] in (0, UNITS), (index, step)
 
     # Check the latency: a decision is taken at the next rising edge, whatever the falling edge between
