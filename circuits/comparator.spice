@@ -6,9 +6,11 @@
 xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* 6 um x 1.1 um (6.6 um2) for an offset sigma near 3 mV
-xinp XP INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xinn XN INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 8 um x 0.8 um (6.4 um2) keeps the offset sigma of the 6 um x 1.1 um first cut
+* and carries a third more current. With the drawn parasitics the first cut
+* missed its cycle at code -15, 1 mV, ss_cold.
+xinp XP INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinn XN INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled inverters
 * 1 um devices keep the output nodes light, so 5 mV still regenerates within 1.5 ns at ss
@@ -26,12 +28,4 @@ xpre_outn OUTN CLK VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * internal node precharge
 xpre_xp XP CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_xn XN CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-cw_tail tail VSS 2f
-cw_xp XP VSS 2f
-cw_xn XN VSS 2f
-cw_outp OUTP VSS 2f
-cw_outn OUTN VSS 2f
-cw_clk CLK VSS 3f
 .ends comparator

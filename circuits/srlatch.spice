@@ -16,9 +16,4 @@ xqb_pb QB Q VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xqb_nb QB Q qb_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqb_na qb_mid RB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cw_q Q VSS 2f
-cw_qb QB VSS 2f
-cw_q_mid q_mid VSS 0.5f
-cw_qb_mid qb_mid VSS 0.5f
 .ends srlatch

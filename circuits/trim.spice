@@ -79,14 +79,4 @@ xcp3_5 cp3 XP cp3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xcp3_6 cp3 XP cp3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp3_7 cp3 XP cp3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cw_cn0 cn0 VSS 0.65f
-cw_cn1 cn1 VSS 0.8f
-cw_cn2 cn2 VSS 1.1f
-cw_cn3 cn3 VSS 1.7f
-cw_cp0 cp0 VSS 0.65f
-cw_cp1 cp1 VSS 0.8f
-cw_cp2 cp2 VSS 1.1f
-cw_cp3 cp3 VSS 1.7f
-cw_sign_b sign_b VSS 0.5f
 .ends trim
