@@ -15,6 +15,7 @@ module calstep_ctrl (
     logic       dec_valid;
     logic       armed;
     logic       stepped_eight;
+    logic       dis_q;
     logic [4:0] low_run;
     logic [4:0] high_run;
 
@@ -49,12 +50,19 @@ module calstep_ctrl (
     // the capture, so the pass units move while the comparator precharges.
     // The first high decision after an eight-step takes back sixteen units,
     // the two eight-steps that the loop applies between the sample that sees
-    // VOUT cross and the step that answers it.
+    // VOUT cross and the step that answers it. A low decision sampled while
+    // the sink was on adds no unit: the sink alone pulled VOUT down, the first
+    // such decision turns it off, and a unit added then would stay on for
+    // several cycles after the proportional units have lifted VOUT. The sink
+    // follows dis half a cycle before the next sample, so the sample after
+    // the one that turns it off was taken with it still on (dis_q).
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             en <= '0;
         else if (dec_valid) begin
-            if (low && eight_up)
+            if (low && (dis || dis_q))
+                en <= en;
+            else if (low && eight_up)
                 en <= {en[51:0], 8'hff};
             else if (low)
                 en <= {en[58:0], 1'b1};
@@ -96,7 +104,9 @@ module calstep_ctrl (
         if (!rst_n) begin
             high_run <= '0;
             dis      <= 1'b0;
+            dis_q    <= 1'b0;
         end else if (dec_valid) begin
+            dis_q <= dis;
             if (low) begin
                 high_run <= '0;
                 dis      <= 1'b0;

@@ -33,8 +33,11 @@ def law(decisions):
     counts, discharges = [], []
     for decision in decisions:
         if decision == LOW:
-            eight = armed and low_run >= 2
-            count = min(UNITS, count + (8 if eight else 1))
+            # Hold the count for a decision sampled with the sink on
+            sunk = dis or (len(discharges) > 1 and discharges[-2])
+            eight = armed and low_run >= 2 and not sunk
+            if not sunk:
+                count = min(UNITS, count + (8 if eight else 1))
             low_run = min(RUN_LIMIT, low_run + 1)
             if low_run == RUN_LIMIT:
                 armed = True
@@ -86,6 +89,11 @@ def parse(text, expected):
     if lines[-1] != ["done", str(expected)]:
         raise OutputError(f"bad last line {lines[-1]}")
     return reset, counts, discharges
+
+
+def sunk(discharges, index):
+    """Whether decision index was sampled with the sink on."""
+    return any(discharges[earlier] for earlier in (index - 1, index - 2) if earlier >= 0)
 
 
 def steps_of(counts):
@@ -255,7 +263,8 @@ def test_start_up_pattern_does_not_recur(run):
     for end, length in runs:
         start = end - length + 1
         for index in range(start, start + min(length, RUN_LIMIT)):
-            assert steps[index] == 1 or counts[index] == UNITS, f"step {steps[index]} at decision {index}"
+            expected = 0 if sunk(discharges, index) else 1
+            assert steps[index] == expected or counts[index] == UNITS, f"step {steps[index]} at decision {index}"
     assert any(step == 8 for step in steps[first_high:]), "no eight-step after re-arming"
 
 
@@ -340,13 +349,13 @@ def test_seventeen_highs_after_flip_step_singly(run):
     steps = steps_of(counts)
     assert (counts, discharges) == law(decisions)
     late = range(len(PREFIX_STEPS), len(steps))
-    assert all(steps[index] in (-1, 1) for index in late)
+    assert all(steps[index] in (-1, 1) or sunk(discharges, index) or counts[index] == 0 for index in late)
 
     # Turn dis on at the sixteenth high and off at the next low
     assert steps[start + 9:start + 26] == [-1] * 17
     assert [index for index, on in enumerate(discharges) if on] == [start + 24, start + 25]
     assert counts[start + 24] > 0
-    assert steps[start + 26] == 1
+    assert steps[start + 26:start + 29] == [0, 0, 1]
 
 
 @pytest.mark.parametrize("release_ps", [500, 2000, 3000, 4900])
@@ -359,7 +368,7 @@ def test_eight_steps_from_reset(run, release_ps):
     assert counts[8] == 58
     assert steps[9:49] == [-16] + [-1] * 39
     assert counts[48] == 3
-    assert steps[49:65] == [1] * 16
+    assert steps[49:65] == [0, 0] + [1] * 14
     assert steps[65:68] == [8, 8, 8]
     assert discharges == [False] * 24 + [True] * 25 + [False] * 19
     assert (counts, discharges) == law(decisions)
@@ -388,7 +397,7 @@ def test_long_high_runs_step_singly(run, length):
     end = 15 + length
     assert steps[15:end] == [-1] * length
     assert counts[end - 1] == 46 - length
-    assert steps[end:end + 4] == [1, -1, -1, -1]
+    assert steps[end:end + 4] == [0, -1, -1, -1]
 
     # Turn dis on at the sixteenth high at a non-zero count, off at the first low
     assert discharges == [False] * 30 + [True] * (length - 15) + [False] * 4
@@ -420,7 +429,8 @@ def test_saturation(run):
     assert steps_of(counts)[21:65] == [-1] * 44
     assert counts[64:90] == [0] * 26
     assert discharges == [False] * 35 + [True] * 55 + [False] * 73
-    assert counts[105:112] == [16, 24, 32, 40, 48, 56, UNITS]
+    assert counts[90:92] == [0, 0]
+    assert counts[105:112] == [14, 22, 30, 38, 46, 54, UNITS]
     assert counts[111:160] == [UNITS] * 49
     assert counts[160:] == [UNITS - 16, UNITS - 17, UNITS - 18]
     assert min(counts) == 0 and max(counts) == UNITS
@@ -432,7 +442,7 @@ def test_discharge(run):
     _, counts, discharges = run("discharge from reset", decisions)
     assert counts[:20] == [0] * 20
     assert discharges[:20] == [False] * 15 + [True] * 5
-    assert (counts[20], discharges[20]) == (1, False)
+    assert (counts[20], discharges[20]) == (0, False)
     assert (counts[21], discharges[21]) == (0, False)
 
     # Count the highs at any count
@@ -440,7 +450,7 @@ def test_discharge(run):
     _, counts, discharges = run("discharge at a non-zero count", decisions)
     assert counts[5] == 34 and counts[6] == 18
     assert discharges == [False] * 21 + [True, False]
-    assert counts[21:23] == [3, 4]
+    assert counts[21:23] == [3, 3]
     assert (counts, discharges) == law(decisions)
 
     # Keep dis off for fifteen highs
@@ -494,3 +504,16 @@ def test_no_unknown_after_reset(run, release_ps):
     reset, counts, discharges = run("unknown outputs", decisions, release_ps=release_ps)
     assert reset == (0, False)
     assert (counts, discharges) == law(decisions)
+
+
+def test_lows_sampled_with_sink_on_add_no_unit(run):
+    decisions = [LOW] * 4 + [HIGH] * 20 + [LOW] * 3 + [HIGH] * 2
+    _, counts, discharges = run("lows after the sink", decisions)
+    assert (counts, discharges) == law(decisions)
+    assert [index for index, on in enumerate(discharges) if on] == list(range(19, 24))
+    steps = steps_of(counts)
+
+    # Hold the count for the low that turns the sink off and for the one sampled before it went off
+    assert steps[24:27] == [0, 0, 1]
+    assert steps[27:29] == [-1, 0]
+    assert counts[26] == 1
