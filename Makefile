@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 VLIB := build/rtl/calstep_ctrl.so
 VLDIR := build/rtl/verilator
 
-.PHONY: all rtl netlists layout typical corners strike test clean
+.PHONY: all rtl netlists layout typical corners trim strike test clean
 
 all: rtl
 
@@ -43,6 +43,15 @@ typical: rtl
 # Every bench at every corner with the mismatch set
 corners: rtl
 	$(SIGNOFF) run $(CONFIG)
+
+# Trim search of one mismatch sample at 5 mA, 27 C, 1.8 V and typical
+# signoff draws two samples for a seed, and the first of them is reported.
+SEED ?= 7
+trim: rtl layout
+	$(SIGNOFF) sim benches/trim.toml trim --corner tt --samples 2 --seed $(SEED) --out build/trim
+	@sample=$$(ls -d build/trim/spec/trim/tt_sample_* | sort | head -n 1); \
+	echo "sample $$(basename $$sample), seed $$(sed -n 's/^.option seed=\([0-9]*\).*/\1/p' $$sample/run.sp)"; \
+	grep -E '^(trim_code|trim_error_before_mv|trim_error_after_mv) = ' $$sample/run.log
 
 # Strike phase sweep at each corner
 strike:

@@ -9,8 +9,8 @@
 vin VIN 0 {vdd}
 btemp temp_probe 0 v=temper
 
-* clock, 200 MHz through kit buffers
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+* clock, 200 MHz through kit buffers, first rise at 0.25 ns
+vclk clk_src 0 pulse(0 {vdd} 0.1n 100p 100p 2.4n 5n)
 xclk1 clk_src 0 0 VIN VIN clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b 0 0 VIN VIN CLK sky130_fd_sc_hd__inv_4
 
@@ -48,46 +48,63 @@ cw_outp OUTP 0 3f
 cw_outn OUTN 0 3f
 
 * The trip point is the VFB - VREFI at which DEC changes, DEC = 1 below it.
-* Each trial starts from the operating point and reads DEC after the second
-* evaluation. Jobs: 1 untrimmed at 27 C and 1.8 V, then the code search and
-* 2, 3 the two codes beside the flip, 4 the held code at the corner, 5 code 0
-* at the corner. Control state lives in the const plot because every analysis
-* opens a plot of its own.
+* Each trial starts from the operating point and reads DEC 0.6 ns after the
+* second evaluation. The first decision's kickback is still on the inputs then,
+* as it is in the loop, and a read after the first evaluation moved trip points
+* by up to 0.2 mV. A 100 ps step limit moves them by at most 0.08 mV from those
+* at 20 ps. Stages: 1 code 0 at 27 C and 1.8 V, 2 the code search, 3 and 4 the
+* codes below and above the flip, 5 code 0 and 6 the held code at the corner.
+* Control state lives in the const plot because every analysis opens a plot of
+* its own.
 .control
 set noaskquit
 save dec vin vfb vout vrefi temp_probe
 
-* capture the corner supply and temperature
+* capture the corner supply, temperature and divider ratio
 op
 let temp_now = v(temp_probe)
 let vdd_now = v(vin)
+let ratio_now = v(vfb)/v(vout)
+let vrefi_now = v(vrefi)
+let same_now = (abs(temp_now - 27) lt 0.01) and (abs(vdd_now - 1.8) lt 1e-4)
 set corner_temp = $&temp_now
 set corner_vdd = $&vdd_now
+set corner_ratio = $&ratio_now
+set corner_vrefi = $&vrefi_now
+set same_corner = $&same_now
 echo corner supply $corner_vdd V, temperature $corner_temp C
 setplot const
 destroy all
 
-let span = 0.05
-let steps = 11
-let trip = vector(6)*0
+* A code beside the flip trips within one code step of zero, and the corner
+* moves a trip point by a few millivolts, so those spans are narrow. At 27 C and
+* 1.8 V the corner stages would repeat stages 1 and 3 or 4, which stand in.
+let resolution = 0.2m
+let wide_span = 25.6m
+let side_span = 3.2m
+let corner_span = 6.4m
+let trip = vector(7)*0
+let void = 0
+let dec_zero = 0
 let code = 0
 let held = 0
+let held_trip = 0
 let code_low = 0
 let code_high = 0
 let vdd_now = 1.8
-let job = 1
+let stage = 1
 
-while job le 5
+while stage le 6
 
-  * set temperature and supply
-  if job = 1
+  * go to 27 C and 1.8 V, then back to the corner
+  if stage = 1
     alterparam vdd=1.8
     reset
     option temp=27
     setplot const
     let vdd_now = 1.8
   end
-  if job = 4
+  if (stage eq 5) and ($same_corner eq 0)
     alterparam vdd=$corner_vdd
     reset
     option temp=$corner_temp
@@ -95,143 +112,185 @@ while job le 5
     let vdd_now = $corner_vdd
   end
 
-  * divider ratio at this temperature
-  op
-  let ratio_now = v(vfb)/v(vout)
-  let vrefi_now = v(vrefi)
-  set ratio = $&ratio_now
-  set vrefi = $&vrefi_now
-  setplot const
-  destroy all
+  * divider ratio at 27 C, the corner's is known
+  if stage = 1
+    op
+    let ratio_now = v(vfb)/v(vout)
+    let vrefi_now = v(vrefi)
+    set ratio = $&ratio_now
+    set vrefi = $&vrefi_now
+    setplot const
+    destroy all
+  end
+  if stage = 5
+    set ratio = $corner_ratio
+    set vrefi = $corner_vrefi
+  end
 
-  * binary search of the code, smallest code with DEC = 1 at zero input
-  if job = 2
+  * span of this stage, an end that no trial moves is open
+  let run = 1
+  let by_code = 0
+  let open_low = 1
+  let open_high = 1
+  if stage = 1
+    let code = 0
+    let low = -wide_span
+    let high = wide_span
+  end
+  if stage = 2
+    let by_code = 1
     let low = -16
     let high = 16
-    while high - low gt 1
-      let code = floor((low + high)/2)
-      let mag = abs(code)
-      let b3 = floor(mag/8)
-      let b2 = floor((mag - 8*b3)/4)
-      let b1 = floor((mag - 8*b3 - 4*b2)/2)
-      let b0 = mag - 8*b3 - 4*b2 - 2*b1
-      let neg = code lt 0
-      alter vt4 dc = vdd_now*neg
-      alter vt3 dc = vdd_now*b3
-      alter vt2 dc = vdd_now*b2
-      alter vt1 dc = vdd_now*b1
-      alter vt0 dc = vdd_now*b0
-      let vset = $vrefi/$ratio
-      alter vout dc = vset
-      tran 20p 10.9n
+  end
+  if stage = 3
+    let run = (code_low ge -15)
+    let code = code_low
+    let low = -side_span
+    let high = 0
+    let open_high = 0
+  end
+  if stage = 4
+    let run = (code_high le 15)
+    let code = code_high
+    let low = 0
+    let high = side_span
+    let open_low = 0
+    if code_low ge -15
+      let high = -2*trip[3]
+      let open_high = 0
+    end
+  end
+  if stage = 5
+    let run = 1 - $same_corner
+    let code = 0
+    let low = trip[1] - corner_span
+    let high = trip[1] + corner_span
+  end
+  if stage = 6
+    let run = 1 - $same_corner
+    let code = held
+    let low = trip[5] + held_trip - trip[1] - corner_span
+    let high = trip[5] + held_trip - trip[1] + corner_span
+  end
+  let span_low = low
+  let span_high = high
+  let more = run
+  let first = 1
+
+  * bisect the input, or the code at zero input
+  while more
+
+    * set the code and VFB of this trial
+    let mid = (low + high)/2
+    if by_code
+      let code = floor(mid)
+      let mid = 0
+    end
+    let mag = abs(code)
+    let b3 = floor(mag/8)
+    let b2 = floor((mag - 8*b3)/4)
+    let b1 = floor((mag - 8*b3 - 4*b2)/2)
+    let b0 = mag - 8*b3 - 4*b2 - 2*b1
+    let neg = code lt 0
+    alter vt4 dc = vdd_now*neg
+    alter vt3 dc = vdd_now*b3
+    alter vt2 dc = vdd_now*b2
+    alter vt1 dc = vdd_now*b1
+    alter vt0 dc = vdd_now*b0
+    let vset = ($vrefi + mid)/$ratio
+    alter vout dc = vset
+
+    * read DEC after two cycles, code 0 at zero input is known from stage 1
+    if by_code and (code eq 0)
+      let q = dec_zero
+    else
+      tran 20p 8.3n 0 100p
       let last = length(v(dec)) - 1
-      let q = v(dec)[last] gt vdd_now/2
-      set qs = $&q
+      let q_now = v(dec)[last] gt vdd_now/2
+      set q_set = $&q_now
       setplot const
       destroy all
-      if $qs = 1
+      let q = $q_set
+    end
+    if (stage eq 1) and first
+      let dec_zero = q
+    end
+
+    * keep the half that holds the flip
+    if by_code
+      if q
         let high = code
       else
         let low = code
       end
-    end
-    let code_high = high
-    let code_low = high - 1
-    if code_high gt 15
-      let code_high = 15
-    end
-    if code_low lt -15
-      let code_low = -15
-    end
-    let code = code_low
-  end
-
-  * code for this job
-  if job = 1
-    let code = 0
-  end
-  if job = 3
-    let code = code_high
-  end
-  if job = 4
-    let code = held
-  end
-  if job = 5
-    let code = 0
-  end
-  let mag = abs(code)
-  let b3 = floor(mag/8)
-  let b2 = floor((mag - 8*b3)/4)
-  let b1 = floor((mag - 8*b3 - 4*b2)/2)
-  let b0 = mag - 8*b3 - 4*b2 - 2*b1
-  let neg = code lt 0
-  alter vt4 dc = vdd_now*neg
-  alter vt3 dc = vdd_now*b3
-  alter vt2 dc = vdd_now*b2
-  alter vt1 dc = vdd_now*b1
-  alter vt0 dc = vdd_now*b0
-
-  * bisect the trip point between -span and +span
-  let low = -span
-  let high = span
-  let k = 0
-  while k lt steps
-    let mid = (low + high)/2
-    let vset = ($vrefi + mid)/$ratio
-    alter vout dc = vset
-    tran 20p 10.9n
-    let last = length(v(dec)) - 1
-    let q = v(dec)[last] gt vdd_now/2
-    set qs = $&q
-    setplot const
-    destroy all
-    if $qs = 1
-      let low = mid
+      let more = (high - low gt 1)
     else
-      let high = mid
+      if q
+        let low = mid
+      else
+        let high = mid
+      end
+      let more = (high - low gt resolution*1.001)
     end
-    let k = k + 1
-  end
-  let trip[job] = (low + high)/2
-  if low le -span*0.999
-    let trip[job] = 1
-  end
-  if high ge span*0.999
-    let trip[job] = 1
-  end
-  let trip_now = trip[job]*1000
-  echo job $&job code $&code trip $&trip_now mV
 
-  * hold the better of the two codes beside the flip
-  if job = 3
+    * The first trial above the flip is at minus the lower trip point, and
+    * DEC high there holds the lower code without a search.
+    if (stage eq 4) and first and (code_low ge -15) and q
+      let more = 0
+      let run = 0
+    end
+    let first = 0
+  end
+
+  * code pair from the search, or the trip point of the stage
+  if stage = 2
+    let code_low = high - 1
+    let code_high = high
+    echo code search: DEC changes between codes $&code_low and $&code_high
+  end
+  if (stage ne 2) and run
+    let trip[stage] = (low + high)/2
+    if (open_low and (low lt span_low + resolution/4)) or (open_high and (high gt span_high - resolution/4))
+      let void = 1
+    end
+    let trip_now = trip[stage]*1000
+    echo stage $&stage code $&code trip $&trip_now mV
+  end
+  if (stage eq 4) and (run eq 0) and (code_high le 15)
+    echo stage 4 code $&code not searched as DEC is high at minus the lower trip
+  end
+
+  * hold the code whose trip point lies nearer zero
+  if stage = 4
     let held = code_low
-    if abs(trip[3]) lt abs(trip[2])
+    let held_trip = trip[3]
+    if run
       let held = code_high
+      let held_trip = trip[4]
     end
   end
-
-  let job = job + 1
+  if (stage eq 6) and $same_corner
+    let trip[5] = trip[1]
+    let trip[6] = held_trip
+  end
+  let stage = stage + 1
 end
 
-* report, a trip point outside the search span voids its figure
-let in_range = (abs(trip[1]) lt span) and (abs(trip[2]) lt span) and (abs(trip[3]) lt span) and (abs(trip[4]) lt span) and (abs(trip[5]) lt span)
-if in_range
+* report, a trip point outside its span voids every figure
+if void
+  echo trip point outside the search span, no figures
+else
   let untrimmed_mv = trip[1]*1000
-  let trimmed_mv = abs(trip[4])*1000
-  let correction_mv = (trip[4] - trip[5])*1000
-  let held_trip_mv = trip[2]*1000
-  if held = code_high
-    let held_trip_mv = trip[3]*1000
-  end
-  let correction_27_mv = held_trip_mv - untrimmed_mv
+  let trimmed_mv = abs(trip[6])*1000
+  let correction_mv = (trip[6] - trip[5])*1000
+  let correction_27_mv = (held_trip - trip[1])*1000
+  let residual_27_mv = held_trip*1000
   echo untrimmed_mv = $&untrimmed_mv
   echo code = $&held
   echo trimmed_mv = $&trimmed_mv
   echo correction_mv = $&correction_mv
   echo correction_27_mv = $&correction_27_mv
-  echo residual_27_mv = $&held_trip_mv
-else
-  echo trip point outside the search span, no figures
+  echo residual_27_mv = $&residual_27_mv
 end
 .endc
 .end

@@ -13,10 +13,12 @@ vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 xclk1 clk_src 0 0 VIN VIN clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b 0 0 VIN VIN CLK sky130_fd_sc_hd__inv_4
 
-* reference through its 1 kOhm source, output 5 mV low at VFB
+* reference through its 1 kOhm source
 vref vref_src 0 0.7
 rref vref_src VREF 1k
-vout VOUT 0 1.39
+
+* output 5 mV low at VFB for the first sweep, 5 mV high for the second
+vout VOUT 0 pwl(0 1.39 604n 1.39 605n 1.41)
 
 * trim code 0 through 1 kOhm pad drivers
 vt4 t4_src 0 0
@@ -46,67 +48,115 @@ cw_dec DEC 0 20f
 cw_outp OUTP 0 3f
 cw_outn OUTN 0 3f
 
-* strikes on OUTP, which stays high while VOUT is low
+* strike timing
 * Strike k lands (k + 0.5) x 62.5 ps ahead of the rising CLK edge of cycle
 * 3k + 2, which leaves two clean cycles after it. That edge is taken as 1.15 ns
 * after the source edge, within 30 ps of the buffered edge at every corner.
 * Equal delays on both edges of an EXP source give 0.526 mA x (exp(-t/100p) -
-* exp(-t/5p)), which is 50 fC.
+* exp(-t/5p)), which is 50 fC. The second sweep starts 125 cycles later, 26 ns
+* after VOUT has stepped up, which leaves the divider within 0.1 mV of its
+* final ratio.
 .param strike_peak = 0.526m
 .param phase_step = 62.5p
+.param sweep_offset = 625n
 .func strike_time(k) {1.15n + 5n*(3*k + 2) - (k + 0.5)*phase_step}
-istrike0 OUTP 0 exp(0 {strike_peak} {strike_time(0)} 5p {strike_time(0)} 100p)
-istrike1 OUTP 0 exp(0 {strike_peak} {strike_time(1)} 5p {strike_time(1)} 100p)
-istrike2 OUTP 0 exp(0 {strike_peak} {strike_time(2)} 5p {strike_time(2)} 100p)
-istrike3 OUTP 0 exp(0 {strike_peak} {strike_time(3)} 5p {strike_time(3)} 100p)
-istrike4 OUTP 0 exp(0 {strike_peak} {strike_time(4)} 5p {strike_time(4)} 100p)
-istrike5 OUTP 0 exp(0 {strike_peak} {strike_time(5)} 5p {strike_time(5)} 100p)
-istrike6 OUTP 0 exp(0 {strike_peak} {strike_time(6)} 5p {strike_time(6)} 100p)
-istrike7 OUTP 0 exp(0 {strike_peak} {strike_time(7)} 5p {strike_time(7)} 100p)
-istrike8 OUTP 0 exp(0 {strike_peak} {strike_time(8)} 5p {strike_time(8)} 100p)
-istrike9 OUTP 0 exp(0 {strike_peak} {strike_time(9)} 5p {strike_time(9)} 100p)
-istrike10 OUTP 0 exp(0 {strike_peak} {strike_time(10)} 5p {strike_time(10)} 100p)
-istrike11 OUTP 0 exp(0 {strike_peak} {strike_time(11)} 5p {strike_time(11)} 100p)
-istrike12 OUTP 0 exp(0 {strike_peak} {strike_time(12)} 5p {strike_time(12)} 100p)
-istrike13 OUTP 0 exp(0 {strike_peak} {strike_time(13)} 5p {strike_time(13)} 100p)
-istrike14 OUTP 0 exp(0 {strike_peak} {strike_time(14)} 5p {strike_time(14)} 100p)
-istrike15 OUTP 0 exp(0 {strike_peak} {strike_time(15)} 5p {strike_time(15)} 100p)
-istrike16 OUTP 0 exp(0 {strike_peak} {strike_time(16)} 5p {strike_time(16)} 100p)
-istrike17 OUTP 0 exp(0 {strike_peak} {strike_time(17)} 5p {strike_time(17)} 100p)
-istrike18 OUTP 0 exp(0 {strike_peak} {strike_time(18)} 5p {strike_time(18)} 100p)
-istrike19 OUTP 0 exp(0 {strike_peak} {strike_time(19)} 5p {strike_time(19)} 100p)
-istrike20 OUTP 0 exp(0 {strike_peak} {strike_time(20)} 5p {strike_time(20)} 100p)
-istrike21 OUTP 0 exp(0 {strike_peak} {strike_time(21)} 5p {strike_time(21)} 100p)
-istrike22 OUTP 0 exp(0 {strike_peak} {strike_time(22)} 5p {strike_time(22)} 100p)
-istrike23 OUTP 0 exp(0 {strike_peak} {strike_time(23)} 5p {strike_time(23)} 100p)
-istrike24 OUTP 0 exp(0 {strike_peak} {strike_time(24)} 5p {strike_time(24)} 100p)
-istrike25 OUTP 0 exp(0 {strike_peak} {strike_time(25)} 5p {strike_time(25)} 100p)
-istrike26 OUTP 0 exp(0 {strike_peak} {strike_time(26)} 5p {strike_time(26)} 100p)
-istrike27 OUTP 0 exp(0 {strike_peak} {strike_time(27)} 5p {strike_time(27)} 100p)
-istrike28 OUTP 0 exp(0 {strike_peak} {strike_time(28)} 5p {strike_time(28)} 100p)
-istrike29 OUTP 0 exp(0 {strike_peak} {strike_time(29)} 5p {strike_time(29)} 100p)
-istrike30 OUTP 0 exp(0 {strike_peak} {strike_time(30)} 5p {strike_time(30)} 100p)
-istrike31 OUTP 0 exp(0 {strike_peak} {strike_time(31)} 5p {strike_time(31)} 100p)
-istrike32 OUTP 0 exp(0 {strike_peak} {strike_time(32)} 5p {strike_time(32)} 100p)
-istrike33 OUTP 0 exp(0 {strike_peak} {strike_time(33)} 5p {strike_time(33)} 100p)
-istrike34 OUTP 0 exp(0 {strike_peak} {strike_time(34)} 5p {strike_time(34)} 100p)
-istrike35 OUTP 0 exp(0 {strike_peak} {strike_time(35)} 5p {strike_time(35)} 100p)
-istrike36 OUTP 0 exp(0 {strike_peak} {strike_time(36)} 5p {strike_time(36)} 100p)
-istrike37 OUTP 0 exp(0 {strike_peak} {strike_time(37)} 5p {strike_time(37)} 100p)
-istrike38 OUTP 0 exp(0 {strike_peak} {strike_time(38)} 5p {strike_time(38)} 100p)
-istrike39 OUTP 0 exp(0 {strike_peak} {strike_time(39)} 5p {strike_time(39)} 100p)
 
-* A phase is sensitive when DEC is low at the rising CLK edge that ends its
+* strikes on OUTP, which stays high while VOUT is low
+istrike_outp0 OUTP 0 exp(0 {strike_peak} {strike_time(0)} 5p {strike_time(0)} 100p)
+istrike_outp1 OUTP 0 exp(0 {strike_peak} {strike_time(1)} 5p {strike_time(1)} 100p)
+istrike_outp2 OUTP 0 exp(0 {strike_peak} {strike_time(2)} 5p {strike_time(2)} 100p)
+istrike_outp3 OUTP 0 exp(0 {strike_peak} {strike_time(3)} 5p {strike_time(3)} 100p)
+istrike_outp4 OUTP 0 exp(0 {strike_peak} {strike_time(4)} 5p {strike_time(4)} 100p)
+istrike_outp5 OUTP 0 exp(0 {strike_peak} {strike_time(5)} 5p {strike_time(5)} 100p)
+istrike_outp6 OUTP 0 exp(0 {strike_peak} {strike_time(6)} 5p {strike_time(6)} 100p)
+istrike_outp7 OUTP 0 exp(0 {strike_peak} {strike_time(7)} 5p {strike_time(7)} 100p)
+istrike_outp8 OUTP 0 exp(0 {strike_peak} {strike_time(8)} 5p {strike_time(8)} 100p)
+istrike_outp9 OUTP 0 exp(0 {strike_peak} {strike_time(9)} 5p {strike_time(9)} 100p)
+istrike_outp10 OUTP 0 exp(0 {strike_peak} {strike_time(10)} 5p {strike_time(10)} 100p)
+istrike_outp11 OUTP 0 exp(0 {strike_peak} {strike_time(11)} 5p {strike_time(11)} 100p)
+istrike_outp12 OUTP 0 exp(0 {strike_peak} {strike_time(12)} 5p {strike_time(12)} 100p)
+istrike_outp13 OUTP 0 exp(0 {strike_peak} {strike_time(13)} 5p {strike_time(13)} 100p)
+istrike_outp14 OUTP 0 exp(0 {strike_peak} {strike_time(14)} 5p {strike_time(14)} 100p)
+istrike_outp15 OUTP 0 exp(0 {strike_peak} {strike_time(15)} 5p {strike_time(15)} 100p)
+istrike_outp16 OUTP 0 exp(0 {strike_peak} {strike_time(16)} 5p {strike_time(16)} 100p)
+istrike_outp17 OUTP 0 exp(0 {strike_peak} {strike_time(17)} 5p {strike_time(17)} 100p)
+istrike_outp18 OUTP 0 exp(0 {strike_peak} {strike_time(18)} 5p {strike_time(18)} 100p)
+istrike_outp19 OUTP 0 exp(0 {strike_peak} {strike_time(19)} 5p {strike_time(19)} 100p)
+istrike_outp20 OUTP 0 exp(0 {strike_peak} {strike_time(20)} 5p {strike_time(20)} 100p)
+istrike_outp21 OUTP 0 exp(0 {strike_peak} {strike_time(21)} 5p {strike_time(21)} 100p)
+istrike_outp22 OUTP 0 exp(0 {strike_peak} {strike_time(22)} 5p {strike_time(22)} 100p)
+istrike_outp23 OUTP 0 exp(0 {strike_peak} {strike_time(23)} 5p {strike_time(23)} 100p)
+istrike_outp24 OUTP 0 exp(0 {strike_peak} {strike_time(24)} 5p {strike_time(24)} 100p)
+istrike_outp25 OUTP 0 exp(0 {strike_peak} {strike_time(25)} 5p {strike_time(25)} 100p)
+istrike_outp26 OUTP 0 exp(0 {strike_peak} {strike_time(26)} 5p {strike_time(26)} 100p)
+istrike_outp27 OUTP 0 exp(0 {strike_peak} {strike_time(27)} 5p {strike_time(27)} 100p)
+istrike_outp28 OUTP 0 exp(0 {strike_peak} {strike_time(28)} 5p {strike_time(28)} 100p)
+istrike_outp29 OUTP 0 exp(0 {strike_peak} {strike_time(29)} 5p {strike_time(29)} 100p)
+istrike_outp30 OUTP 0 exp(0 {strike_peak} {strike_time(30)} 5p {strike_time(30)} 100p)
+istrike_outp31 OUTP 0 exp(0 {strike_peak} {strike_time(31)} 5p {strike_time(31)} 100p)
+istrike_outp32 OUTP 0 exp(0 {strike_peak} {strike_time(32)} 5p {strike_time(32)} 100p)
+istrike_outp33 OUTP 0 exp(0 {strike_peak} {strike_time(33)} 5p {strike_time(33)} 100p)
+istrike_outp34 OUTP 0 exp(0 {strike_peak} {strike_time(34)} 5p {strike_time(34)} 100p)
+istrike_outp35 OUTP 0 exp(0 {strike_peak} {strike_time(35)} 5p {strike_time(35)} 100p)
+istrike_outp36 OUTP 0 exp(0 {strike_peak} {strike_time(36)} 5p {strike_time(36)} 100p)
+istrike_outp37 OUTP 0 exp(0 {strike_peak} {strike_time(37)} 5p {strike_time(37)} 100p)
+istrike_outp38 OUTP 0 exp(0 {strike_peak} {strike_time(38)} 5p {strike_time(38)} 100p)
+istrike_outp39 OUTP 0 exp(0 {strike_peak} {strike_time(39)} 5p {strike_time(39)} 100p)
+
+* strikes on OUTN, which stays high while VOUT is high
+istrike_outn0 OUTN 0 exp(0 {strike_peak} {strike_time(0) + sweep_offset} 5p {strike_time(0) + sweep_offset} 100p)
+istrike_outn1 OUTN 0 exp(0 {strike_peak} {strike_time(1) + sweep_offset} 5p {strike_time(1) + sweep_offset} 100p)
+istrike_outn2 OUTN 0 exp(0 {strike_peak} {strike_time(2) + sweep_offset} 5p {strike_time(2) + sweep_offset} 100p)
+istrike_outn3 OUTN 0 exp(0 {strike_peak} {strike_time(3) + sweep_offset} 5p {strike_time(3) + sweep_offset} 100p)
+istrike_outn4 OUTN 0 exp(0 {strike_peak} {strike_time(4) + sweep_offset} 5p {strike_time(4) + sweep_offset} 100p)
+istrike_outn5 OUTN 0 exp(0 {strike_peak} {strike_time(5) + sweep_offset} 5p {strike_time(5) + sweep_offset} 100p)
+istrike_outn6 OUTN 0 exp(0 {strike_peak} {strike_time(6) + sweep_offset} 5p {strike_time(6) + sweep_offset} 100p)
+istrike_outn7 OUTN 0 exp(0 {strike_peak} {strike_time(7) + sweep_offset} 5p {strike_time(7) + sweep_offset} 100p)
+istrike_outn8 OUTN 0 exp(0 {strike_peak} {strike_time(8) + sweep_offset} 5p {strike_time(8) + sweep_offset} 100p)
+istrike_outn9 OUTN 0 exp(0 {strike_peak} {strike_time(9) + sweep_offset} 5p {strike_time(9) + sweep_offset} 100p)
+istrike_outn10 OUTN 0 exp(0 {strike_peak} {strike_time(10) + sweep_offset} 5p {strike_time(10) + sweep_offset} 100p)
+istrike_outn11 OUTN 0 exp(0 {strike_peak} {strike_time(11) + sweep_offset} 5p {strike_time(11) + sweep_offset} 100p)
+istrike_outn12 OUTN 0 exp(0 {strike_peak} {strike_time(12) + sweep_offset} 5p {strike_time(12) + sweep_offset} 100p)
+istrike_outn13 OUTN 0 exp(0 {strike_peak} {strike_time(13) + sweep_offset} 5p {strike_time(13) + sweep_offset} 100p)
+istrike_outn14 OUTN 0 exp(0 {strike_peak} {strike_time(14) + sweep_offset} 5p {strike_time(14) + sweep_offset} 100p)
+istrike_outn15 OUTN 0 exp(0 {strike_peak} {strike_time(15) + sweep_offset} 5p {strike_time(15) + sweep_offset} 100p)
+istrike_outn16 OUTN 0 exp(0 {strike_peak} {strike_time(16) + sweep_offset} 5p {strike_time(16) + sweep_offset} 100p)
+istrike_outn17 OUTN 0 exp(0 {strike_peak} {strike_time(17) + sweep_offset} 5p {strike_time(17) + sweep_offset} 100p)
+istrike_outn18 OUTN 0 exp(0 {strike_peak} {strike_time(18) + sweep_offset} 5p {strike_time(18) + sweep_offset} 100p)
+istrike_outn19 OUTN 0 exp(0 {strike_peak} {strike_time(19) + sweep_offset} 5p {strike_time(19) + sweep_offset} 100p)
+istrike_outn20 OUTN 0 exp(0 {strike_peak} {strike_time(20) + sweep_offset} 5p {strike_time(20) + sweep_offset} 100p)
+istrike_outn21 OUTN 0 exp(0 {strike_peak} {strike_time(21) + sweep_offset} 5p {strike_time(21) + sweep_offset} 100p)
+istrike_outn22 OUTN 0 exp(0 {strike_peak} {strike_time(22) + sweep_offset} 5p {strike_time(22) + sweep_offset} 100p)
+istrike_outn23 OUTN 0 exp(0 {strike_peak} {strike_time(23) + sweep_offset} 5p {strike_time(23) + sweep_offset} 100p)
+istrike_outn24 OUTN 0 exp(0 {strike_peak} {strike_time(24) + sweep_offset} 5p {strike_time(24) + sweep_offset} 100p)
+istrike_outn25 OUTN 0 exp(0 {strike_peak} {strike_time(25) + sweep_offset} 5p {strike_time(25) + sweep_offset} 100p)
+istrike_outn26 OUTN 0 exp(0 {strike_peak} {strike_time(26) + sweep_offset} 5p {strike_time(26) + sweep_offset} 100p)
+istrike_outn27 OUTN 0 exp(0 {strike_peak} {strike_time(27) + sweep_offset} 5p {strike_time(27) + sweep_offset} 100p)
+istrike_outn28 OUTN 0 exp(0 {strike_peak} {strike_time(28) + sweep_offset} 5p {strike_time(28) + sweep_offset} 100p)
+istrike_outn29 OUTN 0 exp(0 {strike_peak} {strike_time(29) + sweep_offset} 5p {strike_time(29) + sweep_offset} 100p)
+istrike_outn30 OUTN 0 exp(0 {strike_peak} {strike_time(30) + sweep_offset} 5p {strike_time(30) + sweep_offset} 100p)
+istrike_outn31 OUTN 0 exp(0 {strike_peak} {strike_time(31) + sweep_offset} 5p {strike_time(31) + sweep_offset} 100p)
+istrike_outn32 OUTN 0 exp(0 {strike_peak} {strike_time(32) + sweep_offset} 5p {strike_time(32) + sweep_offset} 100p)
+istrike_outn33 OUTN 0 exp(0 {strike_peak} {strike_time(33) + sweep_offset} 5p {strike_time(33) + sweep_offset} 100p)
+istrike_outn34 OUTN 0 exp(0 {strike_peak} {strike_time(34) + sweep_offset} 5p {strike_time(34) + sweep_offset} 100p)
+istrike_outn35 OUTN 0 exp(0 {strike_peak} {strike_time(35) + sweep_offset} 5p {strike_time(35) + sweep_offset} 100p)
+istrike_outn36 OUTN 0 exp(0 {strike_peak} {strike_time(36) + sweep_offset} 5p {strike_time(36) + sweep_offset} 100p)
+istrike_outn37 OUTN 0 exp(0 {strike_peak} {strike_time(37) + sweep_offset} 5p {strike_time(37) + sweep_offset} 100p)
+istrike_outn38 OUTN 0 exp(0 {strike_peak} {strike_time(38) + sweep_offset} 5p {strike_time(38) + sweep_offset} 100p)
+istrike_outn39 OUTN 0 exp(0 {strike_peak} {strike_time(39) + sweep_offset} 5p {strike_time(39) + sweep_offset} 100p)
+
+* A phase is sensitive when DEC is wrong at the rising CLK edge that ends its
 * precharge or at the falling edge that ends the next evaluation. DEC must be
-* high at the rising edge before every strike, or the run gives no figures.
+* right at the rising edge before every strike, or the run gives no figures.
+* DEC is high in the first sweep and low in the second.
 .control
 set noaskquit
 save clk dec vin
-tran 5p 612n 0 20p
+tran 5p 1237n 0 20p
 
 * stop without figures if the run ended early
-if time[length(time)-1] lt 611n
-  echo "run ended before 612 ns, no figures"
+if time[length(time)-1] lt 1236n
+  echo "run ended before 1237 ns, no figures"
   quit 1
 end
 
@@ -132,32 +182,49 @@ if dec_points lt 2
 end
 linearize dec
 let half_now = $half
-let sensitive = 0
+let sensitive = vector(2)*0
 let clean = 1
-let k = 0
-while k lt 40
-  let cycle = 3*k + 2
-  let i_before = floor(($t_rise + (cycle - 1)*5n)/5p + 0.5)
-  let i_rise = floor(($t_rise + cycle*5n)/5p + 0.5)
-  let i_fall = floor(($t_fall + cycle*5n)/5p + 0.5)
-  if dec[i_before] lt half_now
-    let clean = 0
+
+* count the sensitive phases of each sweep
+let sweep = 0
+while sweep lt 2
+  let k = 0
+  while k lt 40
+    let cycle = 3*k + 2 + 125*sweep
+    let i_before = floor(($t_rise + (cycle - 1)*5n)/5p + 0.5)
+    let i_rise = floor(($t_rise + cycle*5n)/5p + 0.5)
+    let i_fall = floor(($t_fall + cycle*5n)/5p + 0.5)
+    let wrong_before = (1 - sweep)*(dec[i_before] lt half_now) + sweep*(dec[i_before] gt half_now)
+    let at_rise = (1 - sweep)*(dec[i_rise] lt half_now) + sweep*(dec[i_rise] gt half_now)
+    let at_fall = (1 - sweep)*(dec[i_fall] lt half_now) + sweep*(dec[i_fall] gt half_now)
+    if wrong_before
+      let clean = 0
+    end
+    if at_rise or at_fall
+      let sensitive[sweep] = sensitive[sweep] + 1
+      let phase_ps = (k + 0.5)*62.5 + ($t_rise - 1.15n)*1e12
+      echo sweep $&sweep sensitive phase $&phase_ps ps before the rising edge, wrong at rise $&at_rise, at fall $&at_fall
+    end
+    let k = k + 1
   end
-  if (dec[i_rise] lt half_now) or (dec[i_fall] lt half_now)
-    let sensitive = sensitive + 1
-    let phase_ps = (k + 0.5)*62.5 + ($t_rise - 1.15n)*1e12
-    let at_rise = dec[i_rise] lt half_now
-    let at_fall = dec[i_fall] lt half_now
-    echo sensitive phase $&phase_ps ps before the rising edge, wrong at rise $&at_rise, at fall $&at_fall
-  end
-  let k = k + 1
+  let sweep = sweep + 1
 end
 
-* report
+* report the worse polarity
 if clean
-  let window_pct = sensitive/40*100
+  let window_low_pct = sensitive[0]/40*100
+  let window_high_pct = sensitive[1]/40*100
+  let window_pct = window_low_pct
+  if window_high_pct gt window_low_pct
+    let window_pct = window_high_pct
+  end
+  let sensitive_low = sensitive[0]
+  let sensitive_high = sensitive[1]
   echo window_pct = $&window_pct
-  echo sensitive_phases = $&sensitive
+  echo window_low_pct = $&window_low_pct
+  echo window_high_pct = $&window_high_pct
+  echo sensitive_low_phases = $&sensitive_low
+  echo sensitive_high_phases = $&sensitive_high
 else
   echo DEC was wrong in a clean cycle, no figures
 end

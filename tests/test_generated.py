@@ -20,8 +20,12 @@ def load(name):
     [
         ("gen_passarray", "netlist", "circuits/passarray.spice"),
         ("gen_harness", "harness", "benches/harness.spice"),
+        ("gen_benches", "regulator", "benches/regulator.sp"),
+        ("gen_benches", "startup", "benches/startup.sp"),
         ("gen_benches", "loadstep", "benches/loadstep.sp"),
         ("gen_benches", "strike_regulator", "benches/strike_regulator.sp"),
+        ("gen_benches", "supply_tone", "benches/supply_tone.sp"),
+        ("gen_benches", "trim", "benches/trim.sp"),
     ],
 )
 def test_committed_file_matches_generator(generator, function, target):
@@ -34,5 +38,5 @@ def test_passarray_has_every_unit():
     text = (ROOT / "circuits" / "passarray.spice").read_text()
     passes = [line for line in text.splitlines() if line.startswith("xpass")]
     assert len(passes) == 64
-    assert sum(" DEC " in line for line in text.splitlines() if line.startswith("xd1p")) == 4
+    assert sum(" DEC " in line for line in text.splitlines() if line.startswith("xdp_")) == 4
     assert " m=" not in text

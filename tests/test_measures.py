@@ -1,5 +1,6 @@
-"""Bench measurements against known answers"""
+"""Regulator bench measurements against known answers"""
 
+import importlib.util
 import math
 import os
 import re
@@ -10,62 +11,160 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 TIMEOUT = 120
 
-ANALYSIS = re.compile(r"^\s*(tran|op|ac|dc|noise|pz|sens|disto)\b", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) =(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
+BENCHES = ["regulator", "startup", "loadstep", "strike_regulator", "supply_tone"]
+
 FIGURES = {
-    "decision": ["decision_ns", "decision_1mv_ns", "decision_low_ns", "decision_high_ns"],
-    "light_load": ["peak_v", "startup_ns", "release_peak_v", "release_ns"],
-    "loadstep": ["undershoot0_mv", "undershoot1_mv", "undershoot2_mv", "undershoot3_mv", "undershoot_mv"],
-    "offset": ["untrimmed_mv", "code", "trimmed_mv", "correction_mv", "correction_27_mv", "residual_27_mv"],
-    "regulator": ["mean_v", "ripple_mv", "supply_above_load_ua", "load_ma", "limit_cycles"],
-    "startup": ["peak_v", "settle_ns", "tail_min_v", "tail_max_v"],
-    "strike_regulator": ["envelope_mv", "excursion_mv"],
-    "strike_window": ["window_pct", "sensitive_phases"],
+    "regulator": ["mean_v", "ripple_mv", "supply_above_load_ua", "load_ma", "units_on", "spare_units",
+                  "release_peak_v", "release_ns", "longest_run", "limit_cycles"],
+    "startup": ["peak_v", "tail_min_v", "tail_max_v", "settle_ns", "light_peak_v", "light_settle_ns"],
+    "loadstep": [f"{kind}{k}_mv" for k in range(4) for kind in ("undershoot", "overshoot")]
+                + ["undershoot_mv", "overshoot_mv"],
+    "strike_regulator": ["strikes", "strikes_changed", "excursion_mv"],
     "supply_tone": ["tone_in_mv", "tone_out_mv", "rejection_db"],
+    "search": ["trim_code", "trim_error_before_mv", "trim_error_after_mv"],
 }
+FIGURES["binary_search"] = FIGURES["search"]
+
+# case deck of each set of lines
+DECKS = {"binary_search": "search"}
 
 
 class OutputError(Exception):
     """ngspice output with a figure that is missing or not a number."""
 
 
-# Deck handling
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
-def control_lines(text, where):
-    """Return the lines of the only .control block and the index of its first analysis."""
-    lines = text.splitlines()
+
+GENERATOR = load("gen_benches")
+
+
+# Bench lines
+
+def bench_lines(bench):
+    return getattr(GENERATOR, bench)().splitlines()
+
+
+def position(lines, block, where):
+    """Return the index at which block starts inside lines."""
+    for index in range(len(lines) - len(block) + 1):
+        if lines[index:index + len(block)] == block:
+            return index
+    raise AssertionError(f"{where}: the generated bench does not run these lines")
+
+
+def bench_tran(bench, measures):
+    """Return the last tran line that the bench runs before the measurement lines."""
+    lines = bench_lines(bench)
+    index = position(lines, measures, bench)
+    trans = [line for line in lines[:index] if line.split()[:1] == ["tran"]]
+    assert trans, f"{bench}: no tran line before the measurement lines"
+    return trans[-1]
+
+
+def loadstep_timing():
+    """Return the step starts (ns) and spacing of the bench's load profile."""
+    line = next(line for line in bench_lines("loadstep") if line.startswith("vprofile "))
+    tokens = line.split()[4:]
+    points = [(float(tokens[k].rstrip("n")), float(tokens[k + 1])) for k in range(0, len(tokens), 2)]
+    starts = [a[0] for a, b in zip(points, points[1:]) if a[1] == 1 and b[1] == 5]
+    releases = [a[0] for a, b in zip(points, points[1:]) if a[1] == 5 and b[1] == 1]
+    assert len(starts) == 4 and len(releases) == 4, f"loadstep: unexpected profile {line}"
+    return starts, 2 * (releases[0] - starts[0])
+
+
+LOADSTEP_STEPS, LOADSTEP_SPACING = loadstep_timing()
+LOADSTEP_STOP = LOADSTEP_STEPS[-1] + LOADSTEP_SPACING
+
+
+def regulator_control():
+    measures = GENERATOR.regulator_measures()
+    return [*GENERATOR.corner_lines(), "", bench_tran("regulator", measures), "", *measures]
+
+
+def startup_control():
+    main = GENERATOR.startup_measures()
+    light = GENERATOR.light_startup_measures()
+    return [
+        bench_tran("startup", main), "", *main, "",
+        "* switch the case to its no-load start-up",
+        "alterparam light=1",
+        "reset",
+        bench_tran("startup", light), "", *light,
+    ]
+
+
+def loadstep_control():
+    measures = GENERATOR.loadstep_measures(LOADSTEP_STEPS, LOADSTEP_SPACING)
+    return [bench_tran("loadstep", measures), "", *measures]
+
+
+def strike_control():
+    loop = GENERATOR.strike_loop()
+    position(bench_lines("strike_regulator"), loop, "strike_regulator")
+    return [*GENERATOR.corner_lines(), "", *loop]
+
+
+def tone_control():
+    measures = GENERATOR.tone_measures()
+    return [bench_tran("supply_tone", measures), "", *measures]
+
+
+def search_control():
+    search = GENERATOR.search_lines()
+    for bench in BENCHES:
+        position(bench_lines(bench), search, bench)
+    return search
+
+
+def binary_search_control():
+    search = GENERATOR.binary_search_lines()
+    position(bench_lines("trim"), search, "trim")
+    return search
+
+
+CONTROL = {
+    "regulator": regulator_control,
+    "startup": startup_control,
+    "loadstep": loadstep_control,
+    "strike_regulator": strike_control,
+    "supply_tone": tone_control,
+    "search": search_control,
+    "binary_search": binary_search_control,
+}
+
+
+# Case decks
+
+def case_deck(case):
+    return (CASES / f"{DECKS.get(case, case)}_measure.sp").read_text()
+
+
+def compose(case):
+    """Place the generator's lines for the case at the end of the case deck's .control block."""
+    deck = case_deck(case)
+
+    # Take the step times from the bench
+    if case == "loadstep":
+        old = next(line for line in deck.splitlines() if line.startswith(".param start0 "))
+        starts = " ".join(f"start{k} = {start:.1f}n" for k, start in enumerate(LOADSTEP_STEPS))
+        deck = edit(deck, old, f".param {starts} release = {LOADSTEP_SPACING / 2:.1f}n")
+
+    lines = deck.splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], f"{where}: no single .control block"
-    block = lines[starts[0] + 1:ends[0]]
-    analyses = [index for index, line in enumerate(block) if ANALYSIS.match(line)]
-    assert analyses, f"{where}: no analysis line inside .control"
-    return block, analyses[0]
-
-
-def measurement_text(bench):
-    """Return the bench's own lines after its first analysis, up to .endc."""
-    block, analysis = control_lines((BENCHES / f"{bench}.sp").read_text(), bench)
-    text = block[analysis + 1:]
-    assert any(line.strip().startswith("echo") for line in text), f"{bench}: no echo after the analysis"
-    return "\n".join(text)
-
-
-def save_line(text, where):
-    block, analysis = control_lines(text, where)
-    saves = [line.split() for line in block[:analysis] if line.split()[:1] == ["save"]]
-    assert len(saves) == 1, f"{where}: expected one save line before the analysis"
-    return saves[0]
-
-
-def case_deck(bench):
-    return (CASES / f"{bench}_measure.sp").read_text()
+    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], f"{case}: no single .control block"
+    return "\n".join(lines[:ends[0]] + ["", *CONTROL[case]()] + lines[ends[0]:]) + "\n"
 
 
 def edit(deck, old, new):
@@ -73,36 +172,33 @@ def edit(deck, old, new):
     return deck.replace(old, new)
 
 
-def splice(case, text, where):
-    """Place the measurement text right after the case deck's own analysis line."""
-    lines = case.splitlines()
-    block, analysis = control_lines(case, where)
-    assert analysis == len(block) - 1, f"{where}: the analysis must be the last line inside .control"
-    end = next(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
-    return "\n".join(lines[:end] + text.splitlines() + lines[end:]) + "\n"
+def save_line(text, where):
+    saves = [line.split() for line in text.splitlines() if line.split()[:1] == ["save"]]
+    assert len(saves) == 1, f"{where}: expected one save line"
+    return saves[0]
 
 
-def simulate(bench, name, edits, folder):
-    """Run the case deck of a bench, changed by edits, with the bench's measurement text."""
+def simulate(case, name, edits, folder):
+    """Run the case deck with the generator's lines, changed by edits, on one thread."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is needed")
 
-    # Apply the edits and splice
-    case = case_deck(bench)
+    # Compose and edit
+    deck = compose(case)
     for old, new in edits:
-        case = edit(case, old, new)
-    deck = folder / f"{bench}_{name}.sp"
-    deck.write_text(splice(case, measurement_text(bench), bench))
+        deck = edit(deck, old, new)
+    path = folder / f"{case}_{name}.sp"
+    path.write_text(deck)
 
     # Run one thread
-    print(f"{bench} {name}: running ngspice", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+    print(f"{case} {name}: running ngspice", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                             timeout=TIMEOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    return result.stdout
+    return result
 
 
-def parse(output, names):
-    """Return the printed figures by name. Raise OutputError on a missing or non-numeric figure."""
+def printed(output):
+    """Return every printed figure by name. Raise OutputError on a non-numeric or repeated figure."""
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
@@ -114,6 +210,22 @@ def parse(output, names):
         if name in figures:
             raise OutputError(f"{name} is printed twice")
         figures[name] = float(value)
+    return figures
+
+
+def numeric(output):
+    """Return the names of the figures printed with a finite number, ignoring garbled lines."""
+    names = set()
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and NUMBER.match(match.group(2).strip()) and math.isfinite(float(match.group(2))):
+            names.add(match.group(1))
+    return names
+
+
+def parse(output, names):
+    """Return the named figures. Raise OutputError on a missing or non-numeric figure."""
+    figures = printed(output)
     missing = [name for name in names if name not in figures]
     if missing:
         raise OutputError(f"missing figures: {', '.join(missing)}")
@@ -153,161 +265,196 @@ def test_parser_rejects_bad_output(text):
         parse(text, ["mean_v", "ripple_mv", "limit_cycles"])
 
 
-# Bench text and case decks
+# Case decks against the benches
 
-@pytest.mark.parametrize("bench", sorted(FIGURES))
+@pytest.mark.parametrize("case", sorted(CONTROL))
+def test_case_runs_bench_lines(case):
+    print(f"{case}: finding the case's lines in the generated benches", flush=True)
+    control = CONTROL[case]()
+    for name in FIGURES[case]:
+        assert any(re.match(rf'^\s*echo "{name} = ', line) for line in control), f"{case} does not print {name}"
+
+
+@pytest.mark.parametrize("bench", BENCHES)
 def test_case_saves_what_bench_saves(bench):
     print(f"{bench}: comparing the save lines", flush=True)
-    bench_text = (BENCHES / f"{bench}.sp").read_text()
+    bench_text = getattr(GENERATOR, bench)()
     assert save_line(case_deck(bench), f"{bench} case") == save_line(bench_text, bench)
-    for name in FIGURES[bench]:
-        assert re.search(rf"^\s*echo\b.*\b{name} = ", measurement_text(bench), re.MULTILINE), \
-            f"{bench} does not print {name}"
 
 
 # Known answers
 
-STARTUP_PEAK = "peak = 1.46"
-OFFSET = "offset = 7.3m"
-DECISION_DELAYS = "low_5mv = 0.30n high_5mv = 0.25n low_1mv = 0.45n high_1mv = 0.40n"
-STRIKE_PLACES = "high_at = 920n low_at = 5690n dip_at = 1020n"
-LOADSTEP_DIPS = "d0 = 0.120 d1 = 0.080 d2 = 0.060 d3 = 0.040"
+def known(case, name, edits, expected, absent=()):
+    return pytest.param(case, edits, expected, list(absent), id=f"{case}-{name}")
+
+
+def settled(crossing):
+    """The last 100 ps sample outside the band lies up to one step before its crossing."""
+    return (crossing - 0.05, 0.06)
+
+
+REGULATOR_WINDOW = {
+    "mean_v": (1.400, 2e-5), "ripple_mv": (10.0, 0.01), "supply_above_load_ua": (50.0, 0.1),
+    "load_ma": (10.0, 1e-3), "units_on": (37.5, 0.01), "spare_units": (22.5, 0.01)}
+SWAPPED_RUNS = ("high_run = 3 low_run = 2", "high_run = 2 low_run = 3")
+NO_HOLE = ("hole_first = 200 hole_last = 206", "hole_first = -9 hole_last = -9")
+LOADSTEP_DIPS = "d0 = 120m d1 = 80m d2 = 60m d3 = 40m"
+LOADSTEP_RISES = "o0 = 30m o1 = 50m o2 = 70m o3 = 90m"
+STRIKE_PATTERN = "high_run = 2 low_run = 2 pattern = 4"
+STRIKE_STEPS = "rise = 6m fall = 9m"
+
+# The EXP strike sources set no breakpoints, so each 50 fC lands about 0.6 %
+# short between the clock's own breakpoints. Excursions hold to 0.1 mV.
+STRIKE_TOLERANCE = 0.1
 
 KNOWN = [
-    # Trapezoid means over 30 whole periods, 50 DEC rises inside the window
-    pytest.param("regulator", [], {
-        "mean_v": (1.400, 1e-4), "ripple_mv": (10.0, 0.01), "supply_above_load_ua": (50.0, 0.1),
-        "load_ma": (10.0, 1e-3), "limit_cycles": (50, 1e-6)}, id="regulator-dec_low_at_window_start"),
-    pytest.param("regulator", [("dec_delay = 10n", "dec_delay = 40n")], {
-        "mean_v": (1.400, 1e-4), "ripple_mv": (10.0, 0.01), "supply_above_load_ua": (50.0, 0.1),
-        "load_ma": (10.0, 1e-3), "limit_cycles": (50, 1e-6)}, id="regulator-dec_high_at_window_start"),
+    # Cycles 198 to 206 low, one rise lost at 200 and 205 and one gained at 207
+    known("regulator", "window_and_hole", [], {
+        **REGULATOR_WINDOW, "release_peak_v": (1.46, 1e-5), "release_ns": settled(150.0),
+        "longest_run": (9, 1e-6), "limit_cycles": (39, 1e-6)}),
+    # Cycles 197 to 209 low, rises lost at 200 and 205
+    known("regulator", "two_high_three_low", [SWAPPED_RUNS], {
+        **REGULATOR_WINDOW, "longest_run": (13, 1e-6), "limit_cycles": (38, 1e-6)}),
+    # One rise every 5 cycles from cycle 100 to 295
+    known("regulator", "no_hole", [NO_HOLE], {"longest_run": (3, 1e-6), "limit_cycles": (40, 1e-6)}),
+    # Release back through 1.37 V at 1.8 us + 100 ns x 0.02/0.05
+    known("regulator", "release_exits_below", [("release_dip = 1.40", "release_dip = 1.35")], {
+        "release_peak_v": (1.46, 1e-5), "release_ns": settled(340.0)}),
+    # VOUT never leaves the band after 1.5 us
+    known("regulator", "release_in_band", [("release_peak = 1.46", "release_peak = 1.40")], {
+        "release_peak_v": (1.40, 1e-3), "release_ns": settled(0.0)}),
+    known("regulator", "release_tail_outside", [("tail = 1.40", "tail = 1.36")], {
+        "release_ns": (1e4, 1e-6)}),
 
-    # Last 1.43 V crossing at 330 + 200 x 0.03/0.06 = 430 ns
-    pytest.param("startup", [], {
-        "peak_v": (1.46, 1e-5), "settle_ns": (400.0, 0.01), "tail_min_v": (1.40, 1e-5),
-        "tail_max_v": (1.40, 1e-5)}, id="startup-exit_above_last"),
-    # Last 1.37 V crossing at 530 + 200 x 0.03/0.06 = 630 ns, after the 1.43 V one at 380 ns
-    pytest.param("startup", [("dip = 1.40", "dip = 1.34")], {
-        "peak_v": (1.46, 1e-5), "settle_ns": (600.0, 0.01), "tail_min_v": (1.40, 1e-5),
-        "tail_max_v": (1.40, 1e-5)}, id="startup-exit_below_last"),
+    # Last 1.43 V crossing at 330 + 200 x 0.03/0.06 ns and last 1.43 V crossing
+    # of the no-load run at 430 + 200 x 0.04/0.07 ns
+    known("startup", "exits_above", [], {
+        "peak_v": (1.46, 1e-5), "tail_min_v": (1.40, 1e-5), "tail_max_v": (1.40, 1e-5),
+        "settle_ns": settled(400.0), "light_peak_v": (1.47, 1e-5),
+        "light_settle_ns": settled(430 + 200 * 0.04 / 0.07 - 30)}),
+    # Last crossings through 1.37 V, at 630 ns and at 730 ns
+    known("startup", "exits_below", [("dip = 1.40 tail", "dip = 1.34 tail"), ("light_dip = 1.40", "light_dip = 1.34")], {
+        "peak_v": (1.46, 1e-5), "settle_ns": settled(600.0), "light_peak_v": (1.47, 1e-5),
+        "light_settle_ns": settled(700.0)}),
     # Only 1.37 V is crossed, at 30 + 300 x 1.37/1.40 ns
-    pytest.param("startup", [(STARTUP_PEAK, "peak = 1.40")], {
-        "peak_v": (1.40, 1e-5), "settle_ns": (300 * 1.37 / 1.40, 0.01), "tail_min_v": (1.40, 1e-5),
-        "tail_max_v": (1.40, 1e-5)}, id="startup-no_overshoot"),
-    pytest.param("startup", [("tail = 1.40", "tail = 1.36")], {
-        "peak_v": (1.46, 1e-5), "settle_ns": (1e4, 1e-6), "tail_min_v": (1.36, 1e-5),
-        "tail_max_v": (1.40, 1e-5)}, id="startup-unsettled_tail"),
+    known("startup", "no_overshoot", [("peak = 1.46", "peak = 1.40")], {
+        "peak_v": (1.40, 1e-5), "settle_ns": settled(300 * 1.37 / 1.40)}),
+    known("startup", "tails_outside", [("dip = 1.40 tail = 1.40", "dip = 1.40 tail = 1.36"), ("light_tail = 1.40", "light_tail = 1.36")], {
+        "tail_min_v": (1.36, 1e-5), "tail_max_v": (1.40, 1e-5), "settle_ns": (1e4, 1e-6),
+        "light_settle_ns": (1e4, 1e-6)}),
 
-    # Release exits last through 1.37 V at 2900 ns
-    pytest.param("light_load", [("release_dip = 1.40", "release_dip = 1.34")], {
-        "peak_v": (1.46, 1e-5), "startup_ns": (400.0, 0.01), "release_peak_v": (1.47, 1e-5),
-        "release_ns": (400.0, 0.01)}, id="light_load-startup_above_release_below"),
-    # Release exits last through 1.43 V at 2600 + 200 x 0.04/0.07 ns
-    pytest.param("light_load", [("dip = 1.40 release", "dip = 1.34 release")], {
-        "peak_v": (1.46, 1e-5), "startup_ns": (600.0, 0.01), "release_peak_v": (1.47, 1e-5),
-        "release_ns": (100 + 200 * 0.04 / 0.07, 0.01)}, id="light_load-startup_below_release_above"),
-    pytest.param("light_load", [(STARTUP_PEAK, "peak = 1.40"), ("release_peak = 1.47", "release_peak = 1.40")], {
-        "peak_v": (1.40, 1e-5), "startup_ns": (300 * 1.37 / 1.40, 0.01), "release_peak_v": (1.40, 1e-5),
-        "release_ns": (0.0, 0.01)}, id="light_load-no_excursion"),
-
-    pytest.param("loadstep", [], {
+    known("loadstep", "undershoot_first_overshoot_last", [], {
         "undershoot0_mv": (120.0, 0.01), "undershoot1_mv": (80.0, 0.01), "undershoot2_mv": (60.0, 0.01),
-        "undershoot3_mv": (40.0, 0.01), "undershoot_mv": (120.0, 0.01)}, id="loadstep-worst_first"),
-    pytest.param("loadstep", [(LOADSTEP_DIPS, "d0 = 0.040 d1 = 0.060 d2 = 0.080 d3 = 0.120")], {
-        "undershoot0_mv": (40.0, 0.01), "undershoot1_mv": (60.0, 0.01), "undershoot2_mv": (80.0, 0.01),
-        "undershoot3_mv": (120.0, 0.01), "undershoot_mv": (120.0, 0.01)}, id="loadstep-worst_last"),
+        "undershoot3_mv": (40.0, 0.01), "overshoot0_mv": (30.0, 0.01), "overshoot1_mv": (50.0, 0.01),
+        "overshoot2_mv": (70.0, 0.01), "overshoot3_mv": (90.0, 0.01), "undershoot_mv": (120.0, 0.01),
+        "overshoot_mv": (90.0, 0.01)}),
+    known("loadstep", "undershoot_last_overshoot_first",
+          [(LOADSTEP_DIPS, "d0 = 40m d1 = 60m d2 = 80m d3 = 120m"), (LOADSTEP_RISES, "o0 = 90m o1 = 70m o2 = 50m o3 = 30m")], {
+        "undershoot0_mv": (40.0, 0.01), "undershoot3_mv": (120.0, 0.01), "overshoot0_mv": (90.0, 0.01),
+        "overshoot3_mv": (30.0, 0.01), "undershoot_mv": (120.0, 0.01), "overshoot_mv": (90.0, 0.01)}),
+    known("loadstep", "worst_in_middle",
+          [(LOADSTEP_DIPS, "d0 = 40m d1 = 60m d2 = 130m d3 = 50m"), (LOADSTEP_RISES, "o0 = 20m o1 = 110m o2 = 50m o3 = 30m")], {
+        "undershoot_mv": (130.0, 0.01), "overshoot_mv": (110.0, 0.01)}),
 
-    # Envelope 1.397 V to 1.403 V, dip to 1.388 V, rise to 1.402 V + spike
-    pytest.param("strike_regulator", [], {
-        "envelope_mv": (6.0, 0.01), "excursion_mv": (9.0, 0.01)}, id="strike_regulator-worst_first"),
-    pytest.param("strike_regulator", [(STRIKE_PLACES, "high_at = 5690n low_at = 920n dip_at = 5790n")], {
-        "envelope_mv": (6.0, 0.01), "excursion_mv": (9.0, 0.01)}, id="strike_regulator-worst_last"),
-    pytest.param("strike_regulator", [("spike = 5m", "spike = 15m")], {
-        "envelope_mv": (6.0, 0.01), "excursion_mv": (14.0, 0.01)}, id="strike_regulator-worst_above"),
+    # Two high and two low decisions a period, so two OUTP and two OUTN strikes
+    known("strike_regulator", "worst_on_outn", [], {
+        "strikes": (4, 1e-6), "strikes_changed": (4, 1e-6), "excursion_mv": (9.0, STRIKE_TOLERANCE)}),
+    known("strike_regulator", "worst_on_outp", [(STRIKE_STEPS, "rise = 9m fall = 6m")], {
+        "strikes": (4, 1e-6), "strikes_changed": (4, 1e-6), "excursion_mv": (9.0, STRIKE_TOLERANCE)}),
+    # Five phases, and only the two high decisions can be upset
+    known("strike_regulator", "outp_only", [(STRIKE_PATTERN, "high_run = 2 low_run = 3 pattern = 5"),
+                                            ("flip_n = 1", "flip_n = 0")], {
+        "strikes": (5, 1e-6), "strikes_changed": (2, 1e-6), "excursion_mv": (9.0, STRIKE_TOLERANCE)}),
+    known("strike_regulator", "three_high_one_low", [(STRIKE_PATTERN, "high_run = 3 low_run = 1 pattern = 4")], {
+        "strikes": (4, 1e-6), "strikes_changed": (4, 1e-6), "excursion_mv": (9.0, STRIKE_TOLERANCE)}),
+    known("strike_regulator", "one_high_three_low", [(STRIKE_PATTERN, "high_run = 1 low_run = 3 pattern = 4"),
+                                                     (STRIKE_STEPS, "rise = 9m fall = 3m")], {
+        "strikes": (4, 1e-6), "strikes_changed": (4, 1e-6), "excursion_mv": (9.0, STRIKE_TOLERANCE)}),
+    known("strike_regulator", "no_decision_changed", [("flip_p = 1 flip_n = 1", "flip_p = 0 flip_n = 0")], {
+        "strikes": (4, 1e-6), "strikes_changed": (0, 1e-6)}, absent=["excursion_mv"]),
 
-    pytest.param("supply_tone", [], {
-        "tone_in_mv": (50.0, 0.05), "tone_out_mv": (5.0, 0.01), "rejection_db": (20.0, 0.02)},
-        id="supply_tone-tones"),
+    known("supply_tone", "tenth", [], {
+        "tone_in_mv": (50.0, 0.01), "tone_out_mv": (5.0, 0.001), "rejection_db": (20.0, 0.01)}),
+    known("supply_tone", "hundredth", [("out_tone = 5m out_phase = 30", "out_tone = 0.5m out_phase = 120")], {
+        "tone_in_mv": (50.0, 0.01), "tone_out_mv": (0.5, 0.001), "rejection_db": (40.0, 0.02)}),
 
-    pytest.param("decision", [], {
-        "decision_ns": (0.30, 1e-3), "decision_1mv_ns": (0.45, 1e-3), "decision_low_ns": (0.30, 1e-3),
-        "decision_high_ns": (0.25, 1e-3)}, id="decision-low_slower"),
-    pytest.param("decision", [(DECISION_DELAYS, "low_5mv = 0.25n high_5mv = 0.30n low_1mv = 0.40n high_1mv = 0.45n")], {
-        "decision_ns": (0.30, 1e-3), "decision_1mv_ns": (0.45, 1e-3), "decision_low_ns": (0.25, 1e-3),
-        "decision_high_ns": (0.30, 1e-3)}, id="decision-high_slower"),
-
-    # Trip points hold to the 100 mV / 2048 step of the bisection, code steps are 1.1 mV at 1.8 V
-    # and 0.99 mV at 1.62 V, and the corner adds 73 K x 20 uV/K
-    pytest.param("offset", [], {
-        "untrimmed_mv": (7.3, 0.03), "code": (-7, 1e-6), "trimmed_mv": (7.3 + 1.46 - 6.93, 0.03),
-        "correction_mv": (-6.93, 0.05), "correction_27_mv": (-7.7, 0.05), "residual_27_mv": (-0.4, 0.03)},
-        id="offset-lower_code_held"),
-    pytest.param("offset", [(OFFSET, "offset = 7.0m")], {
-        "untrimmed_mv": (7.0, 0.03), "code": (-6, 1e-6), "trimmed_mv": (7.0 + 1.46 - 5.94, 0.03),
-        "correction_mv": (-5.94, 0.05), "correction_27_mv": (-6.6, 0.05), "residual_27_mv": (0.4, 0.03)},
-        id="offset-upper_code_held"),
-
-    # Phases 0, 1, 20 and 39 are wrong, 4 of 40
-    pytest.param("strike_window", [], {
-        "window_pct": (10.0, 1e-6), "sensitive_phases": (4, 1e-6)}, id="strike_window-four_phases"),
+    # The search starts from a 1.62 V, 100 C case deck and holds 20 mV off at
+    # any load but the search's own, so each answer shows that it ran at 27 C,
+    # 1.8 V and the search load. Codes step by 1 mV.
+    *[known(search, name, edits, expected) for search in ("search", "binary_search") for name, edits, expected in [
+        ("last_code_better", [], {
+            "trim_code": (-6, 1e-6), "trim_error_before_mv": (5.6, 0.01), "trim_error_after_mv": (-0.4, 0.01)}),
+        ("previous_code_better", [("offset = 5.6m", "offset = 5.3m")], {
+            "trim_code": (-5, 1e-6), "trim_error_before_mv": (5.3, 0.01), "trim_error_after_mv": (0.3, 0.01)}),
+        ("positive_code", [("offset = 5.6m", "offset = -3.7m")], {
+            "trim_code": (4, 1e-6), "trim_error_before_mv": (-3.7, 0.01), "trim_error_after_mv": (0.3, 0.01)}),
+        ("low_end_of_range", [("offset = 5.6m", "offset = 20m")], {
+            "trim_code": (-15, 1e-6), "trim_error_before_mv": (20.0, 0.01), "trim_error_after_mv": (5.0, 0.01)}),
+        ("high_end_of_range", [("offset = 5.6m", "offset = -20m")], {
+            "trim_code": (15, 1e-6), "trim_error_before_mv": (-20.0, 0.01), "trim_error_after_mv": (-5.0, 0.01)}),
+    ]],
 ]
 
 
-@pytest.mark.parametrize("bench, edits, expected", KNOWN)
-def test_known_answer(bench, edits, expected, tmp_path, request):
+@pytest.mark.parametrize("case, edits, expected, absent", KNOWN)
+def test_known_answer(case, edits, expected, absent, tmp_path, request):
     name = request.node.callspec.id.split("-", 1)[1]
-    figures = parse(simulate(bench, name, edits, tmp_path), FIGURES[bench])
-    print(f"{bench} {name}: {figures}", flush=True)
+    result = simulate(case, name, edits, tmp_path)
+    figures = parse(result.stdout, list(expected))
+    print(f"{case} {name}: {figures}", flush=True)
+    assert result.returncode == 0, f"ngspice exited with {result.returncode}"
     for figure, (value, tolerance) in expected.items():
         assert abs(figures[figure] - value) <= tolerance, \
             f"{figure} = {figures[figure]}, expected {value} within {tolerance}"
+    for figure in absent:
+        assert figure not in printed(result.stdout), f"{figure} is printed"
 
 
 # Missing or garbled input
 
-def bad(bench, edits, name):
-    return pytest.param(bench, edits, id=f"{bench}-{name}")
+def bad(case, name, edits, absent=None):
+    return pytest.param(case, edits, absent or FIGURES[case], id=f"{case}-{name}")
 
 
 BAD = [
-    bad("regulator", [("vdec dec 0", "vdec unused 0")], "no_dec"),
-    bad("regulator", [("tran 100p 4.5u", "tran 100p 1u")], "run_ends_before_window"),
+    bad("regulator", "run_ends_before_release", [("tran 100p 2.5u", "tran 100p 2.4u")]),
+    bad("regulator", "no_units", [("vunits units 0", "vunits unused 0")], ["units_on", "spare_units"]),
+    bad("regulator", "no_dec", [("bdec dec 0", "bdec unused 0")], ["longest_run", "limit_cycles"]),
 
-    bad("startup", [("vramp vout 0", "vramp unused 0")], "no_vout"),
-    bad("startup", [("tran 100p 2.5u", "tran 100p 1.5u")], "run_ends_before_tail"),
+    bad("startup", "run_ends_before_tail", [("tran 100p 1u", "tran 100p 0.9u")]),
+    bad("startup", "light_run_ends_before_tail", [("tran 100p 1.3u", "tran 100p 1.2u")],
+        ["light_peak_v", "light_settle_ns"]),
+    bad("startup", "no_vout", [("bvout vout 0", "bvout unused 0")]),
 
-    bad("light_load", [("vramp vout 0", "vramp unused 0")], "no_vout"),
-    bad("light_load", [("tran 100p 3.5u", "tran 100p 2u")], "run_ends_before_release"),
+    bad("loadstep", "run_ends_before_last_release",
+        [(f"tran 100p {LOADSTEP_STOP:.0f}n", f"tran 100p {LOADSTEP_STOP - 100:.0f}n")]),
+    bad("loadstep", "no_vout", [("vlevel vout 0", "vlevel unused 0")]),
 
-    bad("loadstep", [("vlevel vout 0", "vlevel unused 0")], "no_vout"),
-    bad("loadstep", [(LOADSTEP_DIPS, "d0 = 0.040 d1 = 0.060 d2 = 0.080 d3 = 0.120"),
-                     ("tran 100p 4.3u", "tran 100p 3u")], "run_ends_before_last_step"),
+    bad("strike_regulator", "no_limit_cycle", [("cycle_stop = 10000", "cycle_stop = 0")]),
+    bad("strike_regulator", "limit_cycle_ends_after_three_strikes", [("cycle_stop = 10000", "cycle_stop = 160")]),
+    bad("strike_regulator", "no_decision_changed", [("flip_p = 1 flip_n = 1", "flip_p = 0 flip_n = 0")],
+        ["excursion_mv"]),
+    bad("strike_regulator", "run_ends_before_last_strikes", [("tran 100p 6u", "tran 100p 1u")]),
+    bad("strike_regulator", "no_vout", [("bvout vout 0", "bvout unused 0")]),
+    bad("strike_regulator", "no_dec", [("bdec dec 0", "bdec unused 0")]),
+    bad("strike_regulator", "no_vfb", [("bfb vfb 0", "bfb unused 0")]),
 
-    bad("strike_regulator", [("vspike vout dip", "vspike unused dip")], "no_vout"),
-    bad("strike_regulator", [(STRIKE_PLACES, "high_at = 5690n low_at = 920n dip_at = 5790n"),
-                             ("tran 100p 5898n", "tran 100p 5.5u")], "run_ends_before_last_strikes"),
+    bad("supply_tone", "run_ends_before_window", [("tran 100p 1.5u", "tran 100p 1.4u")]),
+    bad("supply_tone", "no_vout", [("vharmonic vout tone_out", "vharmonic unused tone_out")],
+        ["tone_out_mv", "rejection_db"]),
 
-    bad("supply_tone", [("vtone vout level", "vtone unused level")], "no_vout"),
-    bad("supply_tone", [("tran 100p 3u", "tran 100p 0.9u")], "run_ends_before_window"),
-
-    bad("decision", [("boutp outp 0", "boutp unused 0")], "no_outp"),
-    bad("decision", [("clock_delay = 1n", "clock_delay = 8n")], "third_clock_rise_after_run"),
-
-    bad("offset", [("bdec dec 0", "bdec unused 0")], "no_dec"),
-    bad("offset", [(OFFSET, "offset = 80m")], "trip_outside_span"),
-
-    bad("strike_window", [("clean_dip = 0", "clean_dip = 1.8")], "dec_low_in_clean_cycle"),
-    bad("strike_window", [("vdec dec 0", "vdec unused 0")], "no_dec"),
-    bad("strike_window", [("vclk clk 0", "vclk unused 0")], "no_clk"),
-    bad("strike_window", [("tran 5p 612n 0 20p", "tran 5p 300n 0 20p")], "run_ends_before_last_phases"),
+    *[bad(search, name, edits) for search in ("search", "binary_search") for name, edits in [
+        ("dec_never_rises", [("dec_high = 1", "dec_high = 0")]),
+        ("dec_stops_during_search", [("dec_stop = 10u", "dec_stop = 600n")]),
+        ("no_vout", [("bvout vout 0", "bvout unused 0")]),
+    ]],
 ]
 
 
-@pytest.mark.parametrize("bench, edits", BAD)
-def test_bad_input_gives_no_figure(bench, edits, tmp_path, request):
+@pytest.mark.parametrize("case, edits, absent", BAD)
+def test_bad_input_gives_no_figure(case, edits, absent, tmp_path, request):
     name = request.node.callspec.id.split("-", 1)[1]
-    output = simulate(bench, name, edits, tmp_path)
-    with pytest.raises(OutputError) as error:
-        figures = parse(output, FIGURES[bench])
-        print(f"{bench} {name}: printed {figures}", flush=True)
-    print(f"{bench} {name}: {error.value}", flush=True)
+    result = simulate(case, name, edits, tmp_path)
+    shown = sorted(numeric(result.stdout) & set(absent))
+    print(f"{case} {name}: exit {result.returncode}, figures {shown or 'none'}", flush=True)
+    assert not shown, f"{case} {name} printed {', '.join(shown)}"

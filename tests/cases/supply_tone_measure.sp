@@ -1,20 +1,23 @@
 * supply tone measurement known answer
+.param vdd = 1.8 tone = 1
+.param out_tone = 5m out_phase = 30 harmonic = 3m
 
-* 1.8 V supply with a 50 mV, 2 MHz tone from 1 us
-vsupply vin 0 dc 1.8 sin(1.8 50m 2meg 1u)
+* the bench's supply, a 50 mV and 2 MHz tone from 0.5 us
+vsupply vin 0 dc {vdd} sin({vdd} {50m*tone} 2meg 0.5u)
 
-* output ramp to 1.4 V, then a 5 mV, 2 MHz tone at 30 degrees from 1 us
-vlevel level 0 pwl(0 0 200n 1.4)
-vtone vout level sin(0 5m 2meg 1u 0 30)
+* Output ramp to 1.40 V, then the tone at out_phase degrees from 0.5 us. A
+* 4 MHz harmonic and the ramp's mean must not reach the 2 MHz projection.
+vlevel level 0 pwl(0 0 30n 0 200n 1.40)
+vtone tone_out level sin(0 {out_tone} 2meg 0.5u 0 {out_phase})
+vharmonic vout tone_out sin(0 {harmonic} 4meg 0.5u)
 
-* a digital node named phase, as the controller harness has: a vector of the
-* measurement must not share its name, or ngspice reads the event node instead
-vtoggle toggle 0 pulse(0 1.8 0 100p 100p 2.4n 5n)
-atoggle [toggle] [phase] toggle_in
-.model toggle_in adc_bridge in_low=0.9 in_high=0.9
+* corner probe
+btemp temp_probe 0 v=temper
+vdec dec 0 0
 
 .control
-save vout vin
-tran 100p 3u
+set noaskquit
+set num_threads=1
+save vout vin dec temp_probe
 .endc
 .end
