@@ -19,16 +19,19 @@ SIGNOFF = ROOT / "build" / "signoff"
 PLOTS = {
     "regulator": {
         "signals": ["v(vout)", "v(dec)"],
-        "window": (3.5e-6, 4.5e-6),
-        "title": "VOUT and DEC at 10 mA",
+        "analysis": 1,
+        "window": (0.5e-6, 2.5e-6),
+        "title": "10 mA, released to no load at 1.5 us",
     },
     "startup": {
         "signals": ["v(vout)"],
+        "analysis": 1,
         "window": None,
         "title": "Start-up from reset at 10 mA",
     },
     "loadstep": {
         "signals": ["v(vout)"],
+        "analysis": 1,
         "window": None,
         "title": "Load steps between 1 and 5 mA",
     },
@@ -47,16 +50,16 @@ def run_deck(bench, corner, work):
         shutil.rmtree(work)
     shutil.copytree(source, work)
 
-    # Write the waveforms right after the analysis
+    # Write the waveforms right after the plotted analysis
+    # The first transient of a whole-regulator deck is its trim search.
     deck = (work / "run.sp").read_text().splitlines()
     signals = " ".join(PLOTS[bench]["signals"])
-    for index, line in enumerate(deck):
-        if line.strip().lower().startswith("tran "):
-            deck.insert(index + 1, f"wrdata waves.txt {signals}")
-            deck.insert(index, "set num_threads=1")
-            break
-    else:
-        sys.exit(f"{bench}: no tran line in run.sp")
+    analyses = [index for index, line in enumerate(deck) if line.lower().startswith("tran ")]
+    wanted = PLOTS[bench]["analysis"]
+    if len(analyses) <= wanted:
+        sys.exit(f"{bench}: run.sp has {len(analyses)} transients, analysis {wanted} is missing")
+    deck.insert(analyses[wanted] + 1, f"wrdata waves.txt {signals}")
+    deck.insert(analyses[0], "set num_threads=1")
     (work / "run.sp").write_text("\n".join(deck) + "\n")
 
     print(f"running {bench} at {corner} in {work}")
@@ -85,7 +88,7 @@ def plot(bench, corner, data, output):
     top.plot(time * 1e6, data[:, 1], linewidth=0.8)
     top.axhline(1.4, color="gray", linewidth=0.5, linestyle="--")
     top.set_ylabel("VOUT (V)")
-    top.set_title(f"{setup['title']}, {corner}, schematic")
+    top.set_title(f"{setup['title']}, {corner}")
     if with_dec:
         bottom.plot(time * 1e6, data[:, 3], linewidth=0.6, color="tab:orange")
         bottom.set_ylabel("DEC (V)")
