@@ -438,6 +438,7 @@ BAD = [
     bad("strike_regulator", "no_vout", [("bvout vout 0", "bvout unused 0")]),
     bad("strike_regulator", "no_dec", [("bdec dec 0", "bdec unused 0")]),
     bad("strike_regulator", "no_vfb", [("bfb vfb 0", "bfb unused 0")]),
+    bad("strike_regulator", "no_clock", [("vclk clk 0", "vclk unused 0")]),
 
     bad("supply_tone", "run_ends_before_window", [("tran 100p 1.5u", "tran 100p 1.4u")]),
     bad("supply_tone", "no_vout", [("vharmonic vout tone_out", "vharmonic unused tone_out")],

@@ -47,6 +47,7 @@ bvout vout 0 v=1.4 + v(ripple) + {rise}*v(count_p) - {fall}*v(count_n)
 * The clock's corners are breakpoints of the run, as in the harness.
 vsupply vin 0 {vdd}
 vclock clock_src 0 pulse 0 {vdd} 2.5n 100p 100p 2.4n 5n
+vclk clk 0 pulse 0 {vdd} 2.5n 100p 100p 2.4n 5n
 btemp temp_probe 0 v=temper
 xdut vin vout dec strike_plant
 
@@ -57,6 +58,6 @@ istrike_n xdut.outn 0 exp(0 0 1 5p 1 100p)
 .control
 set noaskquit
 set num_threads=1
-save vout dec xdut.vfb xdut.vrefi temp_probe vin
+save vout dec clk xdut.vfb xdut.vrefi temp_probe vin
 .endc
 .end
