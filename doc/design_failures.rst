@@ -128,3 +128,82 @@ digital node named ``phase`` as the harness has, and fails with the old name.
 No other testbench defines a vector named after a node of the harness or of
 its own deck (checked by listing every ``let`` name of each testbench against
 the node names).
+
+Icarus cosimulation could not run a second transient
+----------------------------------------------------
+
+The whole-regulator testbenches search the trim code at 27 C and 1.8 V, then
+reset and run a second transient at the corner. With the controller compiled
+by Icarus for d_cosim, the second transient after ``reset`` failed to load the
+cosimulation again and the run stopped. The testbenches now use a controller
+library compiled by Verilator through ngspice's ``vlnggen`` (``make rtl`` writes
+``build/rtl/calstep_ctrl.so``), which restarts cleanly. The Icarus testbench of
+the control law is unchanged.
+
+Settled limit cycle with a flipped decision joined two runs
+-----------------------------------------------------------
+
+A rule that stepped down by eight at the seventeenth high decision in a row
+was tried as the faster downward path. In the cycle-by-cycle loop model used
+by ``tests/test_ctrl_law.py``, one flipped decision in a settled cycle joined
+two runs past sixteen and started a swing of 53 cycles before the loop settled
+again. The rule was dropped. The downward path is now the take-back of sixteen
+units at the first high decision after an eight-step and the sink, which may
+turn on at any count after sixteen high decisions.
+
+Wider pass units spoiled regulation at no load
+----------------------------------------------
+
+Pass units 3.6 um wide were tried to keep more units spare at ss_cold. At
+ff_cold with no load, one proportional kick of the four DEC-driven units then
+moved VOUT by about 30 mV, the whole width of the band, and after a release
+from 10 mA VOUT never stayed within 30 mV of 1.400 V (``signoff sim`` of the
+regulator bench at ff_cold with 3.6 um units). The units are back at 3.2 um.
+
+No-load limit cycle left the band after a release
+-------------------------------------------------
+
+Once DEC was captured on the rising edge, the sink went off 1.5 cycles after
+the sample that saw VOUT low. The low decisions sampled with the sink still on
+each added a counted unit, and those units stayed on for several cycles after
+the proportional units had lifted VOUT. At no load VOUT then cycled between
+1.391 and 1.431 V at tt and 1.386 and 1.447 V at ff_cold, so light_release read
+10000 ns at tt (``signoff sim`` of the regulator bench at tt and ngspice runs of
+the start-up netlist at no load, tree of 2026-12-25). A low decision sampled
+while the sink was on now adds no unit. The first such decision turns the sink
+off, and the sample after it, taken before the sink went off, is held as well.
+The same runs then stayed within 1.398 to 1.407 V at tt, 1.386 to 1.418 V at
+ff_cold and 1.398 to 1.403 V at ss_hot. ``tests/test_ctrl_law.py`` checks the
+rule.
+
+Start-up peak at 10 mA above 1.60 V at ff_cold
+----------------------------------------------
+
+At ff_cold the eight-steps from reset reach all 60 units before VOUT crosses
+1.40 V, where about 23 are needed, and the 1.5-cycle latency of the count
+lets VOUT run up to 1.642 V. Taking back eight units at the first high
+decision gave 1.683 V and sixteen gave 1.642 V. Four-steps from reset reached
+54 units at the crossing and peaked at 1.681 V. Taking back twenty-four gave
+1.612 V, but at ss_cold, where about 50 units are needed, VOUT then fell to
+1.08 V and took 800 ns to settle. The design keeps sixteen, and the row stays
+open with its attempts in its ``out_of_reach`` list.
+
+Comparator too slow at code -15 once drawn
+------------------------------------------
+
+With the drawn parasitics, the first-cut input pair (6 um by 1.1 um) missed
+its cycle at trim code -15 with 1 mV of overdrive at ss_cold. The pair is now
+8 um by 0.8 um, about the same area and so the same offset sigma, with a third
+more current.
+
+Drawn latch lost late decisions
+-------------------------------
+
+The extracted SR latch drops a decision that reaches it later than about
+1.85 ns after CLK at ss_cold, because precharge then starts before the latch
+has flipped. This is about 0.3 mV of overdrive at code 0 and 1 mV at code -15.
+The decision testbench bisects the trip point on the comparator output (the
+fall of OUTN in the second evaluation) rather than on DEC, so a lost late
+decision does not move the trip point that the testbench reports. In the loop
+a lost decision leaves the previous one in the latch, which acts as a dead
+band of at most 1 mV at the input.

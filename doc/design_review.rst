@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before circuit work, and a second set of cases was
-worked through the plan later. Each finding below names the testbench or run
+The plan was reviewed before circuit work, a second set of cases was worked
+through the plan later, and the first landing of the circuits was reviewed
+against its netlists and testbenches. Each finding below names the testbench or run
 that covers it. A finding whose cover is not built yet is also listed in
 signoff/pending.
 
@@ -143,3 +144,94 @@ Second review
        sample.
      - ``tests/test_ctrl_law.py`` applies DEC within a few ps of the rising
        edge and checks every step and the thermometer code.
+
+Landing review
+--------------
+
+Figures in this table are from ``signoff sim`` runs of single testbenches on
+the tree of 2026-12-25, with the comparator, trim bank and latch extracted,
+unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The controller captured DEC on the falling edge, 2.5 ns after the
+       sample. CLK to DEC at half VIN on its real net took 2.31 ns at 1 mV at
+       ss_cold, so the negative-edge flop's setup time was not met and close
+       decisions could be lost. The decision row stopped at the comparator
+       output.
+     - serious
+     - DEC is captured on the rising edge, where it has settled for more than
+       2.5 ns, and the count, run and discharge logic steps on the falling
+       edge after it. The trial's ripple gain holds: 7.25 mV at tt and
+       13.4 mV at ff_cold against 8.6 and 22.9 mV before. The extra half cycle
+       of latency raised the worst undershoot at ss_cold from 175.5 to
+       194.3 mV, within the 250 mV limit.
+     - The decision testbench prints CLK to DEC at 5 mV and 1 mV at codes -15,
+       0 and +15 (2.29 and 2.43 ns at ss_cold). The rows capture_margin
+       (2.24 ns at ss_cold, at least 0.25 ns) and hold_margin use the setup
+       and hold of sky130_fd_sc_hd__dfrtp_1 from the kit's Liberty.
+   * - L2
+     - The strike excursion testbench struck at a fixed time, measured
+       against the union of every calm window, and never showed that a strike
+       changed a decision.
+     - moderate
+     - The strikes are timed from the limit cycle measured before the first
+       strike, one at each decision of one period, 100 ps after the
+       comparator's own clock edge. Each goes to a decision at least 1 mV from
+       the trip point, on OUTP for a high decision and OUTN for a low one,
+       chosen by the input read just before it. Each is measured against the
+       envelope of the unstruck cycles just before it. The testbench prints
+       the number of strikes and of changed decisions, and no excursion when
+       none changed. At first the strikes at ss_hot landed before the
+       buffered clock edge and changed nothing, so that corner gave no figure.
+     - strike_regulator at every corner (ff_cold: 3 strikes, 3 changed,
+       7.9 mV; ss_hot: 3 strikes, 1 changed, 3.4 mV). Known-answer cases in
+       ``tests/test_measures.py`` cover a period of four and five, one
+       polarity only, no changed decision and missing waveforms.
+   * - L3
+     - No figure bounded overshoot, and start-up at 10 mA peaked at 1.71 V at
+       ff_cold.
+     - serious
+     - The loadstep testbench prints the overshoot of each of its four 5 to
+       1 mA releases, startup prints the peaks at 10 mA and at no load, and
+       regulator the peak after the release to no load. The first high
+       decision after an eight-step takes back sixteen units, the sink may
+       turn on at any count after sixteen high decisions (the longest
+       settled run in the regulator testbench is 2), and a low decision
+       sampled with the sink on adds no unit. The start-up peak stays at
+       1.642 V at ff_cold after five recorded attempts and is listed as open.
+     - Rows release_overshoot (167.2 mV at ss_cold) and startup_peak; the
+       no-load peaks are printed. ``tests/test_ctrl_law.py`` checks the
+       take-back, the sink at any count and the sink-sampled lows.
+   * - L4
+     - The pass array's headroom was not printed.
+     - moderate
+     - The regulator testbench prints the mean number of counted units on at
+       10 mA and the spare units. Wider units (3.6 um) were tried and spoiled
+       regulation at no load at ff_cold, so the units stay 3.2 um.
+     - Row spare_units, at least 6 (28.0 at tt, 37.1 at ff_cold,
+       9.0 at ss_cold).
+   * - L5
+     - The strike window testbench struck only OUTP with VOUT low.
+     - moderate
+     - A second sweep strikes OUTN with VOUT 5 mV high. The testbench prints
+       both windows and the worse as window_pct.
+     - strike_window at every corner (15 and 17.5 % at tt). The planted
+       fault ``comparator_weak_output_precharge`` widens it to 22.5 % at
+       ss_cold and ss_hot.
+   * - L6
+     - The whole CI run took 1931 s on 8 cores and about 296 CPU-minutes in a
+       clean clone.
+     - serious
+     - One-inverter drivers in the pass units, a relaxed charge tolerance
+       in the long whole-regulator testbenches, an offset testbench that
+       bisects within narrow spans, and windows sized to their figures.
+     - The bench time table of the CI run of the closing commit.
