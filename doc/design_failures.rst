@@ -180,13 +180,40 @@ Start-up peak at 10 mA above 1.60 V at ff_cold
 ----------------------------------------------
 
 At ff_cold the eight-steps from reset reach all 60 units before VOUT crosses
-1.40 V, where about 23 are needed, and the 1.5-cycle latency of the count
-lets VOUT run up to 1.642 V. Taking back eight units at the first high
-decision gave 1.683 V and sixteen gave 1.642 V. Four-steps from reset reached
-54 units at the crossing and peaked at 1.681 V. Taking back twenty-four gave
-1.612 V, but at ss_cold, where about 50 units are needed, VOUT then fell to
-1.08 V and took 800 ns to settle. The design keeps sixteen, and the row stays
-open with its attempts in its ``out_of_reach`` list.
+1.40 V, where about 23 are needed, and the 1.5-cycle latency of the count lets
+VOUT run up to 1.642 V against the 1.60 V of the row. The peak is set within
+two cycles of the crossing, so only the count at the crossing and the first
+step after it move it. Five attempts are recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak at ff_cold
+     - Run
+   * - First high decision after the eight-steps takes back one unit (first
+       cut)
+     - 1.71 V
+     - CI run of commit b4736ce
+   * - It takes back the last eight-step
+     - 1.683 V
+     - signoff sim of startup at ff_cold, commit a52e68d
+   * - It takes back sixteen units, the two eight-steps within the latency
+       (kept)
+     - 1.642 V
+     - CI run of commit 9d66e4b
+   * - Four-steps from reset, eight units taken back; the count still reaches
+       54 at the crossing
+     - 1.681 V
+     - ngspice run of the start-up netlist at 10 mA, 2026-12-25
+   * - Twenty-four units taken back
+     - 1.612 V, and at ss_cold, where about 50 units are needed, VOUT fell to
+       1.08 V and took 800 ns to settle
+     - ngspice runs of the start-up netlist at 10 mA, 2026-12-25
+
+No rule that takes back a fixed number of units meets 1.60 V at ff_cold
+without starving ss_cold, since the units needed at 10 mA range from about 23
+to 52 across the corners. The design keeps sixteen, and the row stays open.
 
 Comparator too slow at code -15 once drawn
 ------------------------------------------

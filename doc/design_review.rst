@@ -148,9 +148,8 @@ Second review
 Landing review
 --------------
 
-Figures in this table are from ``signoff sim`` runs of single testbenches on
-the tree of 2026-12-25, with the comparator, trim bank and latch extracted,
-unless the row names another run.
+Figures in this table are from the CI run of commit 9d66e4b, with the
+comparator, trim bank and latch extracted, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -170,10 +169,11 @@ unless the row names another run.
      - serious
      - DEC is captured on the rising edge, where it has settled for more than
        2.5 ns, and the count, run and discharge logic steps on the falling
-       edge after it. The trial's ripple gain holds: 7.25 mV at tt and
-       13.4 mV at ff_cold against 8.6 and 22.9 mV before. The extra half cycle
-       of latency raised the worst undershoot at ss_cold from 175.5 to
-       194.3 mV, within the 250 mV limit.
+       edge after it. The trial's ripple gain holds at every corner: 7.2 mV
+       at tt, 7.0 mV at ss_cold, 4.7 mV at ss_hot and 13.2 mV at ff_cold,
+       against a worst of 22.9 mV at ff_cold and 8.6 mV at tt before. The
+       worst undershoot is 170.8 mV at tt (175.5 mV at ss_cold before), and
+       150.0 mV at ss_cold.
      - The decision testbench prints CLK to DEC at 5 mV and 1 mV at codes -15,
        0 and +15 (2.29 and 2.43 ns at ss_cold). The rows capture_margin
        (2.24 ns at ss_cold, at least 0.25 ns) and hold_margin use the setup
@@ -193,7 +193,8 @@ unless the row names another run.
        none changed. At first the strikes at ss_hot landed before the
        buffered clock edge and changed nothing, so that corner gave no figure.
      - strike_regulator at every corner (ff_cold: 3 strikes, 3 changed,
-       7.9 mV; ss_hot: 3 strikes, 1 changed, 3.4 mV). Known-answer cases in
+       7.9 mV; ss_hot: 3 strikes, 1 changed, 3.4 mV; every corner changed at
+       least one decision). Known-answer cases in
        ``tests/test_measures.py`` cover a period of four and five, one
        polarity only, no changed decision and missing waveforms.
    * - L3
@@ -205,11 +206,12 @@ unless the row names another run.
        regulator the peak after the release to no load. The first high
        decision after an eight-step takes back sixteen units, the sink may
        turn on at any count after sixteen high decisions (the longest
-       settled run in the regulator testbench is 2), and a low decision
+       settled run in the regulator testbench is 3, at ss_cold), and a low decision
        sampled with the sink on adds no unit. The start-up peak stays at
        1.642 V at ff_cold after five recorded attempts and is listed as open.
-     - Rows release_overshoot (167.2 mV at ss_cold) and startup_peak; the
-       no-load peaks are printed. ``tests/test_ctrl_law.py`` checks the
+     - Rows release_overshoot (171.5 mV at ss_cold) and startup_peak
+       (1.642 V at ff_cold, open); the no-load peaks are printed (1.89 V at
+       start-up and 1.83 V after the release at ff_cold). ``tests/test_ctrl_law.py`` checks the
        take-back, the sink at any count and the sink-sampled lows.
    * - L4
      - The pass array's headroom was not printed.
@@ -217,14 +219,15 @@ unless the row names another run.
      - The regulator testbench prints the mean number of counted units on at
        10 mA and the spare units. Wider units (3.6 um) were tried and spoiled
        regulation at no load at ff_cold, so the units stay 3.2 um.
-     - Row spare_units, at least 6 (28.0 at tt, 37.1 at ff_cold,
-       9.0 at ss_cold).
+     - Row spare_units, at least 6 (28.0 at tt, 9.3 at ss_cold, 11.8 at
+       ss_hot and 37.1 at ff_cold).
    * - L5
      - The strike window testbench struck only OUTP with VOUT low.
      - moderate
      - A second sweep strikes OUTN with VOUT 5 mV high. The testbench prints
        both windows and the worse as window_pct.
-     - strike_window at every corner (15 and 17.5 % at tt). The planted
+     - strike_window at every corner (15 and 17.5 % at tt, 17.5 % at
+       worst). The planted
        fault ``comparator_weak_output_precharge`` widens it to 22.5 % at
        ss_cold and ss_hot.
    * - L6
@@ -234,4 +237,5 @@ unless the row names another run.
      - One-inverter drivers in the pass units, a relaxed charge tolerance
        in the long whole-regulator testbenches, an offset testbench that
        bisects within narrow spans, and windows sized to their figures.
-     - The bench time table of the CI run of the closing commit.
+     - The CI run of commit 9d66e4b took 698 s on 8 cores and 79 CPU-minutes,
+       with the bench times in the README.
