@@ -92,6 +92,18 @@ def window_error_lines():
     ]
 
 
+def next_window_lines():
+    """Search loop lines that apply the next code and run to the end of its window."""
+    return [
+        *apply_code("code", "1.8"),
+        "let window_start = window_end + 50n",
+        "let window_end = window_start + 150n",
+        "delete all",
+        "stop when time > $&window_end",
+        "resume",
+    ]
+
+
 def search_lines():
     """Control lines that find the trim code at 27 C, 1.8 V and 5 mA.
 
@@ -150,12 +162,7 @@ def search_lines():
         "    end",
         "    if searching",
         "      let code = code + direction",
-        *["      " + line for line in apply_code("code", "1.8")],
-        "      let window_start = window_end + 50n",
-        "      let window_end = window_start + 150n",
-        "      delete all",
-        "      stop when time > $&window_end",
-        "      resume",
+        *["      " + line for line in next_window_lines()],
         "    end",
         "  end",
         "end",
@@ -738,12 +745,7 @@ def binary_search_lines():
         "      let searching = 0",
         "    end",
         "    if searching",
-        *["      " + line for line in apply_code("code", "1.8")],
-        "      let window_start = window_end + 50n",
-        "      let window_end = window_start + 150n",
-        "      delete all",
-        "      stop when time > $&window_end",
-        "      resume",
+        *["      " + line for line in next_window_lines()],
         "    end",
         "  end",
         "end",
