@@ -19,15 +19,16 @@ the count of the other sixty units on the falling edge after it, so that the
 units switch while the comparator precharges. The count moves by one unit per
 cycle toward the decision. After three low decisions it steps up by eight units
 per cycle, but only while armed. It is armed at reset and after sixteen low
-decisions in a row, and the first high decision disarms it. That first high
-decision takes back sixteen units, the two eight-steps that the loop applies
-within its latency. Other downward steps are single. In regulation VOUT
+decisions in a row, and the first high decision disarms it. A first high
+decision after an eight-step takes back sixteen units, the two eight-steps
+that the loop applies within its latency. Other downward steps are single. In regulation VOUT
 therefore moves in a small limit cycle around 1.400 V.
 
 After sixteen high decisions in a row, at any count, the controller turns on
 the discharge device, which sinks about 1 mA from VOUT until the first low
 decision. A low decision sampled while the sink was on adds no unit, because
-the sink alone pulled VOUT down, so the first low decision only turns the sink
+the sink alone pulled VOUT down. The first low decision therefore only turns
+the sink off, and so does the next one, which was sampled before the sink went
 off. This keeps the limit cycle at no load inside the 30 mV band.
 
 The comparator precharges its internal nodes (XP, XN) as well as its outputs.

@@ -123,8 +123,9 @@ Second review
      - A discharge transistor on VOUT (block discharge) is switched on after
        sixteen high decisions at count zero and off at the first low
        decision.
-     - The light_load bench (start-up and release from 10 mA at no load) with
-       the project's rows light_startup and light_release.
+     - The no-load start-up in the startup testbench and the release from
+       10 mA to no load in the regulator testbench, with the project's rows
+       light_startup and light_release.
        ``tests/test_ctrl_law.py`` checks the dis output.
    * - 2
      - A strike on RB during precharge can reset the SR latch directly when
