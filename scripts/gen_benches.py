@@ -58,6 +58,22 @@ def corner_lines():
     ]
 
 
+FIRST_WINDOW = ("350n", "500n")
+
+
+def search_start_lines(stop):
+    """Lines that set 27 C, 1.8 V and 5 mA and run to the end of the first search window."""
+    return [
+        "alterparam vdd=1.8",
+        "alterparam search=1",
+        "reset",
+        "option temp=27",
+        "delete all",
+        f"stop when time > {FIRST_WINDOW[1]}",
+        f"tran 100p {stop}",
+    ]
+
+
 def window_error_lines():
     """Search loop lines that read the mean error of the code in the window.
 
@@ -114,13 +130,7 @@ def search_lines():
     cycles."""
     return [
         "* find the trim code at 27 C, 1.8 V and 5 mA",
-        "alterparam vdd=1.8",
-        "alterparam search=1",
-        "reset",
-        "option temp=27",
-        "delete all",
-        "stop when time > 500n",
-        "tran 100p 6u",
+        *search_start_lines("6u"),
         "",
         "* Vectors made now belong to the transient's plot, which stays current",
         "* until the search ends, so the search keeps its state there.",
@@ -128,8 +138,8 @@ def search_lines():
         "* holds DEC low until about 280 ns, and a window from 200 ns read code 0",
         "* 2.4 mV low at tt.",
         "let code = 0",
-        "let window_start = 350n",
-        "let window_end = 500n",
+        f"let window_start = {FIRST_WINDOW[0]}",
+        f"let window_end = {FIRST_WINDOW[1]}",
         "let trials = 0",
         "let extensions = 0",
         "let searching = 1",
@@ -712,13 +722,7 @@ def binary_search_lines():
     smallest known to leave it high, and the better of the two is held."""
     return [
         "* binary-search the trim code at 27 C, 1.8 V and 5 mA",
-        "alterparam vdd=1.8",
-        "alterparam search=1",
-        "reset",
-        "option temp=27",
-        "delete all",
-        "stop when time > 500n",
-        "tran 100p 8u",
+        *search_start_lines("8u"),
         "",
         "* Vectors made now belong to the transient's plot, which stays current",
         "* until the search ends. The first window opens after the start-up",
@@ -727,8 +731,8 @@ def binary_search_lines():
         "let code = 0",
         "let low = -16",
         "let high = 16",
-        "let window_start = 350n",
-        "let window_end = 500n",
+        f"let window_start = {FIRST_WINDOW[0]}",
+        f"let window_end = {FIRST_WINDOW[1]}",
         "let extensions = 0",
         "let searching = 1",
         "while searching",
