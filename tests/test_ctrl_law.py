@@ -316,12 +316,18 @@ def test_fifteen_joined_highs_step_singly(run):
     assert not any(discharges)
 
 
+EIGHT_RUNS = expand([(HIGH, 1), (LOW, 8), (HIGH, 8), (LOW, 1), (HIGH, 8), (LOW, 8)])
+
+
+def flipped_eight_runs(index):
+    """Return the decisions of runs of eight with decision index of the third period flipped, and its start."""
+    flipped = EIGHT_RUNS.copy()
+    flipped[index] = LOW if flipped[index] == HIGH else HIGH
+    return PREFIX + EIGHT_RUNS * 2 + flipped + EIGHT_RUNS, len(PREFIX) + 2 * len(EIGHT_RUNS)
+
+
 def test_seventeen_lows_after_flip_do_step_by_eight(run):
-    period = expand([(HIGH, 1), (LOW, 8), (HIGH, 8), (LOW, 1), (HIGH, 8), (LOW, 8)])
-    flipped = period.copy()
-    flipped[0] = LOW
-    start = len(PREFIX) + 2 * len(period)
-    decisions = PREFIX + period * 2 + flipped + period
+    decisions, start = flipped_eight_runs(0)
     _, counts, _ = run("runs of 8 joined by a flip", decisions)
     steps = steps_of(counts)
     assert counts == law(decisions)[0]
@@ -332,7 +338,7 @@ def test_seventeen_lows_after_flip_do_step_by_eight(run):
     assert [index for index in late if steps[index] < -1] == [len(PREFIX), start + 9]
 
     # Check the unflipped control without any eight-step
-    decisions = PREFIX + period * 4
+    decisions = PREFIX + EIGHT_RUNS * 4
     _, counts, _ = run("runs of 8 unflipped", decisions)
     steps = steps_of(counts)
     assert steps[:len(PREFIX_STEPS)] == PREFIX_STEPS
@@ -340,11 +346,7 @@ def test_seventeen_lows_after_flip_do_step_by_eight(run):
 
 
 def test_seventeen_highs_after_flip_step_singly(run):
-    period = expand([(HIGH, 1), (LOW, 8), (HIGH, 8), (LOW, 1), (HIGH, 8), (LOW, 8)])
-    flipped = period.copy()
-    flipped[17] = HIGH
-    start = len(PREFIX) + 2 * len(period)
-    decisions = PREFIX + period * 2 + flipped + period
+    decisions, start = flipped_eight_runs(17)
     _, counts, discharges = run("runs of 8 joined into seventeen highs", decisions)
     steps = steps_of(counts)
     assert (counts, discharges) == law(decisions)
