@@ -1,16 +1,14 @@
 """DEC capture margins against known tables"""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+from project_modules import load
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = (ROOT / "tests" / "cases" / "flop_constraints.lib").read_text()
 
-spec = importlib.util.spec_from_file_location("capture_margin", ROOT / "benches" / "capture_margin.py")
-capture = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(capture)
+capture = load("benches/capture_margin.py")
 
 
 def log(setup, hold, clock="clk_slew_ns = 0.01"):

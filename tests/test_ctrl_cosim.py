@@ -1,6 +1,5 @@
 """calstep_ctrl in ngspice through d_cosim"""
 
-import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from project_modules import load
 from test_ctrl_law import HIGH, LOW, UNITS, law
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,14 +16,7 @@ WRAPPER = ROOT / "rtl" / "calstep_ctrl_cosim.sv"
 HARNESS = ROOT / "benches" / "harness.spice"
 
 
-def load_generator(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-GEN_HARNESS = load_generator("gen_harness")
+GEN_HARNESS = load("scripts/gen_harness.py")
 LIBRARY = ROOT / "build" / "rtl" / "calstep_ctrl.so"
 
 SUPPLY = 1.8

@@ -1,18 +1,11 @@
 """Generated netlists and decks match their generators."""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+from project_modules import load
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.mark.parametrize(
@@ -30,7 +23,7 @@ def load(name):
 )
 def test_committed_file_matches_generator(generator, function, target):
     print(f"checking {target} against scripts/{generator}.py")
-    text = getattr(load(generator), function)()
+    text = getattr(load(f"scripts/{generator}.py"), function)()
     assert (ROOT / target).read_text() == text, f"{target} is stale: run scripts/{generator}.py"
 
 

@@ -1,6 +1,5 @@
 """Regulator bench measurements against known answers"""
 
-import importlib.util
 import math
 import os
 import re
@@ -9,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from project_modules import load
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -39,14 +39,7 @@ class OutputError(Exception):
     """ngspice output with a figure that is missing or not a number."""
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-GENERATOR = load("gen_benches")
+GENERATOR = load("scripts/gen_benches.py")
 
 
 # Bench lines
