@@ -234,3 +234,30 @@ fall of OUTN in the second evaluation) rather than on DEC, so a lost late
 decision does not move the trip point that the testbench reports. In the loop
 a lost decision leaves the previous one in the latch, which acts as a dead
 band of at most 1 mV at the input.
+
+Regulator strikes landed before the clock edge at ss_hot
+--------------------------------------------------------
+
+The strike testbench first timed its strikes 100 ps after a fixed edge time of
+2.55 ns in the cycle. At ss_hot the buffered clock reaches the comparator at
+2.65 ns, so the strikes fell in precharge, were cleared, and no decision
+changed, and the testbench rightly printed no excursion (``signoff sim`` of
+strike_regulator at ss_hot, tree of 2026-12-25). The testbench now measures
+the clock edge in its own run and times the strikes from it. It also aims each
+strike at a decision at least 1 mV from the trip point, on the output that
+should stay high for the input read just before it, because a decision nearer
+the trip point can flip without a strike and is not counted as changed.
+
+Stopped runs had not saved the point that met the stop
+------------------------------------------------------
+
+When a transient stops on ``stop when time > T`` and the control lines read
+the waveforms, the point that met the condition may not be saved yet, so the
+last saved point can lie before T. The strike testbench then read past the
+end of its data and quit at ff_cold, and a measurement at the last saved
+point fell out of its interval at ss_cold (``signoff sim`` of strike_regulator
+and the CI run of commit 158764d). The strike loop now stops 1 ns after the
+end of each recovery window and reads the comparator input at the last but
+one saved point. The trim search windows end on the same kind of stop and
+measure up to the window end; they have read their figures in every run so
+far, but they are not guarded the same way.
