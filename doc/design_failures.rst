@@ -256,8 +256,9 @@ the waveforms, the point that met the condition may not be saved yet, so the
 last saved point can lie before T. The strike testbench then read past the
 end of its data and quit at ff_cold, and a measurement at the last saved
 point fell out of its interval at ss_cold (``signoff sim`` of strike_regulator
-and the CI run of commit 158764d). The strike loop now stops 1 ns after the
+at ff_cold and the CI run of commit 3a16136). The strike loop now stops 1 ns after the
 end of each recovery window and reads the comparator input at the last but
 one saved point. The trim search windows end on the same kind of stop and
-measure up to the window end; they have read their figures in every run so
-far, but they are not guarded the same way.
+measure up to the window end. A measurement there that falls short extends
+the window as for a window with no limit cycle, and then stops the run, so
+no code is taken from it.
