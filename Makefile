@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 VLIB := build/rtl/calstep_ctrl.so
 VLDIR := build/rtl/verilator
 
-.PHONY: all rtl netlists layout typical corners trim strike test clean
+.PHONY: all rtl netlists layout typical corners trim strike model logic test clean
 
 all: rtl
 
@@ -58,6 +58,10 @@ strike:
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) strike_window --corner $$corner || exit 1; \
 	done
+
+# Controller bench with its reset test, then the controller through the flow
+logic:
+	$(PYTHON) benches/logic.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

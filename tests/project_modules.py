@@ -1,9 +1,14 @@
 """Project scripts loaded as modules for the tests"""
 
 import importlib.util
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Make the model package importable
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
 
 def load(path):

@@ -1,4 +1,4 @@
-"""calstep_ctrl control law in Icarus"""
+"""calstep_ctrl control law in Icarus against the model's law"""
 
 import random
 import re
@@ -8,50 +8,20 @@ from pathlib import Path
 
 import pytest
 
+import project_modules  # noqa: F401
+from model.controller import HIGH, LOW, RUN_LIMIT, UNITS, law
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "calstep_ctrl.sv"
 TESTBENCH = ROOT / "tests" / "ctrl_tb.sv"
 
-UNITS = 60
-RUN_LIMIT = 16
 PERIOD_PS = 5000
-
-LOW = 1
-HIGH = 0
 
 FINISH = re.compile(r"^\S+: \$finish called at \d+ \(1ps\)$")
 
 
 class OutputError(Exception):
     """Testbench output that is missing, garbled or unknown."""
-
-
-def law(decisions):
-    """Return the count and dis after each decision, by the control law."""
-    count, armed, low_run, high_run, dis = 0, True, 0, 0, False
-    stepped_eight = False
-    counts, discharges = [], []
-    for decision in decisions:
-        if decision == LOW:
-            # Hold the count for a decision sampled with the sink on
-            sunk = dis or (len(discharges) > 1 and discharges[-2])
-            eight = armed and low_run >= 2 and not sunk
-            if not sunk:
-                count = min(UNITS, count + (8 if eight else 1))
-            low_run = min(RUN_LIMIT, low_run + 1)
-            if low_run == RUN_LIMIT:
-                armed = True
-            high_run, dis = 0, False
-            stepped_eight = eight
-        else:
-            if high_run == RUN_LIMIT - 1:
-                dis = True
-            high_run = min(RUN_LIMIT, high_run + 1)
-            count = max(0, count - (16 if stepped_eight else 1))
-            low_run, armed, stepped_eight = 0, False, False
-        counts.append(count)
-        discharges.append(dis)
-    return counts, discharges
 
 
 def parse(text, expected):
@@ -519,3 +489,26 @@ def test_lows_sampled_with_sink_on_add_no_unit(run):
     assert steps[24:27] == [0, 0, 1]
     assert steps[27:29] == [-1, 0]
     assert counts[26] == 1
+
+
+def biased_runs(seed, length):
+    """Decisions in runs whose bias wanders, so that the count saturates at both ends."""
+    generator = random.Random(seed)
+    decisions = []
+    while len(decisions) < length:
+        bias = generator.choice([0.05, 0.3, 0.5, 0.7, 0.95])
+        decisions += [LOW if generator.random() < bias else HIGH for _ in range(generator.randint(5, 120))]
+    return decisions[:length]
+
+
+@pytest.mark.parametrize("seed, release_ps", [(1, 500), (2, 2500), (3, 4900), (4, 4000)])
+def test_random_sequences_match_model(run, seed, release_ps):
+    decisions = biased_runs(seed, 3000)
+    reset, counts, discharges = run(f"random runs, seed {seed}", decisions, release_ps=release_ps)
+    assert reset == (0, False)
+    model_counts, model_discharges = law(decisions)
+    mismatches = [index for index in range(len(decisions))
+                  if (counts[index], discharges[index]) != (model_counts[index], model_discharges[index])]
+    assert not mismatches, f"first mismatch at decision {mismatches[0]}"
+    assert UNITS in counts and 0 in counts[counts.index(UNITS):], "the sequence does not reach both ends"
+    assert any(discharges)

@@ -1,0 +1,1 @@
+"""calstep_ldo loop model"""
