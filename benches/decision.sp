@@ -59,6 +59,8 @@ xunit3 VOUT gate3 VIN VIN sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928
 cw_gate3 gate3 0 2f
 cflop DEC 0 2f
 cw_dec DEC 0 20f
+* the pass array's own DEC wire
+cw_dec_array DEC 0 15f
 cw_outp OUTP 0 3f
 cw_outn OUTN 0 3f
 

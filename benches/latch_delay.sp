@@ -21,6 +21,8 @@ xload2 Q 0 0 VIN VIN load2 sky130_fd_sc_hd__inv_1
 xload3 Q 0 0 VIN VIN load3 sky130_fd_sc_hd__inv_1
 cflop Q 0 2f
 cw_dec Q 0 20f
+* the pass array's own DEC wire
+cw_dec_array Q 0 15f
 
 * The first RB pulse sets the state, since the operating point leaves the
 * latch undecided. Set delay is SB falling to Q rising, reset delay RB
@@ -64,5 +66,100 @@ let set_ns = (t_q - t_sb)*1e9
 let reset_ns = (t_qb - t_rb)*1e9
 echo set_ns = $&set_ns
 echo reset_ns = $&reset_ns
+
+* DEC edge out of the latch, 20 to 80 %
+let low_now = 0.2*v(vin)[0]
+let high_now = 0.8*v(vin)[0]
+set low_level = $&low_now
+set high_level = $&high_now
+let q_start = -1
+let q_end = -1
+meas tran q_start when v(q)=$low_level rise=1 td=$t_sb
+meas tran q_end when v(q)=$high_level rise=1 td=$t_sb
+if (q_start lt 0) or (q_end lt q_start)
+  echo "no Q slew after SB, no figures"
+  quit 1
+end
+let set_slew_ns = (q_end - q_start)*1e9
+echo set_slew_ns = $&set_slew_ns
+
+* shortest set pulse
+* Each trial clears the latch with RB low from 1 to 2 ns, drops SB at 3 ns for
+* the trial width and reads Q and QB about 3 ns after SB has returned high. The
+* width is bisected on the source and reported as SB low at half VIN for the
+* narrowest pulse that set the latch. The widest trial must set and the
+* narrowest, a bare 50 ps ramp up and down, must not, or there is no figure.
+let vdd_now = v(vin)[0]
+set vdd_now = $&vdd_now
+setplot const
+let narrow = 0
+let wide = 1.5e-9
+let width = wide
+let shortest = -1
+let k = 0
+while k lt 12
+
+  * pick the trial width
+  let width = wide
+  if k eq 1
+    let width = narrow
+  end
+  if k gt 1
+    let width = (narrow + wide)/2
+  end
+  let time_now = 3.05e-9 + width
+  set source_fall = $&time_now
+  let time_now = 3.1e-9 + width
+  set source_low = $&time_now
+  let time_now = 6e-9 + width
+  set read_at = $&time_now
+  let width_ps = width*1e12
+  set width_ps = $&width_ps
+  alter @vsb_src[pwl] = [ 0 0 3n 0 3.05n $vdd_now $source_fall $vdd_now $source_low 0 ]
+  tran 2p $read_at
+
+  * read the state and time the pulse that set it
+  let flipped = (v(q)[length(time)-1] gt $half) and (v(qb)[length(time)-1] lt $half)
+  set flipped = $&flipped
+  if $flipped = 1
+    let sb_down = -1
+    let sb_up = -1
+    meas tran sb_down when v(sb)=$half fall=1 td=2.5n
+    meas tran sb_up when v(sb)=$half rise=1 td=2.5n
+    if (sb_down lt 0) or (sb_up lt sb_down)
+      echo "the latch set without a timed SB pulse, no figures"
+      quit 1
+    end
+    let sb_width = (sb_up - sb_down)*1e9
+    set sb_width = $&sb_width
+    echo trial $&k from a $width_ps ps source: SB low for $sb_width ns and set
+  else
+    echo trial $&k from a $width_ps ps source: not set
+  end
+  setplot const
+  destroy all
+
+  * keep the bracket
+  if k eq 0
+    if $flipped = 0
+      echo "a 1.5 ns pulse did not set the latch, no figures"
+      quit 1
+    end
+  end
+  if k eq 1
+    if $flipped = 1
+      echo "the narrowest pulse set the latch, no figures"
+      quit 1
+    end
+  end
+  if $flipped = 1
+    let shortest = $sb_width
+    let wide = width
+  else
+    let narrow = width
+  end
+  let k = k + 1
+end
+echo min_set_pulse_ns = $&shortest
 .endc
 .end

@@ -45,6 +45,8 @@ xload2 DEC 0 0 VIN VIN load2 sky130_fd_sc_hd__inv_1
 xload3 DEC 0 0 VIN VIN load3 sky130_fd_sc_hd__inv_1
 cflop DEC 0 2f
 cw_dec DEC 0 20f
+* the pass array's own DEC wire
+cw_dec_array DEC 0 15f
 cw_outp OUTP 0 3f
 cw_outn OUTN 0 3f
 

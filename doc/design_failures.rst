@@ -262,3 +262,33 @@ one saved point. The trim search windows end on the same kind of stop and
 measure up to the window end. A measurement there that falls short extends
 the window as for a window with no limit cycle, and then stops the run, so
 no code is taken from it.
+
+Latch did not flip once the pass array's DEC wire was counted
+-------------------------------------------------------------
+
+The decision testbench first left out the 15 fF of DEC wire inside the pass
+array. With it in, the SR latch carried the whole DEC net on its own
+cross-coupled node. At ss_cold, code -15 and 1 mV of overdrive the comparator
+output falls 1.77 ns after CLK, which leaves the latch about 0.73 ns before
+precharge returns SB high, and DEC crossed 10 % and fell back (``signoff sim``
+of decision at ss_cold, tree of 2026-12-25). The core now drives an internal
+node (qi), and two inverters drive DEC from it, the first with a 1 um pfet and
+a 0.5 um nfet and the second three times as wide. A copy of the first inverter
+loads QB, so both cross-coupled nodes carry the same load.
+
+The latch testbench now also bisects the narrowest SB pulse from a kit
+inverter after which Q stays set, and the row ``min_set_pulse`` allows at
+most 0.5 ns. The old latch gave 0.574 ns at ss_cold and the buffered one
+gives 0.204 ns (``signoff sim`` of latch_delay on a copy of the old latch and
+``signoff run`` of the latch configuration, tree of 2026-12-25). With the
+buffered latch every case of the decision testbench latches. CLK to DEC at
+1 mV is 2.62 ns at ss_cold and the capture margin 1.99 ns (``signoff sim`` of
+decision at ss_cold, tree of 2026-12-25).
+
+At code -15 and ss_cold the buffered latch keeps a decision whose comparator
+output crosses half VIN up to 1.96 ns after CLK and loses one at 2.03 ns. The
+old latch lost the 1 mV decision at 1.77 ns. The buffer takes 0.31 to 0.37 ns
+from qi to DEC, both at half VIN (ngspice runs of the netlist of that
+decision run at 0.01 to 1 mV of overdrive, with the old and the new extracted
+latch). The strike window stayed at 15 % at ss_cold and 17.5 % at tt
+(``signoff sim`` of strike_window at both corners, tree of 2026-12-25).
