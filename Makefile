@@ -59,6 +59,20 @@ strike:
 		$(SIGNOFF) sim $(CONFIG) strike_window --corner $$corner || exit 1; \
 	done
 
+# Long records of the loop model, with their plots and doc/model_records.rst
+# The model takes its parameters from block runs at each corner, and the
+# strike phases and the mismatch set from the transistor testbenches.
+MODEL_RUNS := build/model
+model: layout
+	rm -rf $(MODEL_RUNS)
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/$$corner || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) strike_window --corner $$corner --out $(MODEL_RUNS)/strike_$$corner || exit 1; \
+	done
+	$(SIGNOFF) sim benches/model.toml trim_curve --corner tt --at temp=-40,27,125 --out $(MODEL_RUNS)/trim_curve
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --out $(MODEL_RUNS)/offset
+	$(PYTHON) -m model.make_records $(MODEL_RUNS)
+
 # Controller bench with its reset test, then the controller through the flow
 logic:
 	$(PYTHON) benches/logic.py

@@ -1,0 +1,298 @@
+"""calstep_ldo cycle-by-cycle loop model"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model.controller import HIGH, LOW, UNITS, Controller
+
+PERIOD_NS = 5.0
+PROPORTIONAL_UNITS = 4
+VREF_V = 0.70
+TARGET_V = 1.400
+
+# The benches' controller: the clock through a 60 ps input bridge, 300 ps in
+# d_cosim and a 100 ps output ramp, so EN crosses half supply 0.41 ns after the
+# falling clock edge
+CONTROLLER_DELAY_NS = 0.41
+
+# The sink's driver pair, from DIS at half supply to the sink gate
+SINK_DELAY_NS = 0.15
+
+
+class ModelError(Exception):
+    """Parameters that the loop cannot run on."""
+
+
+@dataclass
+class Comparator:
+    """Offset, noise and the delay law of the comparator with its latch.
+
+    The decision is low (DEC high) when VFB - VREF < offset + noise, both
+    input-referred. The trip point leans toward the level that DEC holds by
+    half the hysteresis on either side. CLK to DEC follows the regeneration law
+
+        t(v) = t_5mV + tau ln(5 mV / |v|)
+
+    fitted to the block runs for each DEC edge. The comparator resolves only if
+    its own output crosses before CLK falls, t(v) - t_latch < T/2. An unresolved
+    decision leaves the latch, and so DEC, as it was.
+    """
+    offset_mv: float
+    trim_step_mv: float
+    noise_uv_rms: float
+    rise_at_5mv_ns: float
+    rise_tau_ns: float
+    fall_at_5mv_ns: float
+    fall_tau_ns: float
+    latch_ns: float
+    hysteresis_mv: float = 0.0
+
+    def residual_mv(self, code):
+        return self.offset_mv + code * self.trim_step_mv
+
+    def trip_mv(self, code, dec):
+        return self.residual_mv(code) + (0.5 if dec else -0.5) * self.hysteresis_mv
+
+    def delay_ns(self, overdrive_mv, rising):
+        if overdrive_mv <= 0:
+            return math.inf
+        at_5mv, tau = (self.rise_at_5mv_ns, self.rise_tau_ns) if rising else (self.fall_at_5mv_ns, self.fall_tau_ns)
+        return at_5mv + tau * math.log(5.0 / overdrive_mv)
+
+    def resolves(self, overdrive_mv, rising):
+        return self.delay_ns(overdrive_mv, rising) - self.latch_ns < PERIOD_NS / 2
+
+
+@dataclass
+class PassUnit:
+    """Current of one pass unit into VOUT against VOUT, at three supplies.
+
+    Below the table the unit is in saturation and its current is held at the
+    table's first point. Above it the current is extrapolated linearly, which
+    takes it through zero near VOUT = VIN.
+    """
+    vout_v: np.ndarray
+    vin_v: np.ndarray
+    current_ma: np.ndarray          # one row for each supply in vin_v
+    on_ns: float
+    off_ns: float
+    leakage_ma: float               # all 64 units off
+
+    def current(self, vout, vin):
+        rows = [self._along_vout(row, vout) for row in self.current_ma]
+        return float(np.interp(vin, self.vin_v, rows, left=None, right=None)
+                     if self.vin_v[0] <= vin <= self.vin_v[-1] else self._along_vin(rows, vin))
+
+    def _along_vout(self, row, vout):
+        if vout <= self.vout_v[-1]:
+            return np.interp(vout, self.vout_v, row)
+        slope = (row[-1] - row[-2]) / (self.vout_v[-1] - self.vout_v[-2])
+        return row[-1] + slope * (vout - self.vout_v[-1])
+
+    def _along_vin(self, rows, vin):
+        index = 0 if vin < self.vin_v[0] else -2
+        slope = (rows[index + 1] - rows[index]) / (self.vin_v[index + 1] - self.vin_v[index])
+        return rows[index] + slope * (vin - self.vin_v[index])
+
+
+@dataclass
+class Plant:
+    """The array, output capacitance, divider, sink and load on VOUT.
+
+        C dVOUT/dt = Iu(VOUT, VIN) (n + 4 DEC) - Ileak - Idiv - Isink DIS - Iload
+    """
+    unit: PassUnit
+    capacitance_pf: float
+    divider_ratio: float
+    divider_ua: float               # at 1.40 V
+    sink_ma: float                  # at 1.40 V
+
+    def derivative(self, vout, vin, units_on, sink_on, load_ma):
+        # Scale the resistive and saturated loads by VOUT, and soften the load near 0 V as the benches do
+        current_ma = self.unit.current(vout, vin) * units_on
+        current_ma -= self.unit.leakage_ma * (UNITS + PROPORTIONAL_UNITS - units_on) / (UNITS + PROPORTIONAL_UNITS)
+        current_ma -= self.divider_ua * 1e-3 * vout / TARGET_V
+        current_ma -= load_ma * math.tanh(vout / 0.2)
+        if sink_on:
+            current_ma -= self.sink_ma * math.tanh(vout / 0.2)
+        return current_ma / self.capacitance_pf      # V/ns
+
+
+@dataclass
+class Conditions:
+    """Load, supply and trim of one run."""
+    load_ma: object = 10.0          # a number or a function of time in ns
+    vin_v: object = 1.8             # a number or a function of time in ns
+    code: int = 0
+    noise: bool = True
+    seed: int = 1
+    flips: dict = field(default_factory=dict)      # cycle: True to invert that decision
+
+    def load_at(self, time_ns):
+        return self.load_ma(time_ns) if callable(self.load_ma) else self.load_ma
+
+    def vin_at(self, time_ns):
+        return self.vin_v(time_ns) if callable(self.vin_v) else self.vin_v
+
+
+@dataclass
+class Waveform:
+    """VOUT at every event of a run, with the decisions and counts."""
+    time_ns: np.ndarray
+    vout_v: np.ndarray
+    decisions: np.ndarray           # one for each rising edge, LOW or HIGH
+    counts: np.ndarray              # count after each rising edge's capture
+    units_on: np.ndarray            # counted units on at each event
+
+    def window(self, start_ns, stop_ns):
+        inside = (self.time_ns >= start_ns) & (self.time_ns <= stop_ns)
+        if not inside.any():
+            raise ModelError(f"no point between {start_ns} and {stop_ns} ns")
+        return self.time_ns[inside], self.vout_v[inside]
+
+    def ripple_mv(self, start_ns, stop_ns):
+        _, vout = self.window(start_ns, stop_ns)
+        return (vout.max() - vout.min()) * 1e3
+
+    def mean_v(self, start_ns, stop_ns):
+        # Average the piecewise-linear VOUT over time, as ngspice's avg does
+        time, vout = self.window(start_ns, stop_ns)
+        if time[-1] <= time[0]:
+            raise ModelError("window holds one point")
+        return float(np.sum(0.5 * (vout[1:] + vout[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+    def mean_units(self, start_ns, stop_ns):
+        inside = (self.time_ns >= start_ns) & (self.time_ns <= stop_ns)
+        time, units = self.time_ns[inside], self.units_on[inside]
+        return float(np.sum(0.5 * (units[1:] + units[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+    def uniform(self, step_ns):
+        """VOUT resampled on a uniform grid, for spectra."""
+        grid = np.arange(self.time_ns[0], self.time_ns[-1], step_ns)
+        return grid, np.interp(grid, self.time_ns, self.vout_v)
+
+
+class Loop:
+    """The regulator, one clock cycle at a time.
+
+    Each cycle starts at a rising CLK edge at k T. There the controller
+    captures DEC as it stands, and the comparator samples VFB. DEC takes the
+    new decision t(v) later and the four proportional units follow it. The
+    count answers the captured decision at the falling edge, T/2 after the
+    capture, through the controller's output delay and the unit drivers:
+    1.5 cycles of integral latency.
+    """
+
+    def __init__(self, comparator, plant):
+        self.comparator = comparator
+        self.plant = plant
+
+    def run(self, cycles, conditions, start_v=0.0):
+        comparator, plant, unit = self.comparator, self.plant, self.plant.unit
+        rng = np.random.default_rng(conditions.seed)
+        sigma_mv = comparator.noise_uv_rms * 1e-3 if conditions.noise else 0.0
+
+        controller = Controller()
+        vout, now = start_v, 0.0
+        dec, captured_valid = False, False
+        count, proportional, sink = 0, False, False
+        events = []                             # (time, kind, value)
+        times, voltages, units = [now], [vout], [0]
+        decisions, counts = [], []
+
+        def advance(until):
+            nonlocal vout, now
+            while now < until - 1e-9:
+                step = min(until - now, 0.5)
+                # Take a midpoint step
+                vin = conditions.vin_at(now)
+                load = conditions.load_at(now)
+                on = count + (PROPORTIONAL_UNITS if proportional else 0)
+                half = vout + 0.5 * step * plant.derivative(vout, vin, on, sink, load)
+                vin = conditions.vin_at(now + 0.5 * step)
+                load = conditions.load_at(now + 0.5 * step)
+                vout += step * plant.derivative(half, vin, on, sink, load)
+                now += step
+            times.append(now)
+            voltages.append(vout)
+            units.append(count)
+
+        def settle_events(until):
+            nonlocal count, proportional, sink, dec
+            events.sort(key=lambda event: event[0])
+            while events and events[0][0] <= until:
+                time, kind, value = events.pop(0)
+                advance(time)
+                if kind == "count":
+                    count = value
+                elif kind == "proportional":
+                    proportional = value
+                elif kind == "sink":
+                    sink = value
+                elif kind == "dec":
+                    dec = value
+            advance(until)
+
+        for cycle in range(cycles):
+            edge = cycle * PERIOD_NS
+            settle_events(edge)
+
+            # Capture DEC for the controller
+            if captured_valid:
+                captured = LOW if dec else HIGH
+                new_count, new_sink = controller.step(captured)
+                delay = unit.on_ns if new_count > count else unit.off_ns
+                events.append((edge + PERIOD_NS / 2 + CONTROLLER_DELAY_NS + delay, "count", new_count))
+                events.append((edge + PERIOD_NS / 2 + CONTROLLER_DELAY_NS + SINK_DELAY_NS, "sink", new_sink))
+            captured_valid = True
+
+            # Sample VFB against VREF
+            difference_mv = (plant.divider_ratio * vout - VREF_V) * 1e3 - comparator.trip_mv(conditions.code, dec)
+            if sigma_mv:
+                difference_mv += rng.normal(0.0, sigma_mv)
+            decision = LOW if difference_mv < 0 else HIGH
+            if conditions.flips.get(cycle):
+                decision = HIGH if decision == LOW else LOW
+            decisions.append(decision)
+            counts.append(controller.count)
+
+            # Latch the decision if the comparator resolves in time
+            rising = decision == LOW
+            overdrive = abs(difference_mv)
+            if rising != dec and comparator.resolves(overdrive, rising):
+                at = edge + comparator.delay_ns(overdrive, rising)
+                events.append((at, "dec", rising))
+                events.append((at + (unit.on_ns if rising else unit.off_ns), "proportional", rising))
+
+        settle_events(cycles * PERIOD_NS)
+        return Waveform(np.array(times), np.array(voltages), np.array(decisions), np.array(counts),
+                        np.array(units, dtype=float))
+
+
+def trim_code(loop, vin_v=1.8, load_ma=5.0, cycles=160, window=(450.0, 800.0)):
+    """The code whose mean VOUT at 5 mA lies nearest 1.400 V, as the tester finds it.
+
+    The search is binary in the signed code, as the benches' is, and then
+    checks the neighbours of its end point.
+    """
+    def error(code):
+        waveform = loop.run(cycles, Conditions(load_ma=load_ma, vin_v=vin_v, code=code, noise=False))
+        return waveform.mean_v(*window) - TARGET_V
+
+    low, high = -15, 15
+    errors = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        errors[middle] = error(middle)
+        # A higher code raises the offset when the step is positive, which raises VOUT
+        raises = loop.comparator.trim_step_mv > 0
+        if (errors[middle] < 0) == raises:
+            low = middle
+        else:
+            high = middle
+    for code in (low, high):
+        if code not in errors:
+            errors[code] = error(code)
+    return min(errors, key=lambda code: (abs(errors[code]), code)), errors
