@@ -1,0 +1,44 @@
+"""Datasheet results table"""
+
+import pytest
+
+from project_modules import ROOT, load
+
+results = load("scripts/datasheet_results.py")
+CASES = ROOT / "tests" / "cases" / "results"
+
+
+def test_known_table_gives_rows_and_views():
+    print("case known table", flush=True)
+    rows = results.results(CASES, configs=["calstep_ldo"])
+    assert [row["name"] for row in rows] == ["ripple", "model_ripple_typical", "logic_failures"]
+    assert [row["view"] for row in rows] == [results.WHOLE_REGULATOR, results.VIEWS["model"],
+                                             results.VIEWS["logic"]]
+    assert rows[0]["worst"] == "13.2" and rows[0]["where"] == "ff_cold"
+    assert rows[1]["status"] == "measured (stretch)"
+    text = results.render(rows, "CI run of commit 0000000")
+    assert "CI run of commit 0000000" in text
+    assert "     - at most 40 mV" in text
+
+
+def test_missing_table_fails(tmp_path):
+    print("case missing table", flush=True)
+    with pytest.raises(results.ResultsError):
+        results.results(tmp_path, configs=["calstep_ldo"])
+
+
+@pytest.mark.parametrize("change", ["columns", "row", "about"])
+def test_garbled_table_fails(tmp_path, change):
+    print(f"case garbled table: {change}", flush=True)
+    text = (CASES / "calstep_ldo" / "spec" / "table.md").read_text()
+    if change == "columns":
+        text = text.replace("| Where |", "| Place |")
+    elif change == "row":
+        text = text.replace("| ff_cold | 4.67 |", "| ff_cold |")
+    else:
+        text = text.replace("after settling", "after settle")
+    folder = tmp_path / "calstep_ldo" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text(text)
+    with pytest.raises(results.ResultsError):
+        results.results(tmp_path, configs=["calstep_ldo"])
