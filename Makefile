@@ -76,6 +76,7 @@ model: layout
 # Controller bench with its reset test, then the controller through the flow
 logic:
 	$(PYTHON) benches/logic.py
+	$(PYTHON) flow/run_flow.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

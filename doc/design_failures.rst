@@ -292,3 +292,48 @@ from qi to DEC, both at half VIN (ngspice runs of the netlist of that
 decision run at 0.01 to 1 mV of overdrive, with the old and the new extracted
 latch). The strike window stayed at 15 % at ss_cold and 17.5 % at tt
 (``signoff sim`` of strike_window at both corners, tree of 2026-12-25).
+
+Controller setup at the slow corner
+-----------------------------------
+
+DEC is captured on the rising edge, and the count, run and discharge
+registers step on the falling edge after it, so every path from the capture
+flop has half a period. The stock flow's slow corner takes the kit's
+sky130_fd_sc_hd ss_n40C_1v60 view, the nearest one at or below the 1.70 V
+that VIN reaches at ss, with a 5 % derate. There the capture flop alone takes
+about 0.9 ns from clock to output and the negative-edge count flops need
+0.47 ns of setup, which leaves about 1.1 ns for the fan-out of the decision to
+76 registers and the gates behind it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst setup slack, slow corner
+     - Run
+   * - First cut: the whole count logic after the captured decision, DEC
+       captured by a flop with reset, the first capture marked by a flag in
+       every register's enable
+     - -1.000 ns
+     - ``signoff sim`` of flow, tree of 2026-12-25
+   * - The next state for either decision is formed from the falling-edge
+       registers alone and the captured decision only chooses between them.
+       The capture flop has no reset, and the flag holds the falling-edge
+       registers in reset until the first capture instead of gating them.
+     - -0.119 ns
+     - flow testbench run directly, tree of 2026-12-25
+   * - The same, with a setup margin of 0.2 ns for timing repair
+     - -0.127 ns
+     - flow testbench run directly, tree of 2026-12-25
+   * - The same, with timing repair free to resize across footprints (the
+       platform holds it to matching footprints)
+     - -0.078 ns
+     - flow testbench run directly, tree of 2026-12-25
+
+Marking two nets of the next state with the keep attribute, so that
+synthesis could not fold the final choice back into them, left 0.05 ns at the
+clock tree stage against 0.23 ns without it, and was not taken to routing. A
+positive-edge flop on an inverted clock, which needs about 0.25 ns less setup
+in the slow view, was mapped back to the negative-edge flop by synthesis. The
+row stays open at -0.078 ns. Hold (0.29 ns at the fast corner), the EN and
+DIS outputs and routing (no violation) are met in the same run.

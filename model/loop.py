@@ -12,10 +12,9 @@ PROPORTIONAL_UNITS = 4
 VREF_V = 0.70
 TARGET_V = 1.400
 
-# The benches' controller: the clock through a 60 ps input bridge, 300 ps in
-# d_cosim and a 100 ps output ramp, so EN crosses half supply 0.41 ns after the
-# falling clock edge
-CONTROLLER_DELAY_NS = 0.41
+# The routed controller's clock to output at the slow corner, falling CLK edge
+# to EN at half supply, which the benches' d_cosim delay also follows
+CONTROLLER_DELAY_NS = 2.144
 
 # The sink's driver pair, from DIS at half supply to the sink gate
 SINK_DELAY_NS = 0.15

@@ -5,21 +5,33 @@ from pathlib import Path
 
 COUNTED = 60
 
+# Controller clock to output
+# The routed controller takes 2.144 ns from the falling CLK edge at its port to
+# an EN or DIS port at the slow corner (flow testbench, sky130_fd_sc_hd
+# ss_n40C_1v60 view). The input bridge takes 60 ps and the output bridge
+# reaches half supply half way through its 100 ps ramp, so d_cosim adds the
+# rest.
+FLOW_CLOCK_TO_OUTPUT_PS = 2144
+INPUT_BRIDGE_PS = 60
+OUTPUT_RAMP_PS = 100
+CONTROLLER_DELAY_PS = FLOW_CLOCK_TO_OUTPUT_PS - INPUT_BRIDGE_PS - OUTPUT_RAMP_PS // 2
+
 # Order of the d_cosim output vector: en[59] first, en[0], then dis
 def controller_outputs():
     return [f"en{i}" for i in reversed(range(COUNTED))] + ["dis"]
 
 
-def phase_lines(outputs, suffix):
+def phase_lines(outputs, suffix, delay_ps=CONTROLLER_DELAY_PS):
     """Return the XSPICE copy of the wrapper's output phase: a flop that toggles on
     every rising edge of clk_d from reset, and an XOR from each output OUT_x to
-    OUT followed by suffix. The regulator harness and the controller
-    cosimulation test both take it from here."""
+    OUT followed by suffix. The flop's clock delay must equal the d_cosim
+    delay. The regulator harness and the controller cosimulation test both
+    take it from here."""
     lines = [
         "areset_inv rst_n_d reset_d reset_inverter",
         ".model reset_inverter d_inverter rise_delay=1p fall_delay=1p",
         "aphase phase_n clk_d zero_d reset_d phase phase_n phase_flop",
-        ".model phase_flop d_dff clk_delay=300p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
+        f".model phase_flop d_dff clk_delay={delay_ps}p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
         "azero zero_d tie_low",
         ".model tie_low d_pulldown",
     ]
@@ -79,19 +91,21 @@ def harness():
         "actrl_in [clk rst_n dec] [clk_d rst_n_d dec_d] ctrl_in",
         "* One threshold at half supply, because an unknown state between two",
         "* thresholds reaches the controller as x, and 0 to x to 1 is two rising edges.",
-        ".model ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=60p fall_delay=60p",
+        f".model ctrl_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay={INPUT_BRIDGE_PS}p "
+        f"fall_delay={INPUT_BRIDGE_PS}p",
         "",
-        "* controller RTL as a Verilator library, 300 ps clock to output",
+        f"* controller RTL as a Verilator library, {FLOW_CLOCK_TO_OUTPUT_PS} ps clock to output at the slow corner",
         "* The wrapper sends each output XORed with a phase that toggles on every",
         "* rising edge, so that an output event lost at an abandoned timestep costs",
         "* one cycle. The phase flop below tracks the wrapper's own.",
         f"actrl [clk_d rst_n_d dec_d] [{' '.join(o + '_x' for o in outputs)}] ctrl",
-        '.model ctrl d_cosim simulation="$ROOT/build/rtl/calstep_ctrl.so" delay=300p',
+        f'.model ctrl d_cosim simulation="$ROOT/build/rtl/calstep_ctrl.so" delay={CONTROLLER_DELAY_PS}p',
         *phase_lines(outputs, "_d"),
         "",
         "* controller outputs at VIN levels",
         f"actrl_out [{' '.join(o + '_d' for o in outputs)}] [{' '.join(outputs)}] ctrl_out",
-        ".model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
+        f".model ctrl_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={OUTPUT_RAMP_PS}p "
+        f"t_fall={OUTPUT_RAMP_PS}p",
         "",
         "* counted units on, as a probe that loads no net",
         "bunits units 0 v=(" + " + ".join(f"v(en{i})" for i in range(COUNTED)) + ")/{vdd}",

@@ -98,7 +98,7 @@ def deck(library, decisions, output):
         INSTANCE,
         "",
         "* Phase that the wrapper XORs onto every output, as the harness undoes it",
-        *GEN_HARNESS.phase_lines(OUTPUTS, ""),
+        *GEN_HARNESS.phase_lines(OUTPUTS, "", delay_ps=300),
         "",
         "adac [" + " ".join(OUTPUTS) + "] [" + " ".join(analog) + "] dac",
         f".model dac dac_bridge out_low=0 out_high={SUPPLY} out_undef={SUPPLY / 2} t_rise=100p t_fall=100p",

@@ -159,3 +159,12 @@ def test_trip_leans_toward_the_held_level(dec, trip):
     comparator = quiet_comparator(offset_mv=0.5, step_mv=0.25)
     comparator.hysteresis_mv = 0.8
     assert comparator.trip_mv(2, dec) == pytest.approx(trip)
+
+
+def test_controller_delay_follows_the_benches():
+    print("case controller delay of the model and the harness", flush=True)
+    from model import loop
+    harness = project_modules.load("scripts/gen_harness.py")
+    assert loop.CONTROLLER_DELAY_NS * 1000 == pytest.approx(harness.FLOW_CLOCK_TO_OUTPUT_PS)
+    assert harness.CONTROLLER_DELAY_PS + harness.INPUT_BRIDGE_PS + harness.OUTPUT_RAMP_PS / 2 == \
+        harness.FLOW_CLOCK_TO_OUTPUT_PS

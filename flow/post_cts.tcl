@@ -1,0 +1,11 @@
+# Timing repair after the clock tree
+
+# Reload the constraints on the built tree
+set ::clock_tree_built 1
+source $::env(CTRL_SDC_FILE)
+estimate_parasitics -placement
+
+# Repair and legalise
+repair_timing_helper
+detailed_placement
+check_placement -verbose
