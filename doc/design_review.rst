@@ -240,3 +240,57 @@ comparator, trim bank and latch extracted, unless the row names another run.
        bisects within narrow spans, and windows sized to their figures.
      - The CI run of commit 9d66e4b took 698 s on 8 cores and 79 CPU-minutes,
        with the bench times in the README.
+
+Model and flow review
+---------------------
+
+The loop model's block runs and the controller's flow reopened three cases of
+the landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The comparator testbenches left the pass array's own 15 fF of DEC
+       wire off DEC. With it, at ss_cold, code -15 and 1 mV the comparator
+       output falls 1.77 ns after CLK and the latch, which carried the whole
+       DEC net, did not flip before precharge.
+     - serious
+     - The latch core drives an internal node and two inverters drive DEC. A
+       dummy first stage loads QB equally. The decision, strike window and
+       offset testbenches load DEC with the full net.
+     - Row min_set_pulse of the latch configuration (0.204 ns at ss_cold,
+       at most 0.5 ns; the old latch gave 0.574 ns). capture_margin at
+       ss_cold.
+   * - M2
+     - The routed controller missed setup by 1.0 ns at the slow corner. Every
+       path from the rising-edge capture of DEC to the falling-edge count
+       registers held the whole count logic in half a period.
+     - serious
+     - The next state for either decision is formed from the falling-edge
+       registers, and the captured decision only chooses between them. The
+       capture flop has no reset, and the falling-edge registers are held in
+       reset until the first capture. The row still misses by 0.078 ns and
+       is listed as open, with its attempts in the design failures.
+     - Rows flow_setup_slack, flow_hold_slack and flow_route_violations.
+       The logic testbench and ``tests/test_ctrl_law.py`` show the law
+       unchanged.
+   * - M3
+     - The regulator testbenches took 300 ps from CLK to EN in d_cosim. The
+       routed controller takes 2.14 ns at the slow corner, so the counted
+       units switch just before the next sample.
+     - moderate
+     - The harness and the loop model take the flow's slow-corner figure.
+       With it the model gives 7.2 mV of ripple at tt (model testbench at tt)
+       and a worst undershoot of 245 mV at ss_cold over forty step phases
+       (make model), against 7.3 mV and 224 mV with 300 ps (loop model runs
+       on the block parameters of an earlier make model run), all on the tree
+       of 2026-12-25.
+     - Every whole-regulator testbench at every corner. The load step at
+       every phase in make model.
