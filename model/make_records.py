@@ -235,7 +235,8 @@ def write_figures(records, untrimmed, offset, residual, folder):
         axes.set_yticks(range(len(corners)), list(corners))
         axes.set_xlim(2500, 0)
         axes.set_xlabel("strike time before the rising CLK edge (ps)")
-        axes.set_title("Strike window testbench: sensitive phases, 50 fC")
+        axes.set_title("Strike window testbench, 50 fC: sensitive phases\n"
+                       "(down: VOUT 5 mV low, OUTP struck; up: VOUT 5 mV high, OUTN struck)", fontsize=9)
     plot(folder / "strike_window_phases.png", window)
 
     def trim(axes):
