@@ -12,7 +12,7 @@ Operation
 
 A StrongARM comparator compares half of VOUT with the reference once per clock
 cycle and evaluates while CLK is high. A NAND SR latch holds the decision (DEC)
-through precharge. DEC drives four pass units directly, which gives the loop
+through precharge, and two inverters inside the latch drive the DEC net. DEC drives four pass units directly, which gives the loop
 its phase lead. The controller captures DEC on the rising edge that starts the
 next evaluation, where DEC has settled for more than half a cycle, and moves
 the count of the other sixty units on the falling edge after it, so that the
@@ -77,6 +77,27 @@ Pins
      - VIN levels
      - Signed offset trim, TRIM[4] is the sign and TRIM[3:0] the magnitude
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - VIN
+     - 1.70 to 1.90 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Load on VOUT
+     - 0 to 10 mA
+   * - VREF
+     - 0.70 V from a source of 1 kOhm or less
+   * - CLK
+     - 200 MHz, 50 % duty, VIN levels
+   * - Controller supply
+     - VIN (its timing is signed off with the kit's 1.60 V slow view)
+
 Using the trim
 --------------
 
@@ -85,148 +106,200 @@ XP or XN, the side being chosen by TRIM[4]. You find the code once, at 27 C
 and 1.8 V with 5 mA of load, by a search on the mean output, and hold it over
 temperature and supply. Every whole-regulator testbench runs this search on its
 own circuit before it measures at its corner, and ``make trim SEED=7`` runs a
-binary search for one mismatch sample. On the extracted views one code step
-moves the trip point by 0.6 mV at code -1 at tt (offset testbench without
-mismatch), and the trip point lies at -13.1 mV at code -15 and +14.7 mV at code
-+15 (ngspice runs of a copy of the offset testbench at tt without mismatch,
-tree of 2026-12-25).
+binary search for one mismatch sample.
 
-After the trim the offset was at most 0.50 mV over 30 samples at tt and
-2.19 mV at ss_cold (CI run of commit 9d66e4b). For seed 7, ``make trim`` holds
-code 3 and moves the mean output error from -7.92 to -0.86 mV.
+Without mismatch at tt, code +1 moves the trip point by +1.03 mV and code -1
+by -0.63 mV, and codes -15 and +15 put it at -13.1 and +14.7 mV. At -40 C the
+range shrinks to -10.6 and +11.9 mV, and at 125 C it grows to -16.2 and
++18.1 mV (model block runs and the trim curve of ``make model``, tree of
+2026-12-25). For seed 7, ``make trim`` holds code 3 and moves the mean output
+error from -7.96 to -0.40 mV (``make trim SEED=7`` on the tree of
+2026-12-25, whose circuits and testbenches are those of commit d614582).
 
 Results
 -------
 
-The figures are from the CI run of commit 9d66e4b. Values are given for tt,
-ss_cold, ss_hot and ff_cold in that order. The comparator, trim bank and latch
-are simulated from their extracted netlists, the other blocks from their
-schematics, and the controller runs in the loop through d_cosim. Every
-whole-regulator testbench holds the trim code that it finds at 27 C, 1.8 V and
-5 mA. The start-up peak at ff_cold misses its row and stands in
-``signoff/pending``, with its attempts in the design failures.
+The comparator, trim bank and latch are simulated from their extracted
+netlists (capacitance only) in every testbench. The divider, pass array,
+discharge, output capacitor and the kit's clock and logic cells are simulated
+from their schematics with junction areas and estimated wire loads. The
+controller runs in the loop through d_cosim with the routed design's
+slow-corner clock to output, 2.144 ns. The sign-off tool labels the
+transistor and model figures "schematic" (open item ``sim_view_label``), so
+the View column below gives what each testbench simulates.
+
+The calstep_ldo configuration ends SIGNOFF OPEN. Two rows miss their limits
+after three or more recorded attempts and stand in ``signoff/pending``: the
+start-up peak at 10 mA (1.641 V at ff_cold against 1.60 V) and the
+controller's setup slack at the slow corner (-0.078 ns). The three planted
+faults are caught. The comparator, trim and latch configurations each end
+SIGNOFF PASS.
+
+.. include:: results.rst
+
+Loop model
+----------
+
+The model in ``model/`` advances the regulator one clock cycle at a time. At
+each rising edge the comparator samples VFB against VREF with its residual
+offset, half its hysteresis toward the level that DEC holds and, where asked,
+a seeded draw of its noise. DEC follows after the regeneration law
+t(v) = t_5mV + tau ln(5 mV / v), fitted to the block runs for each DEC edge.
+A decision whose comparator output would cross after CLK falls leaves the
+latch as it was. The four proportional units follow DEC after their driver
+delay. The controller's law, the one in ``rtl/calstep_ctrl.sv``, steps the
+count at the falling edge after the capture, and the count reaches the units
+2.144 ns later. Between these events VOUT obeys
+C dVOUT/dt = Iu(VOUT, VIN) (n + 4 DEC) - Ileak - Idiv - Isink DIS - Iload,
+integrated by midpoint steps of at most 0.5 ns.
+
+The model testbench takes every parameter from block runs at its own corner,
+through the kit header and the netlist that sign-off gives it, with the
+comparator, trim and latch extracted. The noise is an estimate: ngspice has
+no periodic noise analysis and its devices are silent in transient, so the
+input pair is held in evaluation at its balanced point and the density from
+``.noise`` is integrated over a noise bandwidth of 1/(2 t_int). This gives
+263 uV rms at tt. The ripple that is compared with the transistors leaves the
+noise out, as the transistor testbenches must. The agreement goal is judged at
+tt (CI run of commit d614582).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ripple, model
+     - Ripple, transistors
+     - Ripple with noise, model
+     - Spare units, model
+     - Spare units, transistors
+   * - tt
+     - 7.20 mV
+     - 7.84 mV
+     - 10.1 mV
+     - 28.0
+     - 27.8
+   * - ss_cold
+     - 5.92 mV
+     - 4.11 mV
+     - 11.1 mV
+     - 9.5
+     - 9.0
+   * - ss_hot
+     - 6.58 mV
+     - 2.86 mV
+     - 11.3 mV
+     - 11.7
+     - 11.5
+   * - ff_cold
+     - 13.2 mV
+     - 12.3 mV
+     - 18.7 mV
+     - 37.3
+     - 37.2
+
+The model's ripple lies 8.1 % below the transistors' at tt, within the 25 %
+goal, and 7 % above them at ff_cold. At both ss corners the model's ripple is
+1.4 to 2.3 times the transistors'. The model's spare units agree within 0.5
+units at every corner. ``make model`` runs the records that are too long for
+CI on the same model and writes *Model records*. Near 7 to 10 MHz the model
+passes a supply tone almost unattenuated (-1.7 to 0.6 dB of rejection), and
+at ss_cold the rejection below 2 MHz is about 15 dB, because VIN then dips to
+1.65 V, below the specified range, where all 60 counted units are on. Over
+forty step phases the worst undershoot of a 1 to 5 mA step is 245 mV at
+ss_cold, against the transistors' 242 mV over their four phases.
+
+Controller
+----------
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Limit
-     - tt / ss_cold / ss_hot / ff_cold
-     - Worst
-     - Corner
-   * - Mean VOUT at 10 mA, typical
-     - 1.370 to 1.430 V
-     - 1.4003 V
-     - 1.4003 V
-     - tt
-   * - Mean VOUT at 10 mA
-     - 1.370 to 1.430 V
-     - 1.4003 / 1.3992 / 1.3994 / 1.4014 V
-     - 1.4014 V
-     - ff_cold
-   * - Ripple, peak to peak
-     - at most 40 mV
-     - 7.23 / 7.02 / 4.67 / 13.25 mV
-     - 13.25 mV
-     - ff_cold
-   * - Supply current above the load
-     - at most 200 uA
-     - 60.8 uA (tt only)
-     - 60.8 uA
-     - tt
-   * - Start-up to within 30 mV, 10 mA
-     - at most 1000 ns
-     - 151.8 / 124.6 / 121.4 / 208.4 ns
-     - 208.4 ns
-     - ff_cold
-   * - Undershoot, 1 to 5 mA in 20 ns
-     - at most 250 mV
-     - 170.8 / 149.9 / 167.2 / 116.7 mV
-     - 170.8 mV
-     - tt
-   * - Comparator decision at 5 mV, worst trim code
-     - at most 2.0 ns
-     - 1.542 (ss_cold) / 1.218 (ss_hot) ns
-     - 1.542 ns
-     - ss_cold
-   * - Trimmed offset, 30 samples
-     - at most 2 mV at tt, 5 mV
-     - 0.50 / 2.19 / 1.51 / 1.30 mV
-     - 2.19 mV
-     - ss_cold
-   * - Untrimmed offset sigma, 30 samples
-     - reported
-     - 4.72 mV (tt only)
-     - 4.72 mV
-     - tt
-   * - Strike window, 50 fC, both polarities
-     - at most 20 %
-     - 17.5 / 15 / 17.5 / 17.5 %
-     - 17.5 %
-     - tt, ss_hot, ff_cold
-   * - VOUT excursion from a 50 fC strike
-     - at most 25 mV
-     - 5.68 / 3.97 / 3.44 / 7.86 mV
-     - 7.86 mV
-     - ff_cold
-   * - Supply rejection, 50 mV at 2 MHz (stretch)
-     - at least 15 dB
-     - 33.7 / 25.0 / 34.3 / 33.5 dB
-     - 25.0 dB
-     - ss_cold
-   * - Start-up at no load (own row)
-     - at most 1000 ns
-     - 443.6 / 437.4 / 340.5 / 265.0 ns
-     - 443.6 ns
-     - tt
-   * - Release from 10 mA to no load (own row)
-     - at most 1000 ns
-     - 326.9 / 396.0 / 429.3 / 255.1 ns
-     - 429.3 ns
-     - ss_hot
-   * - Overshoot of a 5 to 1 mA release (own row)
-     - at most 250 mV
-     - 137.9 / 171.5 / 142.9 / 128.1 mV
-     - 171.5 mV
-     - ss_cold
-   * - Start-up peak at 10 mA (own row, open)
-     - at most 1.60 V
-     - 1.508 / 1.425 / 1.432 / 1.642 V
-     - 1.642 V, missed
-     - ff_cold
-   * - Spare counted units at 10 mA (own row)
-     - at least 6
-     - 28.0 / 9.3 / 11.8 / 37.1
-     - 9.3
-     - ss_cold
-   * - Capture margin of DEC at 1 mV (own row)
-     - at least 0.25 ns
-     - 2.24 (ss_cold) / 2.81 (ss_hot) ns
-     - 2.24 ns
-     - ss_cold
-   * - Hold margin of DEC at 50 mV (own row)
-     - at least 0 ns
-     - 1.12 / 1.54 / 1.40 / 0.91 ns
-     - 0.91 ns
-     - ff_cold
-   * - Drawn comparator offset at code 0, no mismatch (own row)
-     - -0.6 to 0.6 mV
-     - 0.3 mV (tt only)
-     - 0.3 mV
-     - tt
+     - Value
+     - Run
+   * - Mismatches against the reference model, 144 cases, 29,998 cycles
+     - 0
+     - CI run of commit d614582
+   * - Unknown output bits after reset at 25 phases, 50 lanes
+     - 0
+     - CI run of commit d614582
+   * - Cells (76 flops, 318 logic gates and inverters, 149 repair buffers, 17 clock cells)
+     - 560, 6207 um2 with taps in a 140 um by 140 um die
+     - CI run of commit d614582
+   * - Worst setup slack, slow (ss_n40C_1v60) and fast (ff_n40C_1v95) with a 5 % derate
+     - -0.078 ns (slow), 1.591 ns (fast)
+     - CI run of commit d614582
+   * - Worst hold slack
+     - 0.923 ns (slow), 0.288 ns (fast)
+     - CI run of commit d614582
+   * - Detailed-route violations
+     - 0
+     - CI run of commit d614582
+   * - Clock to EN or DIS, slow corner
+     - 2.144 ns
+     - CI run of commit d614582
+   * - Power at 200 MHz, typical view, DEC toggling every cycle and each register output at 0.05
+     - 1576 uW
+     - CI run of commit d614582
 
-The model ripple row, the controller logic rows and the flow rows are not
-built yet.
+The controller's power is not part of the analog supply current row. The
+reset test checks outputs only: a register left out of reset that feeds only
+a condition reads as the else branch in simulation and shows no unknown
+output (shown on a copy of the controller with stepped_eight and dis_q left
+out of reset, tree of 2026-12-25).
 
-.. figure:: figures/regulator_tt.png
-
-   VOUT and DEC at 10 mA and after the release to no load at 1.5 us, tt (rerun
-   of the deck of the CI run of commit 9d66e4b by ``scripts/plot_waveforms.py``).
+Curves
+------
 
 .. figure:: figures/startup_tt.png
 
-   Start-up from reset at 10 mA, tt (rerun of the deck of the CI run of commit
-   9d66e4b by ``scripts/plot_waveforms.py``).
+   Start-up from reset at 10 mA, tt (rerun of the deck of ``signoff sim`` of
+   startup at tt, tree of 2026-12-25, by ``scripts/plot_waveforms.py``).
+
+.. figure:: figures/loadstep_tt.png
+
+   Load steps between 1 and 5 mA with 20 ns edges at four phases, tt (rerun
+   of the deck of ``signoff sim`` of loadstep at tt, tree of 2026-12-25). After
+   each step sixteen low decisions re-arm the eight-step, which carries VOUT
+   to about 1.58 V before the loop settles.
+
+.. figure:: figures/regulator_tt.png
+
+   VOUT and DEC at 10 mA and after the release to no load at 1.5 us, tt
+   (rerun of the deck of ``signoff sim`` of regulator at tt, tree of
+   2026-12-25).
+
+.. figure:: figures/model_spectrum.png
+
+   VOUT spectrum at 10 mA from the loop model with noise, 200 us at each
+   corner (``make model``, tree of 2026-12-25).
+
+.. figure:: figures/strike_window_phases.png
+
+   Phases of the precharge half-period in which a 50 fC strike on the output
+   that should stay high gives a wrong latched decision (strike window
+   testbench at each corner in ``make model``, tree of 2026-12-25).
+
+.. figure:: figures/model_strike_excursion.png
+
+   VOUT excursion from one wrong decision at each cycle of the limit cycle
+   (loop model, ``make model``, tree of 2026-12-25).
+
+.. figure:: figures/trim_yield.png
+
+   Offset before and after trim: the 30 samples of the offset testbench at tt
+   and a model population drawn from their mean and sigma, trimmed on the
+   transistor trim curve (``make model``, tree of 2026-12-25).
+
+.. figure:: figures/model_supply_rejection.png
+
+   Rejection of a 50 mV supply tone against frequency (loop model, ``make
+   model``, tree of 2026-12-25).
+
+.. figure:: figures/model_load_step.png
+
+   Undershoot of a 1 to 5 mA step at forty phases of the 1 mA limit cycle
+   (loop model, ``make model``, tree of 2026-12-25).
 
 Layout
 ------
@@ -236,28 +309,36 @@ Layout
 
    * - Block
      - Area
-     - Row of its own
+     - Rows of its own
      - Worst value
    * - comparator
      - 339.7 um2
      - CLK to output at 5 mV, at most 2.0 ns
-     - 0.939 ns (ss_cold)
+     - see Results
    * - trim
      - 605.7 um2
      - one trim step on XP, 0.20 to 0.43 fF
-     - 0.299 to 0.320 fF
+     - see Results
    * - srlatch
-     - 44.5 um2
-     - SB to Q into the DEC load, at most 1.0 ns
-     - 0.342 ns (ss_cold)
+     - 95.7 um2
+     - SB to Q into the DEC load, at most 1.0 ns, and the narrowest set pulse, at most 0.5 ns
+     - see Results
 
 Each drawn block passes DRC and LVS in its own configuration (CI run of commit
-9d66e4b). The divider, pass array, discharge and output capacitor are not drawn
-yet.
+d614582). The divider, pass array, discharge and output capacitor are not
+drawn yet.
 
 .. figure:: figures/comparator_layout.png
 
    Comparator layout (``scripts/plot_layout.py`` from the GDS of ``make layout``).
+
+.. figure:: figures/trim_layout.png
+
+   Trim bank layout.
+
+.. figure:: figures/srlatch_layout.png
+
+   SR latch layout with its DEC buffer.
 
 Corners
 -------
@@ -318,5 +399,11 @@ Every whole-regulator testbench first searches the trim code at 27 C, 1.8 V and
      - Strike phase sweep across the precharge half-period, 5 mV overdrive, both polarities
    * - ``offset``
      - Trim search at 27 C and 1.8 V, then the offset at the corner, 30 mismatch samples
+   * - ``model``
+     - Block runs of the corner (offset, trim step, decision delay, noise, pass unit, output node), then the loop model at 5 and 10 mA
+   * - ``logic``
+     - The controller against a reference model of its law, and the reset test for unknown outputs, in Icarus
+   * - ``flow``
+     - The controller through the stock OpenROAD flow (sky130hd), timed at the slow and fast corners
    * - ``comparator_delay``, ``trim_step``, ``latch_delay``
      - The drawn blocks alone (their own configurations)

@@ -2,6 +2,7 @@
 """Datasheet results table from a sign-off run."""
 
 import argparse
+import json
 import re
 import sys
 import tomllib
@@ -74,8 +75,28 @@ def status_of(text):
     return words
 
 
-def results(folder, configs=CONFIGS):
-    """Rows for the datasheet: one per row of every configuration's table."""
+def goals_of(folder, name):
+    """The goal items of a configuration's report.json, as datasheet rows."""
+    path = folder / name / "report.json"
+    if not path.is_file():
+        raise ResultsError(f"missing {path}")
+    try:
+        items = json.loads(path.read_text())["checks"]["goals"]["items"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ResultsError(f"{path}: no goal items: {error}")
+    rows = []
+    for item in items:
+        match = re.fullmatch(r"(\S+) \((.+)\)", item.get("text", ""))
+        if not match or "name" not in item or "status" not in item:
+            raise ResultsError(f"{path}: garbled goal item {item!r}")
+        rows.append({"config": name, "name": item["name"], "about": "goal of the specification",
+                     "limit": match.group(2), "worst": match.group(1), "unit": "", "where": "tt",
+                     "view": "model against transistors", "status": "met" if item["status"] == "pass" else "missed"})
+    return rows
+
+
+def results(folder, configs=CONFIGS, goals=("calstep_ldo",)):
+    """Rows for the datasheet: one per row of every configuration's table, then the goals."""
     out = []
     for name in configs:
         kind, specs = rows_of(ROOT / "signoff" / f"{name}.toml")
@@ -87,6 +108,8 @@ def results(folder, configs=CONFIGS):
             out.append({"config": name, "name": spec["name"], "about": row["Row"], "limit": row["Limit"],
                         "worst": row["Worst"], "unit": row["Unit"], "where": row["Where"],
                         "view": view_of(kind, spec["figure"]), "status": status_of(row["Status"])})
+    for name in goals:
+        out += goals_of(folder, name)
     return out
 
 

@@ -11,8 +11,10 @@ CASES = ROOT / "tests" / "cases" / "results"
 def test_known_table_gives_rows_and_views():
     print("case known table", flush=True)
     rows = results.results(CASES, configs=["calstep_ldo"])
-    assert [row["name"] for row in rows] == ["ripple", "model_ripple_typical", "logic_failures"]
-    assert [row["view"] for row in rows] == [results.WHOLE_REGULATOR, results.VIEWS["model"],
+    assert [row["name"] for row in rows] == ["ripple", "model_ripple_typical", "logic_failures",
+                                             "model_ripple_error_pct"]
+    assert rows[-1]["worst"] == "8.1387" and rows[-1]["limit"] == "at most 25" and rows[-1]["status"] == "met"
+    assert [row["view"] for row in rows[:3]] == [results.WHOLE_REGULATOR, results.VIEWS["model"],
                                              results.VIEWS["logic"]]
     assert rows[0]["worst"] == "13.2" and rows[0]["where"] == "ff_cold"
     assert rows[1]["status"] == "measured (stretch)"
@@ -23,6 +25,19 @@ def test_known_table_gives_rows_and_views():
 
 def test_missing_table_fails(tmp_path):
     print("case missing table", flush=True)
+    with pytest.raises(results.ResultsError):
+        results.results(tmp_path, configs=["calstep_ldo"])
+
+
+@pytest.mark.parametrize("report", ['{"checks": {}}', "not json", '{"checks": {"goals": {"items": [{"name": "g", '
+                                                                   '"status": "pass", "text": "8.1"}]}}}'],
+                         ids=["no_goals", "garbled", "no_limit"])
+def test_bad_goal_report_fails(tmp_path, report):
+    print("case bad goal report", flush=True)
+    folder = tmp_path / "calstep_ldo"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text((CASES / "calstep_ldo" / "spec" / "table.md").read_text())
+    (folder / "report.json").write_text(report)
     with pytest.raises(results.ResultsError):
         results.results(tmp_path, configs=["calstep_ldo"])
 
@@ -40,5 +55,6 @@ def test_garbled_table_fails(tmp_path, change):
     folder = tmp_path / "calstep_ldo" / "spec"
     folder.mkdir(parents=True)
     (folder / "table.md").write_text(text)
+    (folder.parent / "report.json").write_text((CASES / "calstep_ldo" / "report.json").read_text())
     with pytest.raises(results.ResultsError):
         results.results(tmp_path, configs=["calstep_ldo"])

@@ -33,61 +33,73 @@ internal nodes.
 
 ## Results
 
-Worst value over the corners of each row (tt, ss_cold, ss_hot, ff_cold; see the
-datasheet) from the CI run of commit 9d66e4b, which ended SIGNOFF OPEN: every
-failing item is listed in `signoff/pending`. The comparator, the trim bank and
-the SR latch are drawn and simulated from their extracted netlists
-(capacitance only) in every testbench. The divider, pass array, discharge,
-output capacitor and the kit's clock and logic cells are simulated from their
-schematics with junction areas and estimated wire loads, and the controller
-runs in the loop through d_cosim. Every whole-regulator testbench first finds
-the trim code at 27 C, 1.8 V and 5 mA and holds it at its corner. In the table,
-"extracted core" means these three blocks extracted and the rest on
-schematics. The sign-off tool's own table labels the whole-regulator, decision, strike window and
-offset figures "schematic", which is listed as a tool item in
-`signoff/pending`.
+The figures below are the worst over the corners of each row (tt, ss_cold,
+ss_hot, ff_cold) from the CI run of commit d614582, which ended SIGNOFF OPEN
+for calstep_ldo: both failing rows are listed in `signoff/pending` after three
+or more recorded attempts each. The comparator, trim bank and latch
+configurations each ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`)
+gives every row with its corner and view, from a table generated from that
+run by `scripts/datasheet_results.py`.
 
-| Figure | Limit | Worst value | Corner | View | Run |
-|---|---|---|---|---|---|
-| Mean VOUT at 10 mA, typical (function_typical) | 1.370 to 1.430 V | 1.4003 V | tt | extracted core | CI run of commit 9d66e4b |
-| Mean VOUT at 10 mA (mean_output) | 1.370 to 1.430 V | 1.3992 to 1.4014 V | ss_cold, ff_cold | extracted core | CI run of commit 9d66e4b |
-| Ripple, peak to peak (ripple) | at most 40 mV | 13.2 mV | ff_cold | extracted core | CI run of commit 9d66e4b |
-| Ripple at typical (ripple_typical) | at most 40 mV | 7.23 mV | tt | extracted core | CI run of commit 9d66e4b |
-| Supply current above the load (supply_current) | at most 200 uA | 60.8 uA | tt | extracted core | CI run of commit 9d66e4b |
-| Start-up to within 30 mV, 10 mA (startup) | at most 1000 ns | 208.4 ns | ff_cold | extracted core | CI run of commit 9d66e4b |
-| Undershoot, 1 to 5 mA in 20 ns (undershoot) | at most 250 mV | 170.8 mV | tt | extracted core | CI run of commit 9d66e4b |
-| Comparator decision at 5 mV overdrive, worst of codes -15, 0, +15 (decision_time) | at most 2.0 ns | 1.542 ns | ss_cold | extracted core | CI run of commit 9d66e4b |
-| Trimmed offset at typical, 30 samples (offset_trimmed_typical) | at most 2 mV | 0.50 mV | tt | extracted core | CI run of commit 9d66e4b |
-| Trimmed offset, 30 samples a corner (offset_trimmed) | at most 5 mV | 2.19 mV | ss_cold | extracted core | CI run of commit 9d66e4b |
-| Untrimmed offset sigma, 30 samples (offset_sigma_untrimmed) | reported | 4.72 mV | tt | extracted core | CI run of commit 9d66e4b |
-| Strike window, 50 fC, both polarities (strike_window) | at most 20 % | 17.5 % | tt, ss_hot, ff_cold | extracted core | CI run of commit 9d66e4b |
-| VOUT excursion from a 50 fC strike (strike_excursion) | at most 25 mV | 7.86 mV | ff_cold | extracted core | CI run of commit 9d66e4b |
-| Supply rejection, 50 mV at 2 MHz on VIN (supply_rejection, stretch) | at least 15 dB | 25.0 dB | ss_cold | extracted core | CI run of commit 9d66e4b |
-| Start-up at no load (light_startup, own row) | at most 1000 ns | 443.6 ns | tt | extracted core | CI run of commit 9d66e4b |
-| Release from 10 mA to no load (light_release, own row) | at most 1000 ns | 429.3 ns | ss_hot | extracted core | CI run of commit 9d66e4b |
-| Overshoot of a 5 to 1 mA release (release_overshoot, own row) | at most 250 mV | 171.5 mV | ss_cold | extracted core | CI run of commit 9d66e4b |
-| Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.642 V, missed | ff_cold | extracted core | CI run of commit 9d66e4b |
-| Spare counted units at 10 mA (spare_units, own row) | at least 6 | 9.3 | ss_cold | extracted core | CI run of commit 9d66e4b |
-| Capture margin of DEC at 1 mV (capture_margin, own row) | at least 0.25 ns | 2.24 ns | ss_cold | extracted core | CI run of commit 9d66e4b |
-| Hold margin of DEC at 50 mV (hold_margin, own row) | at least 0 ns | 0.91 ns | ff_cold | extracted core | CI run of commit 9d66e4b |
-| Offset of the drawn comparator at code 0 without mismatch (offset_systematic, own row) | -0.6 to 0.6 mV | 0.3 mV | tt | extracted core | CI run of commit 9d66e4b |
-| Comparator alone, CLK to output at 5 mV (comparator_decision) | at most 2.0 ns | 0.939 ns | ss_cold | extracted | CI run of commit 9d66e4b |
-| One trim step on XP (trim_step) | 0.20 to 0.43 fF | 0.299 to 0.320 fF | ss_hot, ff_cold | extracted | CI run of commit 9d66e4b |
-| Latch SB to Q into the DEC load (latch_delay) | at most 1.0 ns | 0.342 ns | ss_cold | extracted | CI run of commit 9d66e4b |
-| Model ripple and its agreement with the transistors (model_ripple_typical) | goal within 25 % | not built | tt | model | none |
-| Controller logic bench, reset test and flow rows | 0 failures, 0 unknowns, slack at least 0 | not built | tt | logic | none |
+The comparator, the trim bank and the SR latch are simulated from their
+extracted netlists (capacitance only) in every testbench. The other analog
+blocks are schematics with junction areas and estimated wire loads, and the
+controller runs in the loop through d_cosim with the routed design's
+slow-corner clock to output. In the table, "extracted core" means these three
+blocks extracted and the rest on schematics. The sign-off tool labels those
+figures "schematic", which is listed as a tool item in `signoff/pending`.
+
+| Figure | Limit | Worst value | Corner | View |
+|---|---|---|---|---|
+| Mean VOUT at 10 mA (mean_output) | 1.370 to 1.430 V | 1.4032 V | tt | extracted core |
+| Ripple, peak to peak (ripple) | at most 40 mV | 12.25 mV | ff_cold | extracted core |
+| Supply current above the load (supply_current) | at most 200 uA | 70.9 uA | tt | extracted core |
+| Start-up to within 30 mV at 10 mA (startup) | at most 1000 ns | 202.6 ns | tt | extracted core |
+| Undershoot, 1 to 5 mA in 20 ns (undershoot) | at most 250 mV | 241.9 mV | ss_cold | extracted core |
+| Comparator decision at 5 mV (decision_time) | at most 2.0 ns | 1.545 ns | ss_cold | extracted core |
+| Trimmed offset, 30 samples (offset_trimmed) | at most 5 mV (2 mV at tt) | 2.19 mV (0.50 mV at tt) | ss_cold | extracted core |
+| Untrimmed offset sigma (offset_sigma_untrimmed) | reported | 4.76 mV | tt | extracted core |
+| Strike window, 50 fC (strike_window) | at most 20 % | 17.5 % | tt | extracted core |
+| VOUT excursion from a strike (strike_excursion) | at most 25 mV | 8.04 mV | ff_cold | extracted core |
+| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 18.6 dB | ss_cold | extracted core |
+| Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.641 V, missed | ff_cold | extracted core |
+| Model ripple at tt against the transistors (goal) | within 25 % | 7.20 against 7.84 mV, 8.1 % | tt | model |
+| Controller against its reference model (logic_failures) | 0 | 0 | none | RTL |
+| Unknown outputs after reset (logic_unknowns) | 0 | 0 | none | RTL |
+| Controller setup slack (flow_setup_slack, open) | at least 0 ns | -0.078 ns, missed | slow | routed |
+| Controller hold slack (flow_hold_slack) | at least 0 ns | 0.288 ns | fast | routed |
+| Detailed-route violations (flow_route_violations) | 0 | 0 | none | routed |
+| Controller power at 200 MHz (flow_power, stretch) | reported | 1576 uW | typical view | routed |
 
 ![VOUT and DEC at 10 mA and after the release to no load, tt](doc/figures/regulator_tt.png)
 
 VOUT and DEC at 10 mA and after the release to no load at 1.5 us, tt, with the
-comparator, trim and latch extracted (rerun of the deck of the CI run of commit
-9d66e4b by `scripts/plot_waveforms.py`).
+comparator, trim and latch extracted (rerun of the deck of `signoff sim` of
+regulator at tt, tree of 2026-12-25, by `scripts/plot_waveforms.py`).
 
-![Start-up from reset at 10 mA, tt](doc/figures/startup_tt.png)
+## Loop model
 
-Start-up from reset at 10 mA, tt, with the comparator, trim and latch
-extracted (rerun of the deck of the CI run of commit 9d66e4b by
-`scripts/plot_waveforms.py`).
+`model/` holds a cycle-by-cycle model of the loop in Python: the comparator
+with its offset, hysteresis, noise estimate and decision delay, the latch, the
+controller's law, the proportional and counted units, the output node and the
+load. The `model` testbench measures every parameter on transistors at its own
+corner through the netlists that sign-off gives it, then prints the model's
+ripple, mean and spare units. `make model` runs the records that are too long
+for CI on the same model (the VOUT spectrum, the strike at every cycle of the
+limit cycle, supply rejection against frequency, the load step at every
+phase, and trim yield over 100,000 drawn dies on the transistor trim curve)
+and writes *Model records* and their plots in `doc/`.
+
+## Controller
+
+`rtl/calstep_ctrl.sv` is checked by `benches/logic.py`: a self-checking
+testbench against an independent reference model of the law (directed cases
+for every property and fixed-seed random sequences) and a reset test that
+asserts reset at 25 phases of the clock and counts unknown output bits, both in
+Icarus. `flow/run_flow.py` takes the controller through the stock
+OpenROAD-flow-scripts flow for sky130hd, times the routed design one corner at
+a time with a 5 % derate, and prints the slacks, route violations, power and
+clock to output. `make logic` runs both.
 
 ## Layout
 
@@ -102,7 +114,7 @@ configuration of its own (`signoff/comparator.toml`, `signoff/trim.toml`,
 |---|---|---|
 | comparator | Input pair as a cross-quad of 4 um fingers in two rows, with a dummy at each row end; latch and precharge devices mirrored about the axis; XP and XN on equal metal | CLK to output at 5 mV, at most 2.0 ns |
 | trim | Unit capacitors in common-centroid order, the XP and XN banks mirrored | One trim step on XP, 0.20 to 0.43 fF |
-| srlatch | NAND pair mirrored | SB to Q into the DEC load, at most 1.0 ns |
+| srlatch | NAND pair mirrored, two-inverter DEC buffer with a dummy first stage on QB | SB to Q into the DEC load, at most 1.0 ns, and the narrowest set pulse, at most 0.5 ns |
 
 ![Comparator layout](doc/figures/comparator_layout.png)
 ![Trim bank layout](doc/figures/trim_layout.png)
@@ -113,8 +125,9 @@ The plots are drawn from the GDS of `make layout` by `scripts/plot_layout.py`.
 ## Getting started
 
 The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus
-Verilog, Magic, netgen, Python 3 with the packages in `requirements.txt`, the
-SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges
+Verilog, Magic, netgen, OpenROAD with Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, the SKY130 PDK
+under `$PDK_ROOT`, and the sign-off command `signoff`, which judges
 every row of the specification against the testbenches. Only a `signoff run`
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, and such a design is not signed
@@ -138,13 +151,15 @@ make test
 `make trim SEED=7` takes one mismatch sample with a fixed seed, binary-searches
 the 5-bit trim code against the mean output at 5 mA, 27 C, 1.8 V and typical,
 and prints the code with the mean output error before and after.
-For seed 7 it holds code 3 and moves the error from -7.92 to -0.86 mV
+For seed 7 it holds code 3 and moves the error from -7.96 to -0.40 mV
 (`make trim SEED=7` on the tree of 2026-12-25, whose trim testbench and
-circuits are those of commit 9d66e4b).
+circuits are those of commit d614582).
 
 `make corners` runs every testbench at every corner with the mismatch set
 through `signoff run`, and `make strike` sweeps the strike phase across the
-precharge half-period at each corner. `.ci/run` installs what is missing,
+precharge half-period at each corner. `make model` runs the model's long
+records (about 10 minutes) and `make logic` the controller's testbench and flow
+(about 5 minutes). `.ci/run` installs what is missing,
 builds the controller and the layouts, runs the tests and `signoff run` on
 every configuration, and prints `signoff/pending`. The crossings of the
 operating ranges (for example ss at 1.9 V and -40 C) are run outside CI and
@@ -176,6 +191,8 @@ and the tests, controller library and layouts about 1 minute.
 |---|---|
 | `circuits/` | One SPICE subcircuit per block and the top level `calstep_ldo.spice` |
 | `rtl/` | The controller `calstep_ctrl.sv` and its d_cosim wrapper |
+| `model/` | The loop model, its block runs and the records of `make model` |
+| `flow/` | The controller's flow configuration, constraints and script |
 | `layout/` | Magic Tcl scripts of the drawn blocks |
 | `benches/` | ngspice testbenches, one per row group, and the regulator harness |
 | `scripts/` | Generators of the regular netlists and decks (their outputs are committed) |
