@@ -165,25 +165,33 @@ every configuration, and prints `signoff/pending`. The crossings of the
 operating ranges (for example ss at 1.9 V and -40 C) are run outside CI and
 recorded in *Crossings of the operating ranges*.
 
-A CI run takes about 12 minutes on 8 cores and 79 CPU-minutes (the CI run of
-commit 9d66e4b in a clean clone: 698 s, 78.6 CPU-minutes of user time). Each
-ngspice run is single-threaded, so a 2-core machine needs about 40 minutes.
-The times of the testbenches in that run, each on one core, were:
+A CI run takes about 18 minutes on 8 cores and 104 CPU-minutes (the CI run of
+commit b993aea in a clean clone: 1095 s, 102.7 CPU-minutes of user time and
+1.4 of system time). That is 4 % over the 100 CPU-minutes aimed at, which is
+listed in `signoff/pending`. Each ngspice run is single-threaded, so a 2-core
+machine needs about an hour. The times of the testbenches in that run, each
+on one core (the flow on two threads), were:
 
 | Testbench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| regulator | 172 s | 168 s | 171 s | 181 s | 692 s |
-| startup | 161 s | 171 s | 162 s | 169 s | 662 s |
-| loadstep | 217 s | 222 s | 234 s | 236 s | 910 s |
-| strike_regulator | 211 s | 220 s | 171 s | 154 s | 755 s |
-| supply_tone | 130 s | 132 s | 147 s | 134 s | 543 s |
-| decision | 47 s | 51 s | 50 s | 46 s | 194 s |
-| strike_window | 55 s | 54 s | 51 s | 51 s | 210 s |
-| offset (31 or 30 runs) | 86 s | 155 s | 152 s | 150 s | 543 s |
-| All testbenches of `signoff/calstep_ldo.toml` | | | | | 4508 s |
+| regulator | 225 s | 222 s | 228 s | 237 s | 912 s |
+| startup | 222 s | 208 s | 206 s | 229 s | 865 s |
+| loadstep | 259 s | 278 s | 242 s | 285 s | 1064 s |
+| strike_regulator | 180 s | 215 s | 180 s | 195 s | 770 s |
+| supply_tone | 143 s | 140 s | 144 s | 170 s | 597 s |
+| decision | 54 s | 58 s | 57 s | 54 s | 223 s |
+| strike_window | 63 s | 62 s | 61 s | 64 s | 250 s |
+| offset (31 or 30 runs) | 101 s | 164 s | 150 s | 173 s | 588 s |
+| model | 30 s | 31 s | 31 s | 31 s | 123 s |
+| logic | | | | | 10 s |
+| flow (wall) | | | | | 285 s |
+| All testbenches of `signoff/calstep_ldo.toml` | | | | | 5687 s |
 
-The planted fault took 48 s, the three block configurations 14 s together,
-and the tests, controller library and layouts about 1 minute.
+The three planted faults took 121 s on several cores, the three block
+configurations 22 s together, and the tests, controller library and layouts
+about 1.5 minutes. The whole-regulator testbenches cost about 60 % more per
+run than before the DEC buffer went into the latch (regulator 139 s at tt in
+the CI run of commit 9075db2), which is most of the growth.
 
 ## Files
 
