@@ -74,7 +74,7 @@ Running the crossings
 
 You run one testbench at one crossing at a time, for example::
 
-   signoff sim benches/crossings.toml decision --corner fs_cold -j 1 --out /tmp/helperB/decision_fs_cold
+   signoff sim benches/crossings.toml decision --corner fs_cold -j 1 --out build/crossings/decision_fs_cold
 
 The comparator, the trim bank and the SR latch are simulated from their
 extracted layouts (capacitance only, from ``make layout``). The divider and
@@ -144,7 +144,7 @@ output. A run takes about 3 s.
 
 ::
 
-   signoff sim benches/crossings.toml comparator_delay --corner CROSSING -j 1 --out /tmp/helperB/comparator_delay_CROSSING
+   signoff sim benches/crossings.toml comparator_delay --corner CROSSING -j 1 --out build/crossings/comparator_delay_CROSSING
 
 fs_cold is slower than the locked ss_cold corner, which gave 0.939 ns in the
 signoff sim of comparator_delay at ss_cold with the comparator's own
@@ -199,7 +199,7 @@ VIN - 0.5 V. A run takes about 2 s.
 
 ::
 
-   signoff sim benches/crossings.toml trim_step --corner CROSSING -j 1 --out /tmp/helperB/trim_step_CROSSING
+   signoff sim benches/crossings.toml trim_step --corner CROSSING -j 1 --out build/crossings/trim_step_CROSSING
 
 SR latch
 --------
@@ -249,7 +249,7 @@ on its DEC load. A run takes about 2 s.
 
 ::
 
-   signoff sim benches/crossings.toml latch_delay --corner CROSSING -j 1 --out /tmp/helperB/latch_delay_CROSSING
+   signoff sim benches/crossings.toml latch_delay --corner CROSSING -j 1 --out build/crossings/latch_delay_CROSSING
 
 Q is pulled up by a pMOS of the NAND, so sf_cold, with the slowest pMOS, is the
 slowest crossing. The locked ss_cold corner gave 0.342 ns in the signoff sim of
@@ -326,7 +326,7 @@ of four samples takes about 25 s.
 
 ::
 
-   signoff sim benches/crossings.toml decision --corner CROSSING -j 1 --out /tmp/helperB/decision_CROSSING
+   signoff sim benches/crossings.toml decision --corner CROSSING -j 1 --out build/crossings/decision_CROSSING
 
 As for the comparator alone, fs_cold is the slowest crossing. The locked
 ss_cold corner gave a decision of 1.542 ns and a capture margin of 2.241 ns in
@@ -399,7 +399,7 @@ VOUT high columns are the sweeps with VFB 5 mV below and above the reference.
 
 ::
 
-   signoff sim benches/crossings.toml strike_window --corner CROSSING -j 1 --out /tmp/helperB/strike_window_CROSSING
+   signoff sim benches/crossings.toml strike_window --corner CROSSING -j 1 --out build/crossings/strike_window_CROSSING
 
 The offset testbench finds the trim code at 27 C and 1.8 V for each sample and
 holds it at the crossing. The trimmed offset is the magnitude of the trip point
@@ -456,7 +456,7 @@ there. Sample 70001 was the worst at every crossing.
 
 ::
 
-   signoff sim benches/crossings.toml offset --corner CROSSING -j 1 --samples 4 --seed 7 --out /tmp/helperB/offset_CROSSING
+   signoff sim benches/crossings.toml offset --corner CROSSING -j 1 --samples 4 --seed 7 --out build/crossings/offset_CROSSING
 
 Whole regulator
 ---------------
