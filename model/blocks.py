@@ -202,6 +202,15 @@ def enable_sources(values):
 
 # Offset, trim step and hysteresis
 
+def bracket_midpoint(low, high, start, stop, what):
+    """The middle of a bisection's last bracket, which must be one step wide and clear of its span's ends."""
+    if not 0 < high - low <= 1.01 * RESOLUTION_V:
+        raise BlockError(f"{what} bracket {low} to {high} V is not one step wide")
+    if low <= start + RESOLUTION_V / 4 or high >= stop - RESOLUTION_V / 4:
+        raise BlockError(f"{what} trip point lies at the end of its search span")
+    return (low + high) / 2
+
+
 def offset_from_markers(markers, name="offset"):
     """Offset, trim step and hysteresis in mV from the offset deck's markers, with the divider ratio,
     VREFI and the code 0 trip points in V.
@@ -231,11 +240,7 @@ def offset_from_markers(markers, name="offset"):
     for (key, label), (low, high) in brackets.items():
         start, stop = (-WIDE_SPAN_V, WIDE_SPAN_V) if (key, label) == ("trip", 0) else \
             (centre - SIDE_SPAN_V, centre + SIDE_SPAN_V)
-        if not 0 < high - low <= 1.01 * RESOLUTION_V:
-            raise BlockError(f"{name}: {key} {label} bracket {low} to {high} V is not one step wide")
-        if low <= start + RESOLUTION_V / 4 or high >= stop - RESOLUTION_V / 4:
-            raise BlockError(f"{name}: {key} {label} trip point lies at the end of its search span")
-        points[(key, label)] = (low + high) / 2
+        points[(key, label)] = bracket_midpoint(low, high, start, stop, f"{name}: {key} {label}")
 
     # A first cycle above the trial (held +1) leaves DEC low
     after_low, after_high = points[("held", 1)], points[("held", -1)]
@@ -263,13 +268,8 @@ def trim_curve_from_markers(markers, name="trim_curve"):
     codes = [int(values[0]) for values in found if len(values) == 3]
     if len(found) != 31 or codes != list(range(-15, 16)):
         raise BlockError(f"{name}: trip markers for codes {codes}, not -15 to +15")
-    trips = []
-    for code, low, high in found:
-        if not 0 < high - low <= 1.01 * RESOLUTION_V:
-            raise BlockError(f"{name}: code {code:g} bracket {low} to {high} V is not one step wide")
-        if low <= -WIDE_SPAN_V + RESOLUTION_V / 4 or high >= WIDE_SPAN_V - RESOLUTION_V / 4:
-            raise BlockError(f"{name}: code {code:g} trip point lies at the end of its search span")
-        trips.append((low + high) / 2 * 1e3)
+    trips = [bracket_midpoint(low, high, -WIDE_SPAN_V, WIDE_SPAN_V, f"{name}: code {code:g}") * 1e3
+             for code, low, high in found]
     return {"codes": list(range(-15, 16)), "trip_mv": trips}
 
 

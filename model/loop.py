@@ -155,17 +155,19 @@ class Waveform:
         _, vout = self.window(start_ns, stop_ns)
         return (vout.max() - vout.min()) * 1e3
 
+    def time_average(self, values, start_ns, stop_ns):
+        """Average a piecewise-linear series over time, as ngspice's avg does."""
+        inside = (self.time_ns >= start_ns) & (self.time_ns <= stop_ns)
+        time, values = self.time_ns[inside], values[inside]
+        if len(time) < 2 or time[-1] <= time[0]:
+            raise ModelError(f"fewer than two points between {start_ns} and {stop_ns} ns")
+        return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
     def mean_v(self, start_ns, stop_ns):
-        # Average the piecewise-linear VOUT over time, as ngspice's avg does
-        time, vout = self.window(start_ns, stop_ns)
-        if time[-1] <= time[0]:
-            raise ModelError("window holds one point")
-        return float(np.sum(0.5 * (vout[1:] + vout[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+        return self.time_average(self.vout_v, start_ns, stop_ns)
 
     def mean_units(self, start_ns, stop_ns):
-        inside = (self.time_ns >= start_ns) & (self.time_ns <= stop_ns)
-        time, units = self.time_ns[inside], self.units_on[inside]
-        return float(np.sum(0.5 * (units[1:] + units[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+        return self.time_average(self.units_on, start_ns, stop_ns)
 
     def uniform(self, step_ns):
         """VOUT resampled on a uniform grid, for spectra."""
