@@ -48,12 +48,14 @@ def parameters_of(runs, folder, run):
     return blocks.load_parameters(path)
 
 
-def log_values(path, name):
-    """Every value printed as 'name = number' in a run log."""
-    if not path.is_file():
-        raise RecordError(f"missing run log {path}")
+def log_values(path, name, text=None):
+    """Every value printed as 'name = number' in a run log, or in its text if given."""
+    if text is None:
+        if not path.is_file():
+            raise RecordError(f"missing run log {path}")
+        text = path.read_text()
     values = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*", line)
         if match:
             if not re.fullmatch(NUMBER, match.group(1)):
@@ -62,8 +64,8 @@ def log_values(path, name):
     return values
 
 
-def one_value(path, name):
-    values = log_values(path, name)
+def one_value(path, name, text=None):
+    values = log_values(path, name, text)
     if len(values) != 1:
         raise RecordError(f"{path}: expected one {name} line, found {len(values)}")
     return values[0]
@@ -87,8 +89,15 @@ def offset_population(runs):
     samples = sorted((runs / "offset" / "spec" / "offset").glob("tt_sample_*"))
     if not samples:
         raise RecordError("no offset samples in the run folder")
-    return np.array([one_value(sample / "run.log", "untrimmed_mv") for sample in samples]), \
-        np.array([one_value(sample / "run.log", "trimmed_mv") for sample in samples])
+    untrimmed, trimmed = [], []
+    for sample in samples:
+        log = sample / "run.log"
+        if not log.is_file():
+            raise RecordError(f"missing run log {log}")
+        text = log.read_text()
+        untrimmed.append(one_value(log, "untrimmed_mv", text))
+        trimmed.append(one_value(log, "trimmed_mv", text))
+    return np.array(untrimmed), np.array(trimmed)
 
 
 def strike_phases(runs, corner):
@@ -112,7 +121,7 @@ def plot(path, draw):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-    print(f"wrote {path.relative_to(ROOT)}", flush=True)
+    print(f"wrote {path}", flush=True)
 
 
 def main(argv=None):
@@ -214,17 +223,23 @@ def write_figures(records, untrimmed, offset, residual, folder):
         axes.legend(fontsize=7)
     plot(folder / "model_spectrum.png", spectrum)
 
-    def strikes(axes):
-        for corner, entry in corners.items():
-            cycles = [offset for offset, _, _ in entry["strikes"]]
-            values = [value for _, _, value in entry["strikes"]]
-            axes.plot(cycles, values, "o-", ms=3, label=corner)
-        axes.axhline(25, color="k", lw=0.8, ls="--")
-        axes.set_xlabel("struck cycle within the limit cycle")
-        axes.set_ylabel("VOUT excursion (mV)")
-        axes.set_title("Model: one flipped decision at every cycle of the limit cycle")
-        axes.legend(fontsize=7)
-    plot(folder / "model_strike_excursion.png", strikes)
+    def corner_lines(series, limit, xlabel, ylabel, title, log_x=False):
+        """Draw one line a corner, with the limit dashed."""
+        def draw(axes):
+            for corner, entry in corners.items():
+                x, y = zip(*series(entry))
+                (axes.semilogx if log_x else axes.plot)(x, y, "o-", ms=3, label=corner)
+            axes.axhline(limit, color="k", lw=0.8, ls="--")
+            axes.set_xlabel(xlabel)
+            axes.set_ylabel(ylabel)
+            axes.set_title(title)
+            axes.legend(fontsize=7)
+        return draw
+
+    plot(folder / "model_strike_excursion.png",
+         corner_lines(lambda entry: [(cycle, value) for cycle, _, value in entry["strikes"]], LIMITS["excursion_mv"],
+                      "struck cycle within the limit cycle", "VOUT excursion (mV)",
+                      "Model: one flipped decision at every cycle of the limit cycle"))
 
     def window(axes):
         for row, (corner, entry) in enumerate(corners.items()):
@@ -244,32 +259,21 @@ def write_figures(records, untrimmed, offset, residual, folder):
         axes.hist(offset, bins=bins, density=True, alpha=0.4, label="model population, untrimmed")
         axes.hist(residual["27"], bins=bins, density=True, alpha=0.6, label="model population, trimmed, 27 C")
         axes.plot(untrimmed, np.full(len(untrimmed), 0.01), "k|", ms=12, label="mismatch set, untrimmed")
-        for limit in (-5, -2, 2, 5):
+        for limit in (-LIMITS["trimmed_mv"], -LIMITS["trimmed_typical_mv"], LIMITS["trimmed_typical_mv"],
+                      LIMITS["trimmed_mv"]):
             axes.axvline(limit, color="k", lw=0.6, ls="--")
         axes.set_xlabel("input offset (mV)")
         axes.set_title("Offset before and after trim")
         axes.legend(fontsize=7)
     plot(folder / "trim_yield.png", trim)
 
-    def rejection(axes):
-        for corner, entry in corners.items():
-            axes.semilogx(*zip(*entry["rejection"]), "o-", ms=3, label=corner)
-        axes.axhline(15, color="k", lw=0.8, ls="--")
-        axes.set_xlabel("supply tone (MHz)")
-        axes.set_ylabel("rejection (dB)")
-        axes.set_title("Model: rejection of a 50 mV supply tone at 10 mA")
-        axes.legend(fontsize=7)
-    plot(folder / "model_supply_rejection.png", rejection)
-
-    def steps(axes):
-        for corner, entry in corners.items():
-            axes.plot(*zip(*entry["steps"]), "o-", ms=3, label=corner)
-        axes.axhline(250, color="k", lw=0.8, ls="--")
-        axes.set_xlabel("step start within the 1 mA limit cycle (ns)")
-        axes.set_ylabel("undershoot (mV)")
-        axes.set_title("Model: 1 to 5 mA step in 20 ns at every phase")
-        axes.legend(fontsize=7)
-    plot(folder / "model_load_step.png", steps)
+    plot(folder / "model_supply_rejection.png",
+         corner_lines(lambda entry: entry["rejection"], LIMITS["rejection_db"], "supply tone (MHz)", "rejection (dB)",
+                      "Model: rejection of a 50 mV supply tone at 10 mA", log_x=True))
+    plot(folder / "model_load_step.png",
+         corner_lines(lambda entry: entry["steps"], LIMITS["undershoot_mv"],
+                      "step start within the 1 mA limit cycle (ns)", "undershoot (mV)",
+                      "Model: 1 to 5 mA step in 20 ns at every phase"))
 
 
 def write_report(records, misses, path):
@@ -327,7 +331,7 @@ def write_report(records, misses, path):
     ]
     lines += [f"- {miss}" for miss in misses] or ["None of the records above misses its limit."]
     path.write_text("\n".join(lines) + "\n")
-    print(f"wrote {path.relative_to(ROOT)}", flush=True)
+    print(f"wrote {path}", flush=True)
 
 
 if __name__ == "__main__":
