@@ -337,3 +337,15 @@ positive-edge flop on an inverted clock, which needs about 0.25 ns less setup
 in the slow view, was mapped back to the negative-edge flop by synthesis. The
 row stays open at -0.078 ns. Hold (0.29 ns at the fast corner), the EN and
 DIS outputs and routing (no violation) are met in the same run.
+
+Controller routing stalled at a222oi_1 pins
+-------------------------------------------
+
+On the first flow runs of the controller the detailed router took eight to
+nine minutes to clear met1 spacing and short violations at the pins of
+abutting sky130_fd_sc_hd__a222oi_1 cells, and one run still held 36
+violations when it was stopped (flow testbench runs, tree of 2026-12-25). The
+cell is now kept out of synthesis, the cells are padded by two sites in
+global and one in detailed placement, and the die is 140 um square, because
+120 um left the padded cells unplaceable after the repair at global routing.
+The route then ends with no violation in about a minute.

@@ -49,27 +49,27 @@ slow-corner clock to output. In the table, "extracted core" means these three
 blocks extracted and the rest on schematics. The sign-off tool labels those
 figures "schematic", which is listed as a tool item in `signoff/pending`.
 
-| Figure | Limit | Worst value | Corner | View |
-|---|---|---|---|---|
-| Mean VOUT at 10 mA (mean_output) | 1.370 to 1.430 V | 1.4032 V | tt | extracted core |
-| Ripple, peak to peak (ripple) | at most 40 mV | 12.25 mV | ff_cold | extracted core |
-| Supply current above the load (supply_current) | at most 200 uA | 70.9 uA | tt | extracted core |
-| Start-up to within 30 mV at 10 mA (startup) | at most 1000 ns | 202.6 ns | tt | extracted core |
-| Undershoot, 1 to 5 mA in 20 ns (undershoot) | at most 250 mV | 241.9 mV | ss_cold | extracted core |
-| Comparator decision at 5 mV (decision_time) | at most 2.0 ns | 1.545 ns | ss_cold | extracted core |
-| Trimmed offset, 30 samples (offset_trimmed) | at most 5 mV (2 mV at tt) | 2.19 mV (0.50 mV at tt) | ss_cold | extracted core |
-| Untrimmed offset sigma (offset_sigma_untrimmed) | reported | 4.76 mV | tt | extracted core |
-| Strike window, 50 fC (strike_window) | at most 20 % | 17.5 % | tt | extracted core |
-| VOUT excursion from a strike (strike_excursion) | at most 25 mV | 8.04 mV | ff_cold | extracted core |
-| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 18.6 dB | ss_cold | extracted core |
-| Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.641 V, missed | ff_cold | extracted core |
-| Model ripple at tt against the transistors (goal) | within 25 % | 7.20 against 7.84 mV, 8.1 % | tt | model |
-| Controller against its reference model (logic_failures) | 0 | 0 | none | RTL |
-| Unknown outputs after reset (logic_unknowns) | 0 | 0 | none | RTL |
-| Controller setup slack (flow_setup_slack, open) | at least 0 ns | -0.078 ns, missed | slow | routed |
-| Controller hold slack (flow_hold_slack) | at least 0 ns | 0.288 ns | fast | routed |
-| Detailed-route violations (flow_route_violations) | 0 | 0 | none | routed |
-| Controller power at 200 MHz (flow_power, stretch) | reported | 1576 uW | typical view | routed |
+| Figure | Limit | Worst value | Corner | View | Run |
+|---|---|---|---|---|---|
+| Mean VOUT at 10 mA (mean_output) | 1.370 to 1.430 V | 1.4032 V | tt | extracted core | CI run of commit d614582 |
+| Ripple, peak to peak (ripple) | at most 40 mV | 12.25 mV | ff_cold | extracted core | CI run of commit d614582 |
+| Supply current above the load (supply_current) | at most 200 uA | 70.9 uA | tt | extracted core | CI run of commit d614582 |
+| Start-up to within 30 mV at 10 mA (startup) | at most 1000 ns | 202.6 ns | tt | extracted core | CI run of commit d614582 |
+| Undershoot, 1 to 5 mA in 20 ns (undershoot) | at most 250 mV | 241.9 mV | ss_cold | extracted core | CI run of commit d614582 |
+| Comparator decision at 5 mV (decision_time) | at most 2.0 ns | 1.545 ns | ss_cold | extracted core | CI run of commit d614582 |
+| Trimmed offset, 30 samples (offset_trimmed) | at most 5 mV (2 mV at tt) | 2.19 mV (0.50 mV at tt) | ss_cold | extracted core | CI run of commit d614582 |
+| Untrimmed offset sigma (offset_sigma_untrimmed) | reported | 4.76 mV | tt | extracted core | CI run of commit d614582 |
+| Strike window, 50 fC (strike_window) | at most 20 % | 17.5 % | tt | extracted core | CI run of commit d614582 |
+| VOUT excursion from a strike (strike_excursion) | at most 25 mV | 8.04 mV | ff_cold | extracted core | CI run of commit d614582 |
+| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 18.6 dB | ss_cold | extracted core | CI run of commit d614582 |
+| Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.641 V, missed | ff_cold | extracted core | CI run of commit d614582 |
+| Model ripple at tt against the transistors (goal) | within 25 % | 7.20 against 7.84 mV, 8.1 % | tt | model | CI run of commit d614582 |
+| Controller against its reference model (logic_failures) | 0 | 0 | none | RTL | CI run of commit d614582 |
+| Unknown outputs after reset (logic_unknowns) | 0 | 0 | none | RTL | CI run of commit d614582 |
+| Controller setup slack (flow_setup_slack, open) | at least 0 ns | -0.078 ns, missed | slow | routed | CI run of commit d614582 |
+| Controller hold slack (flow_hold_slack) | at least 0 ns | 0.288 ns | fast | routed | CI run of commit d614582 |
+| Detailed-route violations (flow_route_violations) | 0 | 0 | none | routed | CI run of commit d614582 |
+| Controller power at 200 MHz (flow_power, stretch) | reported | 1576 uW | typical view | routed | CI run of commit d614582 |
 
 ![VOUT and DEC at 10 mA and after the release to no load, tt](doc/figures/regulator_tt.png)
 
