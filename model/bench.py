@@ -22,16 +22,23 @@ def regulate(loop, vdd, code):
 
     ripple_mv leaves the noise out, as the transistor testbench must, because
     ngspice's devices are silent in transient. ripple_with_noise_mv adds the
-    noise estimated from .noise, a seeded draw at every decision.
+    noise estimated from .noise, a seeded draw at every decision. A loop that
+    makes fewer than two limit cycles in the window does not regulate, so it
+    gets no ripple figure.
     """
     quiet = loop.run(CYCLES, Conditions(load_ma=LOAD_MA, vin_v=vdd, code=code, noise=False))
     noisy = loop.run(CYCLES, Conditions(load_ma=LOAD_MA, vin_v=vdd, code=code, noise=True, seed=SEED))
-    return {
-        "ripple_mv": quiet.ripple_mv(*WINDOW_NS),
-        "ripple_with_noise_mv": noisy.ripple_mv(*WINDOW_NS),
+    figures = {
+        "limit_cycles": quiet.limit_cycles(*WINDOW_NS),
         "mean_v": quiet.mean_v(*WINDOW_NS),
         "spare_units": UNITS - quiet.mean_units(*WINDOW_NS),
     }
+    if figures["limit_cycles"] < 2:
+        print(f"model: {figures['limit_cycles']} limit cycles at {LOAD_MA:g} mA, no ripple figure", flush=True)
+        return figures
+    figures["ripple_mv"] = quiet.ripple_mv(*WINDOW_NS)
+    figures["ripple_with_noise_mv"] = noisy.ripple_mv(*WINDOW_NS)
+    return figures
 
 
 def main():

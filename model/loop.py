@@ -169,6 +169,13 @@ class Waveform:
     def mean_units(self, start_ns, stop_ns):
         return self.time_average(self.units_on, start_ns, stop_ns)
 
+    def limit_cycles(self, start_ns, stop_ns):
+        """Count the low decisions that follow a high one among the samples of a window."""
+        first = int(np.ceil(start_ns / PERIOD_NS))
+        last = int(np.floor(stop_ns / PERIOD_NS))
+        window = self.decisions[first:last + 1]
+        return int(np.sum((window[1:] == LOW) & (window[:-1] == HIGH)))
+
     def uniform(self, step_ns):
         """VOUT resampled on a uniform grid, for spectra."""
         grid = np.arange(self.time_ns[0], self.time_ns[-1], step_ns)

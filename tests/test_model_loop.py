@@ -168,3 +168,25 @@ def test_controller_delay_follows_the_benches():
     assert loop.CONTROLLER_DELAY_NS * 1000 == pytest.approx(harness.FLOW_CLOCK_TO_OUTPUT_PS)
     assert harness.CONTROLLER_DELAY_PS + harness.INPUT_BRIDGE_PS + harness.OUTPUT_RAMP_PS / 2 == \
         harness.FLOW_CLOCK_TO_OUTPUT_PS
+
+
+@pytest.mark.parametrize("decisions, expected", [([HIGH] * 40, 0), ([LOW] * 40, 0), ([HIGH, LOW] * 20, 8),
+                                                 ([LOW, LOW, HIGH, HIGH, HIGH] * 8, 3)],
+                         ids=["all_high", "all_low", "alternating", "runs"])
+def test_limit_cycles_count_rises_in_the_window(decisions, expected):
+    print(f"case limit cycles, {expected} expected", flush=True)
+    time = np.arange(0.0, 200.0, 1.0)
+    waveform = Waveform(time, np.full(len(time), 1.4), np.array(decisions), np.zeros(len(decisions)),
+                        np.zeros(len(time)))
+    assert waveform.limit_cycles(100.0, 180.0) == expected
+
+
+def test_saturated_loop_gives_no_ripple():
+    print("case model bench with a loop that cannot reach 1.4 V", flush=True)
+    from model.bench import regulate
+    weak = bare_plant(triode_unit())
+    weak.unit.current_ma = weak.unit.current_ma * 0.2
+    figures = regulate(Loop(quiet_comparator(), weak), 1.8, 0)
+    assert figures["limit_cycles"] < 2
+    assert "ripple_mv" not in figures and "ripple_with_noise_mv" not in figures
+    assert figures["spare_units"] == pytest.approx(0.0, abs=0.5)
