@@ -165,31 +165,33 @@ every configuration, and prints `signoff/pending`. The crossings of the
 operating ranges (for example ss at 1.9 V and -40 C) are run outside CI and
 recorded in *Crossings of the operating ranges*.
 
-A CI run takes about 18 minutes on 8 cores and 104 CPU-minutes (the CI run of
-commit b993aea in a clean clone: 1095 s, 102.7 CPU-minutes of user time and
-1.4 of system time). That is 4 % over the 100 CPU-minutes aimed at, which is
-listed in `signoff/pending`. Each ngspice run is single-threaded, so a 2-core
-machine needs about an hour. The times of the testbenches in that run, each
-on one core (the flow on two threads), were:
+A CI run takes about 17 minutes on 8 cores and 96 CPU-minutes (the CI run of
+commit 23ecfc4 in a clean clone: 1032 s, 94.4 CPU-minutes of user time and
+1.3 of system time). The clean-clone run of commit b993aea, with the same
+figures, took 104.1 CPU-minutes, so the run sits close to the 100
+CPU-minutes aimed at, as listed in `signoff/pending`. Each ngspice run is
+single-threaded, so a 2-core machine needs about an hour. The times of the
+testbenches in the run of commit 23ecfc4, each on one core (the flow on two
+threads), were:
 
 | Testbench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| regulator | 225 s | 222 s | 228 s | 237 s | 912 s |
-| startup | 222 s | 208 s | 206 s | 229 s | 865 s |
-| loadstep | 259 s | 278 s | 242 s | 285 s | 1064 s |
-| strike_regulator | 180 s | 215 s | 180 s | 195 s | 770 s |
-| supply_tone | 143 s | 140 s | 144 s | 170 s | 597 s |
-| decision | 54 s | 58 s | 57 s | 54 s | 223 s |
-| strike_window | 63 s | 62 s | 61 s | 64 s | 250 s |
-| offset (31 or 30 runs) | 101 s | 164 s | 150 s | 173 s | 588 s |
-| model | 30 s | 31 s | 31 s | 31 s | 123 s |
-| logic | | | | | 10 s |
-| flow (wall) | | | | | 285 s |
-| All testbenches of `signoff/calstep_ldo.toml` | | | | | 5687 s |
+| regulator | 193 s | 205 s | 183 s | 210 s | 791 s |
+| startup | 184 s | 181 s | 176 s | 200 s | 741 s |
+| loadstep | 228 s | 229 s | 226 s | 243 s | 926 s |
+| strike_regulator | 181 s | 210 s | 172 s | 177 s | 740 s |
+| supply_tone | 141 s | 151 s | 131 s | 148 s | 571 s |
+| decision | 56 s | 53 s | 54 s | 52 s | 215 s |
+| strike_window | 58 s | 57 s | 56 s | 54 s | 225 s |
+| offset (31 or 30 runs) | 96 s | 146 s | 150 s | 163 s | 555 s |
+| model | 29 s | 31 s | 31 s | 30 s | 121 s |
+| logic | | | | | 8 s |
+| flow (wall) | | | | | 266 s |
+| All testbenches of `signoff/calstep_ldo.toml` | | | | | 5159 s |
 
-The three planted faults took 121 s on several cores, the three block
-configurations 22 s together, and the tests, controller library and layouts
-about 1.5 minutes. The whole-regulator testbenches cost about 60 % more per
+The three planted faults took 126 s on several cores, the three block
+configurations 27 s together, and the tests, controller library and layouts
+about 1.5 minutes. The whole-regulator testbenches cost 40 to 60 % more per
 run than before the DEC buffer went into the latch (regulator 139 s at tt in
 the CI run of commit 9075db2), which is most of the growth.
 
