@@ -105,7 +105,7 @@ def run_bench(top, sources, name, work, wall_limit_s=WALL_LIMIT_S):
 
 
 def main():
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     work.mkdir(parents=True, exist_ok=True)
     figures = {}
     try:

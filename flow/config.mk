@@ -19,13 +19,14 @@ export SETUP_SLACK_MARGIN = 0.2
 
 # Let timing repair resize across footprints
 # The platform sets footprint matching on, so the setting overrides it.
-# With footprint matching on, repair kept the size-1 gates that end the
-# half-period paths from dec_q and left them 0.13 ns short at the slow corner.
+# With footprint matching on and a single capture flop, repair kept the size-1
+# gates that end the half-period paths from dec_q and left them 0.13 ns short
+# at the slow corner.
 override export MATCH_CELL_FOOTPRINT = 0
 
 # Floorplan
-# About 7300 um2 of cells after repair, half the core. A 120 um die left the
-# padded cells unplaceable after the repair at global routing.
+# About 6050 um2 of cells after repair, 43 % of the core. A 120 um die left
+# the padded cells unplaceable after the repair at global routing.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 10 10 130 130
 export PLACE_DENSITY = 0.5

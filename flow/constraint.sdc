@@ -10,26 +10,38 @@ current_design calstep_ctrl
 create_clock -name clk -period 5.0 -waveform {0 2.5} [get_ports clk]
 set_input_transition -max 0.093 [get_ports clk]
 set_input_transition -min 0.062 [get_ports clk]
+
+# Stand in for the tree until it is built
+# The EN outputs launch through the whole tree, about 0.8 ns at the slow
+# corner, and are captured at the port edge. On an ideal clock, placement and
+# its repair took those paths as 0.8 ns shorter and left an EN flop far from
+# its pin with all its loads on Q, which failed setup after routing. The
+# latency goes on the register clock pins only, as the tree adds it, and is
+# cleared once the tree is built, because a pin latency overrides the
+# propagated one.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    unset_clock_latency [all_registers -clock_pins]
     set_propagated_clock [all_clocks]
+} else {
+    set_clock_latency 0.8 [all_registers -clock_pins]
 }
 
 # Decision input
 # CLK rise to DEC at half VIN in the same runs of the decision testbench is
 # latest at ss_cold with 1 mV overdrive and the worst trim code (dec_1mv_ns
-# 2.616 ns). Its fastest case (dec_fast_ns, 50 mV overdrive) is 1.654 ns at
-# ss_cold and 1.005 ns at ff_cold. A start-up or load step overdrives further
+# 2.777 ns). Its fastest case (dec_fast_ns, 50 mV overdrive) is 1.680 ns at
+# ss_cold and 1.022 ns at ff_cold. A start-up or load step overdrives further
 # and decides sooner still, so the minimum is the 0.3 ns floor of the
 # comparator and latch delays.
-set_input_delay -clock clk -max 2.616 [get_ports dec]
+set_input_delay -clock clk -max 2.777 [get_ports dec]
 set_input_delay -clock clk -min 0.3 [get_ports dec]
 
-# DEC slews (20 to 80 %) of the same runs, up to 0.194 ns rising and 0.131 ns
-# falling at ss_cold, and down to 0.133 ns and 0.085 ns at ff_cold
-set_input_transition -rise -max 0.194 [get_ports dec]
-set_input_transition -fall -max 0.131 [get_ports dec]
-set_input_transition -rise -min 0.133 [get_ports dec]
-set_input_transition -fall -min 0.085 [get_ports dec]
+# DEC slews (20 to 80 %) of the same runs, up to 0.212 ns rising and 0.140 ns
+# falling at ss_cold, and down to 0.147 ns and 0.091 ns at ff_cold
+set_input_transition -rise -max 0.212 [get_ports dec]
+set_input_transition -fall -max 0.140 [get_ports dec]
+set_input_transition -rise -min 0.147 [get_ports dec]
+set_input_transition -fall -min 0.091 [get_ports dec]
 
 # Reset
 # RST_N is released at any time against CLK. The falling-edge registers wait

@@ -73,10 +73,13 @@ puts [format "clock to output %.4f ns" [expr {{$worst * 1e9}}]]
 # The typical view at 1.8 V stands for nominal VIN, where the supply current
 # row of the specification is judged. The activity is that of a settled loop
 # that steps up and down in turn: DEC toggles in every cycle and RST_N never.
-# Of the 76 registers, four toggle in each cycle (dec_q, the top EN unit and
-# the low bits of both run counters), so every register output is given 0.05.
-# Left to itself, OpenSTA would let each EN bit follow DEC and report several
-# times the power.
+# Of the 71 registers that wait for the decision, three toggle in each cycle
+# (the top EN unit and the low bits of both run counters), and every register
+# output is given 0.05, which rounds that rate up. The eight capture copies
+# follow DEC but get the same 0.05, because at 1.0 OpenSTA passes their
+# activity on through the choice of every EN bit, whose two inputs differ only
+# at the top of the count, and reports about two fifths more power. Their own
+# switching, a few percent of the total, is left out.
 POWER_TCL = """\
 read_liberty {liberty}
 read_db {odb}

@@ -1,6 +1,6 @@
 """calstep_ctrl control law"""
 
-UNITS = 60
+UNITS = 58
 RUN_LIMIT = 16
 EIGHT_AFTER = 2
 TAKE_BACK = 16
@@ -14,10 +14,13 @@ class Controller:
 
     A decision is LOW (DEC high, VOUT below the trip point) or HIGH. Each call
     of step() is one falling edge that follows a capture, and returns the count
-    of units 0 to 59 and the sink enable after it.
+    of units on (0 to units) and the sink enable after it.
     """
 
-    def __init__(self):
+    def __init__(self, units=UNITS):
+        if units < 1:
+            raise ValueError(f"a controller needs at least one counted unit, not {units!r}")
+        self.units = units
         self.reset()
 
     def reset(self):
@@ -39,7 +42,7 @@ class Controller:
         if decision == LOW:
             eight = self.armed and self.low_run >= EIGHT_AFTER and not sunk
             if not sunk:
-                self.count = min(UNITS, self.count + (8 if eight else 1))
+                self.count = min(self.units, self.count + (8 if eight else 1))
             self.low_run = min(RUN_LIMIT, self.low_run + 1)
             if self.low_run == RUN_LIMIT:
                 self.armed = True
@@ -59,9 +62,9 @@ class Controller:
         return self.count, self.dis
 
 
-def law(decisions):
+def law(decisions, units=UNITS):
     """Return the count and dis after each decision of a sequence from reset."""
-    controller = Controller()
+    controller = Controller(units)
     counts, discharges = [], []
     for decision in decisions:
         count, dis = controller.step(decision)

@@ -4,7 +4,7 @@
 // The d_cosim shim for Verilator reads each port with a 32-bit shift, so no port is
 // wider than 31 bits or has a high index above 30, and it lists ports of one
 // width class in their declared order. dis rides in the lower port so that
-// both outputs are of one class. The output vector reads en[59] first, en[0]
+// both outputs are of one class. The output vector reads en[57] first, en[0]
 // and dis last.
 //
 // Send every output XORed with a phase that toggles on each rising edge. An
@@ -16,11 +16,11 @@ module calstep_ctrl_cosim (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        dec,
-    output logic [29:0] en_upper,
-    output logic [30:0] en_lower_dis
+    output logic [28:0] en_upper,
+    output logic [29:0] en_lower_dis
 );
 
-    logic [59:0] en;
+    logic [57:0] en;
     logic        dis;
     logic        phase;
 
@@ -40,7 +40,7 @@ module calstep_ctrl_cosim (
             phase <= !phase;
     end
 
-    assign en_upper     = en[59:30] ^ {30{phase}};
-    assign en_lower_dis = {en[29:0], dis} ^ {31{phase}};
+    assign en_upper     = en[57:29] ^ {29{phase}};
+    assign en_lower_dis = {en[28:0], dis} ^ {30{phase}};
 
 endmodule

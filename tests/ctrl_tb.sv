@@ -9,7 +9,7 @@ module ctrl_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        dec = 1'b0;
-    logic [59:0] en;
+    logic [57:0] en;
     logic        dis;
 
     int decisions [MAX_DECISIONS];

@@ -26,7 +26,7 @@ RELEASE = 12e-9
 APPLY = 1e-9
 EDGE = 100e-12
 
-# The order of the output vector, en[59] first
+# The order of the output vector, en[57] first
 OUTPUTS = [f"en{index}" for index in range(UNITS - 1, -1, -1)] + ["dis"]
 INSTANCE = "actl [clk_d rst_n_d dec_d] [" + " ".join(f"{name}_x" for name in OUTPUTS) + "] ctl"
 

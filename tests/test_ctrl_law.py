@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import project_modules  # noqa: F401
-from model.controller import HIGH, LOW, RUN_LIMIT, UNITS, law
+from model.controller import HIGH, LOW, RUN_LIMIT, UNITS, Controller, law
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "calstep_ctrl.sv"
@@ -94,7 +94,7 @@ def run(tmp_path_factory):
     return simulate
 
 
-def loop_decisions(cycles=420):
+def loop_decisions(cycles=540):
     """Decisions of a simple regulator loop: start-up at 10 mA, then 1 mA, then 10 mA again."""
     capacitance, unit, period, reference, supply = 600e-12, 0.4e-3, 5e-9, 1.4, 1.8
     voltage, decisions, counts = 0.0, [], [0, 0, 0]
@@ -108,7 +108,7 @@ def loop_decisions(cycles=420):
         # since the count steps at the falling edge.
         current = unit * min(1.0, (supply - voltage) / 0.4)
         held = 0.5 * (counts[-3] + counts[-2])
-        total = held * current + 0.6 * 4 * current * decision - load
+        total = held * current + 0.6 * 6 * current * decision - load
         voltage = max(0.0, voltage + total * period / capacitance)
         counts = [0, 0] + law(decisions)[0]
     return decisions
@@ -158,7 +158,7 @@ cycle 1 {one} 0
 cycle 2 {zero} 0
 done 3
 tests/ctrl_tb.sv:92: $finish called at 27501 (1ps)
-""".format(zero="0" * 60, one="0" * 59 + "1")
+""".format(zero="0" * UNITS, one="0" * (UNITS - 1) + "1")
 
 
 def test_parser_reads_known_output():
@@ -174,10 +174,10 @@ def test_parser_reads_known_output():
     (GOOD, 4),
     ("", 3),
     (GOOD.replace("cycle 1", "cycle 2"), 3),
-    (GOOD.replace("0" * 59 + "1", "0" * 58 + "x1"), 3),
-    (GOOD.replace("0" * 59 + "1", "0" * 58 + "10"), 3),
-    (GOOD.replace("0" * 59 + "1", "0" * 58 + "1"), 3),
-    (GOOD.replace("reset " + "0" * 60 + " 0", "reset " + "0" * 60 + " z"), 3),
+    (GOOD.replace("0" * (UNITS - 1) + "1", "0" * (UNITS - 2) + "x1"), 3),
+    (GOOD.replace("0" * (UNITS - 1) + "1", "0" * (UNITS - 2) + "10"), 3),
+    (GOOD.replace("0" * (UNITS - 1) + "1", "0" * (UNITS - 2) + "1"), 3),
+    (GOOD.replace("reset " + "0" * UNITS + " 0", "reset " + "0" * UNITS + " z"), 3),
 ], ids=["no_done", "short", "empty", "cycle_order", "unknown", "broken_thermometer", "narrow",
         "unknown_dis"])
 def test_parser_rejects_bad_output(text, expected):
@@ -195,6 +195,21 @@ def test_law_model_known_steps():
     assert steps_of(counts) == [1, 1, 8, 8, 8, 8, 8, 8, -16, 1] + [-1] * 20
     assert discharges == [False] * 25 + [True] * 5
     assert counts[25] == 19
+
+
+def test_law_model_takes_the_unit_count():
+    print("case law model at other unit counts", flush=True)
+    assert Controller().units == UNITS
+    assert law([LOW] * 9)[0][-1] == UNITS
+    for units in (56, 60):
+        counts, _ = law([LOW] * 12 + [HIGH], units=units)
+        assert max(counts) == units and counts[-1] == units - 16
+
+        # Clip the start-up eight-steps at the given count
+        controller = Controller(units=units)
+        assert [controller.step(LOW)[0] for _ in range(10)][-2:] == [min(58, units), units]
+    with pytest.raises(ValueError):
+        Controller(units=0)
 
 
 def test_bad_decision_file_fails(run):
@@ -227,6 +242,8 @@ def test_start_up_pattern_does_not_recur(run):
     assert not discharging, f"dis on at decisions {discharging} in regulation at 10 mA"
 
     # Check that the sequence holds the cases that the law must ride through
+    # The limit cycle at 10 mA gives the runs of three to fifteen lows, and the
+    # return from 1 mA the run of more than sixteen.
     runs = [(end, length) for end, length in low_runs(decisions) if end > first_high]
     assert sum(1 for _, length in runs if 3 <= length < RUN_LIMIT) >= 10, runs
     assert any(length > RUN_LIMIT for _, length in runs), runs
@@ -336,8 +353,10 @@ def test_eight_steps_from_reset(run, release_ps):
     reset, counts, discharges = run("eight-steps from reset", decisions, release_ps=release_ps)
     assert reset == (0, False)
     steps = steps_of(counts)
+
+    # End the ninth low's eight-step exactly at the top
     assert steps[:9] == [1, 1, 8, 8, 8, 8, 8, 8, 8]
-    assert counts[8] == 58
+    assert counts[8] == UNITS
     assert steps[9:49] == [-16] + [-1] * 39
     assert counts[48] == 3
     assert steps[49:65] == [0, 0] + [1] * 14
@@ -365,15 +384,15 @@ def test_long_high_runs_step_singly(run, length):
     steps = steps_of(counts)
     assert counts[11] == UNITS
     assert steps[12:15] == [-16, 1, 1]
-    assert counts[14] == 46
+    assert counts[14] == 44
     end = 15 + length
     assert steps[15:end] == [-1] * length
-    assert counts[end - 1] == 46 - length
+    assert counts[end - 1] == 44 - length
     assert steps[end:end + 4] == [0, -1, -1, -1]
 
     # Turn dis on at the sixteenth high at a non-zero count, off at the first low
     assert discharges == [False] * 30 + [True] * (length - 15) + [False] * 4
-    assert counts[30] == 30
+    assert counts[30] == 28
     assert (counts, discharges) == law(decisions)
 
 
@@ -393,16 +412,19 @@ def test_saturation(run):
     decisions = [LOW] * 20 + [HIGH] * 70 + [LOW] * 70 + [HIGH] * 3
     _, counts, discharges = run("saturation", decisions)
     assert (counts, discharges) == law(decisions)
-    assert counts[8:10] == [58, UNITS]
-    assert counts[9:20] == [UNITS] * 11
+    assert counts[7] == 50
+    assert counts[8:20] == [UNITS] * 12
 
     # Take back sixteen after the clipped eight-step, then step singly down to zero and hold there
     assert counts[20] == UNITS - 16
-    assert steps_of(counts)[21:65] == [-1] * 44
-    assert counts[64:90] == [0] * 26
+    assert steps_of(counts)[21:63] == [-1] * 42
+    assert counts[62:90] == [0] * 28
     assert discharges == [False] * 35 + [True] * 55 + [False] * 73
+
+    # Hold for the two sunk lows, re-arm at the sixteenth and clip the last eight-step to four
     assert counts[90:92] == [0, 0]
     assert counts[105:112] == [14, 22, 30, 38, 46, 54, UNITS]
+    assert steps_of(counts)[111] == 4
     assert counts[111:160] == [UNITS] * 49
     assert counts[160:] == [UNITS - 16, UNITS - 17, UNITS - 18]
     assert min(counts) == 0 and max(counts) == UNITS

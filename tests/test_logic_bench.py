@@ -11,7 +11,7 @@ OUTPUT = """calstep_ctrl against the reference model, seed 7
 case saturation: 163 decisions, reset at 2100 ps, release at 2900 ps, 167 cycles, 0 failures
 bench done: 29998 cycles, 3 mismatched bits, 1 property misses
 failures = 4
-ctrl_check_tb.sv:636: $finish called at 149992500 (1ps)
+ctrl_check_tb.sv:651: $finish called at 149992500 (1ps)
 """
 
 STUB = """module stub_tb;

@@ -4,7 +4,7 @@
 module ctrl_check_tb;
 
     localparam int PERIOD = 5000;
-    localparam int UNITS = 60;
+    localparam int UNITS = 58;
     localparam int RUN_LIMIT = 16;
     localparam int COMPARE_PS = 1000;
     localparam int CYCLE_LIMIT = 80000;
@@ -12,13 +12,13 @@ module ctrl_check_tb;
     localparam bit LOW = 1'b1;
     localparam bit HIGH = 1'b0;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        dec = 1'b0;
-    logic [59:0] en;
-    logic        dis;
-    logic [59:0] en_reference;
-    logic        dis_reference;
+    logic             clk = 1'b0;
+    logic             rst_n = 1'b0;
+    logic             dec = 1'b0;
+    logic [UNITS-1:0] en;
+    logic             dis;
+    logic [UNITS-1:0] en_reference;
+    logic             dis_reference;
 
     calstep_ctrl dut (
         .clk   (clk),
@@ -70,11 +70,14 @@ module ctrl_check_tb;
         return 1000 + random_below(1501);
     endfunction
 
-    function automatic bit thermometer(input logic [59:0] code);
-        return ((code + 60'd1) & code) == 60'd0;
+    function automatic bit thermometer(input logic [UNITS-1:0] code);
+        logic [UNITS-1:0] next;
+
+        next = code + 1'b1;
+        return (next & code) == '0;
     endfunction
 
-    function automatic int count_of(input logic [59:0] code);
+    function automatic int count_of(input logic [UNITS-1:0] code);
         if ($isunknown(code) || !thermometer(code))
             return -1;
         return $countones(code);
@@ -317,8 +320,8 @@ module ctrl_check_tb;
         check_properties(name, settled_from);
         $display("case %s: %0d decisions, reset at %0d ps, release at %0d ps, %0d cycles, %0d failures", name,
                  total, assert_ps, release_ps, cycles - start_cycles, mismatches + misses - start_failures);
-        $display("  eight-steps %0d, take-backs %0d, cycles at 60 %0d, at 0 %0d, with dis %0d, sunk lows %0d",
-                 eight_steps, take_backs, top_cycles, bottom_cycles, sink_cycles, sunk_lows);
+        $display("  eight-steps %0d, take-backs %0d, cycles at %0d %0d, at 0 %0d, with dis %0d, sunk lows %0d",
+                 eight_steps, take_backs, UNITS, top_cycles, bottom_cycles, sink_cycles, sunk_lows);
     endtask
 
     task automatic start(input bit level, input int length);
@@ -388,6 +391,10 @@ module ctrl_check_tb;
                 decisions.push_back(random_below(100) < low_percent);
         end
         run_case(name, -1, random_below(PERIOD), 1 + random_below(PERIOD - 1));
+
+        // Require both ends of the count, so that a seed that stays inside them fails
+        if (top_cycles == 0 || bottom_cycles == 0)
+            miss($sformatf("%s: %0d cycles at %0d and %0d at 0", name, top_cycles, UNITS, bottom_cycles));
     endtask
 
     // Runs of one to seven, with one decision flipped in every eighth run
@@ -455,18 +462,20 @@ module ctrl_check_tb;
         start(LOW, 1);
         add(HIGH, 1);
         run_case($sformatf("saturated run after %s", phases), -1, assert_ps, release_ps);
-        expect_state("reset at 60", 0, 1, 1'b0);
-        expect_state("reset at 60", 1, 0, 1'b0);
+        expect_state("reset at the top", 0, 1, 1'b0);
+        expect_state("reset at the top", 1, 0, 1'b0);
     endtask
 
     initial begin
         $display("calstep_ctrl against the reference model, seed %0d", seed);
 
         // Eight-steps after three lows from reset until the first high
+        // The ninth low's eight-step ends exactly at the top, from 50 to 58.
         start(LOW, 9);
         add(HIGH, 40);
         add(LOW, 19);
         run_case("eight-steps from reset", -1, 1200, 4000);
+        expect_state("eight-steps from reset", 7, 50, 1'b0);
         expect_state("eight-steps from reset", 8, 58, 1'b0);
         expect_state("eight-steps from reset", 9, 42, 1'b0);
         expect_state("eight-steps from reset", 48, 3, 1'b1);
@@ -532,9 +541,10 @@ module ctrl_check_tb;
         start(LOW, 12);
         add(HIGH, 2);
         run_case("take-back after a clipped eight-step", -1, 200, 4800);
-        expect_state("take-back after a clipped eight-step", 11, 60, 1'b0);
-        expect_state("take-back after a clipped eight-step", 12, 44, 1'b0);
-        expect_state("take-back after a clipped eight-step", 13, 43, 1'b0);
+        expect_state("take-back after a clipped eight-step", 8, 58, 1'b0);
+        expect_state("take-back after a clipped eight-step", 11, 58, 1'b0);
+        expect_state("take-back after a clipped eight-step", 12, 42, 1'b0);
+        expect_state("take-back after a clipped eight-step", 13, 41, 1'b0);
 
         // Discharge on at the sixteenth high, off at the first low
         start(LOW, 6);
@@ -584,22 +594,27 @@ module ctrl_check_tb;
             miss($sformatf("lows with the sink on: %0d sunk lows, expected 1", sunk_lows));
 
         // Saturation at both ends
+        // The eight-step at decision 111 is clipped to four, from 54 to 58.
         start(LOW, 20);
         add(HIGH, 70);
         add(LOW, 70);
         add(HIGH, 3);
         run_case("saturation", -1, 2100, 2900);
-        expect_state("saturation", 9, 60, 1'b0);
-        expect_state("saturation", 19, 60, 1'b0);
-        expect_state("saturation", 20, 44, 1'b0);
+        expect_state("saturation", 7, 50, 1'b0);
+        expect_state("saturation", 8, 58, 1'b0);
+        expect_state("saturation", 19, 58, 1'b0);
+        expect_state("saturation", 20, 42, 1'b0);
+        expect_state("saturation", 61, 1, 1'b1);
+        expect_state("saturation", 62, 0, 1'b1);
         expect_state("saturation", 64, 0, 1'b1);
         expect_state("saturation", 89, 0, 1'b1);
         expect_state("saturation", 91, 0, 1'b0);
         expect_state("saturation", 105, 14, 1'b0);
-        expect_state("saturation", 111, 60, 1'b0);
-        expect_state("saturation", 159, 60, 1'b0);
-        expect_state("saturation", 160, 44, 1'b0);
-        expect_state("saturation", 162, 42, 1'b0);
+        expect_state("saturation", 110, 54, 1'b0);
+        expect_state("saturation", 111, 58, 1'b0);
+        expect_state("saturation", 159, 58, 1'b0);
+        expect_state("saturation", 160, 42, 1'b0);
+        expect_state("saturation", 162, 40, 1'b0);
 
         // Reset in the middle of runs at several phases
         reset_cases(300, 4700);

@@ -5,11 +5,11 @@ module ctrl_reference (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        dec,
-    output logic [59:0] en,
+    output logic [57:0] en,
     output logic        dis
 );
 
-    localparam int UNITS = 60;
+    localparam int UNITS = 58;
     localparam int RUN_LIMIT = 16;
 
     logic decision;

@@ -13,20 +13,21 @@ module reset_lane #(
 );
 
     localparam int PERIOD = 5000;
+    localparam int UNITS = 58;
     localparam int PHASES = 25;
     localparam int ROUNDS = 3;
     localparam int RUNNING_CYCLES = 20;
     localparam int WATCH_DELAY_PS = 10;
     localparam int SAMPLE_PS = 1000;
 
-    logic        rst_n = 1'b1;
-    logic        dec = LEVEL;
-    logic [59:0] en;
-    logic        dis;
-    bit          watching = 1'b0;
-    logic [60:0] seen = '0;
-    int          seed = 7 + LANE;
-    string       releases = "";
+    logic             rst_n = 1'b1;
+    logic             dec = LEVEL;
+    logic [UNITS-1:0] en;
+    logic             dis;
+    bit               watching = 1'b0;
+    logic [UNITS:0]   seen = '0;
+    int               seed = 7 + LANE;
+    string            releases = "";
 
     calstep_ctrl dut (
         .clk   (clk),
@@ -43,11 +44,11 @@ module reset_lane #(
     // Note every output bit that is not 0 or 1 while watched
     task automatic look();
         if ($isunknown({dis, en})) begin
-            for (int bit_index = 0; bit_index < 60; bit_index++)
+            for (int bit_index = 0; bit_index < UNITS; bit_index++)
                 if ($isunknown(en[bit_index]))
                     seen[bit_index] = 1'b1;
             if ($isunknown(dis))
-                seen[60] = 1'b1;
+                seen[UNITS] = 1'b1;
         end
     endtask
 
