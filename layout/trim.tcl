@@ -12,26 +12,38 @@ load trim -silent
 set pitch 1.58
 set rowN 0.0
 set rowP 3.2
-set rowInv 3.41
 set halfN 0.995
 set halfP 1.04
-set halfInv 1.25
 
-# Drop the lower gate contact of the unit capacitors
-# This takes about 0.13 fF of wiring off each unit on XP or XN. The shorter
-# cell sits with its upper ring on the row's upper ring.
+# Set the unit capacitor cell
+# The unit's ring grows with its length, so the units keep a pitch of their
+# own. Dropping the lower gate contact takes wiring off XP and XN, and the
+# shorter cell sits with its upper ring on the row's upper ring.
+set unitL 0.22
+set unitHalfWidth [expr {0.79 + ($unitL - 0.15) / 2.0}]
+set unitPitch [expr {2 * $unitHalfWidth}]
+set unitPad [expr {0.22 + ($unitL - 0.15) / 2.0}]
 set rowUnit 0.155
 set halfUnit 0.84
 
 # Set the track heights between the rows and of the plate buses below
-set trackTrim {0.55 0.99 1.43 1.87}
-set trackSel 2.31
-set trackJog 2.85
+# Track k carries the inverted magnitude bit k, and a select net takes the
+# height of its own bit beyond the point where that track ends.
+set trackBit {0.55 0.99 1.43 1.87}
+set trackSide 2.31
 set trackPlate {-1.5 -2.0 -2.5 -3.0}
+
+# Set the columns
+# The sign inverter sits on the axis with the magnitude inverters beside it
+# (column and bit of each below). The plate drivers take three columns a bit
+# on each side, and the units follow.
+set inverterColumns {-2 3 -1 1 1 0 2 2}
+set driverCol0 3
+set lastDriverCol [expr {$driverCol0 + 11}]
+set unitX0 [expr {$lastDriverCol * $pitch + 0.79 + $unitHalfWidth}]
 
 # Order the unit capacitors of each bank, common centroid about slot 7
 set unitBits {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
-set unitCol0 9
 
 # Draw one box in microns
 proc rect {layer x1 y1 x2 y2} {
@@ -63,15 +75,23 @@ proc via2 {x y} {
 }
 proc stack {x y} { via1 $x $y; via2 $x $y }
 
+# Place a via2 whose second-metal pad runs along a track
+proc via2h {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    square m3 $x $y 0.37
+    square via2 $x $y 0.28
+}
+
 # Widen a gate contact that nothing else joins, for the metal area rule
 proc padfill {x y dir} {
     rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y + $dir * 0.3}]
 }
 
-# Place a generator device centred on a point, sized as in the schematic
-proc device {name type w x y half args} {
-    box [expr {$x - 0.79}]um [expr {$y - $half}]um [expr {$x - 0.79}]um [expr {$y - $half}]um
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l 0.15 nf 1 guard 1 {*}$args
+# Place a generator device centred on a point
+proc device {name type w l x y half args} {
+    set halfWidth [expr {0.79 + ($l - 0.15) / 2.0}]
+    box [expr {$x - $halfWidth}]um [expr {$y - $half}]um [expr {$x - $halfWidth}]um [expr {$y - $half}]um
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 1 {*}$args
 }
 
 # Tie a drain or source pad to the ring beside it with local interconnect
@@ -81,53 +101,68 @@ proc tie {x y side} {
     rect li $inner [expr {$y - 0.085}] $ring [expr {$y + 0.085}]
 }
 
-# Join the gates of a column with a first-metal spine
-proc spine {x bottom top} {
-    rect m1 [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] $top
+# Place one column of a pfet over an nfet with their gates joined
+# The spine of first metal runs from the upper gate contact of the nfet to the
+# lower one of the pfet, and the two outer gate contacts are widened.
+proc column {name x} {
+    global rowN rowP halfN halfP
+    device ${name}_p pfet_01v8 0.42 0.15 $x $rowP $halfP
+    device ${name}_n nfet_01v8 0.42 0.15 $x $rowN $halfN
+    rect m1 [expr {$x - 0.145}] [expr {$rowN + 0.37}] [expr {$x + 0.145}] [expr {$rowP - 0.415}]
+    padfill $x [expr {$rowP + 0.415}] 1
+    padfill $x [expr {$rowN - 0.37}] -1
 }
 
 # Draw one bank, mirrored by side (1 for XP, -1 for XN)
-proc bank {side node plate} {
-    global pitch rowN rowP halfN halfP rowUnit halfUnit trackTrim trackSel trackPlate unitBits unitCol0
+proc bank {side node plate select} {
+    global pitch rowN rowP rowUnit halfUnit trackBit trackSide trackPlate
+    global unitBits driverCol0 unitX0 unitPitch unitPad unitL
 
-    # Place one NAND driver per bit
+    # Place one NOR and plate inverter per bit
+    # Column a takes the inverted bit, b the side select and c the NOR output.
     for {set bit 0} {$bit < 4} {incr bit} {
-        set xa [expr {$side * (1 + 2 * $bit) * $pitch}]
-        set xb [expr {$side * (2 + 2 * $bit) * $pitch}]
-        set outer [expr {-$side}]
-        device d${plate}${bit}_pa pfet_01v8 0.42 $xa $rowP $halfP
-        device d${plate}${bit}_pb pfet_01v8 0.42 $xb $rowP $halfP
-        device d${plate}${bit}_na nfet_01v8 0.42 $xa $rowN $halfN
-        device d${plate}${bit}_nb nfet_01v8 0.42 $xb $rowN $halfN
+        set col [expr {$driverCol0 + 3 * $bit}]
+        set xa [expr {$side * $col * $pitch}]
+        set xb [expr {$side * ($col + 1) * $pitch}]
+        set xc [expr {$side * ($col + 2) * $pitch}]
+        set in [expr {-$side}]
+        column s${plate}${bit}_a $xa
+        column s${plate}${bit}_b $xb
+        column d${plate}${bit} $xc
 
         # Tie the sources to the rings
-        tie $xa $rowP $side
-        tie $xb $rowP $outer
-        tie $xb $rowN $side
+        tie $xa $rowP $in
+        tie $xa $rowN $side
+        tie $xb $rowN $in
+        tie $xc $rowP $side
+        tie $xc $rowN $side
 
-        # Join the output across both pull-ups
-        set xOut [expr {$xa - $side * 0.22}]
-        set xOut2 [expr {$xb + $side * 0.22}]
-        stack $xOut $rowP
-        via1 $xOut2 $rowP
-        rect m2 [expr {$xOut - $side * 0.13}] [expr {$rowP - 0.13}] [expr {$xOut2 + $side * 0.13}] [expr {$rowP + 0.13}]
-        stack $xOut $rowN
+        # Join the series node of the NOR pull-up
+        rect m1 [expr {$xa + $side * 0.105}] [expr {$rowP - 0.21}] [expr {$xb - $side * 0.105}] [expr {$rowP + 0.21}]
 
-        # Join the series node of the pull-down stack
-        rect m1 [expr {$xa + $side * 0.105}] [expr {$rowN - 0.21}] [expr {$xb - $side * 0.105}] [expr {$rowN + 0.21}]
+        # Join the NOR output across both pull-downs and up to the pull-up
+        set xSel [expr {$xb + $side * 0.22}]
+        via1 [expr {$xa + $in * 0.22}] $rowN
+        rect m2 [expr {$xa + $in * 0.35}] [expr {$rowN - 0.13}] [expr {$xSel + $side * 0.13}] [expr {$rowN + 0.13}]
+        stack $xSel $rowN
+        stack $xSel $rowP
+        rect m3 [expr {$xSel - 0.185}] [expr {$rowN - 0.185}] [expr {$xSel + 0.185}] [expr {$rowP + 0.185}]
 
-        # Join the gates and tap their inputs
-        spine $xa [expr {$rowN + 0.37}] [expr {$rowP - 0.415}]
-        spine $xb [expr {$rowN + 0.37}] [expr {$rowP - 0.415}]
-        via1 $xa [lindex $trackTrim $bit]
-        via1 $xb $trackSel
-        foreach x [list $xa $xb] {
-            padfill $x [expr {$rowP + 0.415}] 1
-            padfill $x [expr {$rowN - 0.37}] -1
-        }
+        # Take the NOR output to the inverter gate on its bit's height
+        set yJog [lindex $trackBit $bit]
+        via2h $xSel $yJog
+        rect m2 $xSel [expr {$yJog - 0.13}] $xc [expr {$yJog + 0.13}]
+        via1 $xc $yJog
 
-        # Drop the output to its plate bus
+        # Tap the gate inputs
+        via1 $xa [lindex $trackBit $bit]
+        via1 $xb $trackSide
+
+        # Drop the inverter output to its plate bus
+        set xOut [expr {$xc + $in * 0.22}]
         set yBus [lindex $trackPlate $bit]
+        stack $xOut $rowP
+        stack $xOut $rowN
         rect m3 [expr {$xOut - 0.185}] [expr {$yBus - 0.185}] [expr {$xOut + 0.185}] [expr {$rowP + 0.185}]
         via2 $xOut $yBus
         set busStart($bit) $xOut
@@ -137,8 +172,7 @@ proc bank {side node plate} {
     # Place the unit capacitors, gate on the internal node and plates tied
     set slot 0
     foreach bit $unitBits {
-        set col [expr {$unitCol0 + $slot}]
-        set x [expr {$side * $col * $pitch}]
+        set x [expr {$side * ($unitX0 + $slot * $unitPitch)}]
         if {![info exists unitCount($bit)]} { set unitCount($bit) 0 }
 
         # Drop the ring contacts that the first unit shares with the driver
@@ -147,14 +181,15 @@ proc bank {side node plate} {
         if {$slot == 0} {
             set sideContacts [expr {$side > 0 ? {glc 0} : {grc 0}}]
         }
-        device c${plate}${bit}_$unitCount($bit) nfet_01v8 0.42 $x $rowUnit $halfUnit botc 0 {*}$sideContacts
+        device c${plate}${bit}_$unitCount($bit) nfet_01v8 0.42 $unitL $x $rowUnit $halfUnit botc 0 {*}$sideContacts
         incr unitCount($bit)
 
         # Tie both plates under the gate end with local interconnect
         # A first-metal strap across the device sat close under the internal
         # node bus and added to its capacitance.
-        rect li [expr {$x - 0.305}] [expr {$rowN - 0.4}] [expr {$x + 0.305}] [expr {$rowN - 0.2}]
-        set xPlate [expr {$x + $side * 0.22}]
+        set reach [expr {$unitPad + 0.085}]
+        rect li [expr {$x - $reach}] [expr {$rowN - 0.4}] [expr {$x + $reach}] [expr {$rowN - 0.2}]
+        set xPlate [expr {$x + $side * $unitPad}]
         stack $xPlate $rowN
         set yBus [lindex $trackPlate $bit]
         rect m3 [expr {$xPlate - 0.185}] [expr {$yBus - 0.185}] [expr {$xPlate + 0.185}] [expr {$rowN + 0.185}]
@@ -172,87 +207,82 @@ proc bank {side node plate} {
     # Run the internal node through the upper gate contacts
     # The bus is minimum width and keeps to the top of the contacts, away
     # from the plate contacts below.
-    set xFirst [expr {$side * $unitCol0 * $pitch}]
-    set xLast [expr {$side * ($unitCol0 + [llength $unitBits] - 1) * $pitch}]
+    set xFirst [expr {$side * $unitX0}]
+    set xLast [expr {$side * ($unitX0 + ([llength $unitBits] - 1) * $unitPitch)}]
     rect m1 [expr {$xFirst - $side * 0.145}] [expr {$rowN + 0.46}] [expr {$xLast + $side * 0.145}] [expr {$rowN + 0.6}]
     box [expr {($xFirst + $xLast) / 2.0}]um [expr {$rowN + 0.485}]um [expr {($xFirst + $xLast) / 2.0}]um [expr {$rowN + 0.485}]um
     label $node c metal1
 
-    # Draw the bank select track
-    set xEnd [expr {$side * 8 * $pitch}]
-    if {$side > 0} {
-        set xStart -0.13
-    } else {
-        set xStart 0.66
-    }
-    rect m2 [expr {$side * $xStart}] [expr {$trackSel - 0.13}] [expr {$xEnd + $side * 0.2}] [expr {$trackSel + 0.13}]
+    # Draw the side select track
+    # The XN track takes TRIM4 from the sign inverter's gate on the axis, and
+    # the XP track starts clear of it and takes the inverter's output.
+    set xEnd [expr {$side * ($driverCol0 + 10) * $pitch}]
+    set xStart [expr {$side > 0 ? 0.66 : 0.13}]
+    rect m2 $xStart [expr {$trackSide - 0.13}] [expr {$xEnd + $side * 0.2}] [expr {$trackSide + 0.13}]
 }
 
 # Place the banks, XP on the right and XN on the left
-bank 1 XP p
-bank -1 XN n
+bank 1 XP p sign_b
+bank -1 XN n TRIM4
 
-# Place the sign inverter on the axis
-# Its side rings carry no contacts, because the shorter neighbours' ring
-# contacts sit at other heights and would break the contact spacing.
-device sign_p pfet_01v8 0.84 0 $rowInv $halfInv glc 0 grc 0
-device sign_n nfet_01v8 0.42 0 $rowN $halfN
-tie 0 $rowInv 1
-tie 0 $rowN 1
-spine 0 [expr {$rowN + 0.37}] [expr {$rowInv - 0.625}]
-via1 0 $trackSel
-padfill 0 [expr {$rowInv + 0.625}] 1
-padfill 0 [expr {$rowN - 0.37}] -1
+# Place the input inverters on the axis
+# Each output sits on the pad away from the axis and reaches its track through
+# third metal, and the inner pads are tied to the rings.
+foreach {col bit} $inverterColumns {
+    set x [expr {$col * $pitch}]
+    set out [expr {$col > 0 ? 1 : -1}]
+    column bit$bit $x
+    tie $x $rowP [expr {-$out}]
+    tie $x $rowN [expr {-$out}]
+    set xOut [expr {$x + $out * 0.22}]
+    stack $xOut $rowP
+    stack $xOut $rowN
+    rect m3 [expr {$xOut - 0.185}] [expr {$rowN - 0.185}] [expr {$xOut + 0.185}] [expr {$rowP + 0.185}]
+    via2h $xOut [lindex $trackBit $bit]
+}
 
-# Route the inverted sign to the XN bank select track
-stack -0.22 $rowInv
-stack -0.22 $rowN
-rect m3 -0.405 [expr {$rowN - 0.185}] -0.035 [expr {$rowInv + 0.185}]
-via2 -0.22 $trackJog
-rect m2 -0.36 [expr {$trackJog - 0.14}] -0.92 [expr {$trackJog + 0.14}]
-rect m2 -0.92 $trackSel -0.66 [expr {$trackJog + 0.14}]
+# Place the sign inverter on the axis and route its output to the XP track
+column sign 0
+tie 0 $rowP -1
+tie 0 $rowN -1
+via1 0 $trackSide
+stack 0.22 $rowP
+stack 0.22 $rowN
+rect m3 0.035 [expr {$rowN - 0.185}] 0.405 [expr {$rowP + 0.185}]
+rect m2 0.22 [expr {$rowP - 0.14}] 0.92 [expr {$rowP + 0.14}]
+rect m2 0.66 $trackSide 0.92 $rowP
 
-# Draw the magnitude tracks across both banks
+# Draw the inverted magnitude tracks across both banks
 for {set bit 0} {$bit < 4} {incr bit} {
-    set y [lindex $trackTrim $bit]
-    set x [expr {(1 + 2 * $bit) * $pitch}]
+    set y [lindex $trackBit $bit]
+    set x [expr {($driverCol0 + 3 * $bit) * $pitch}]
     rect m2 [expr {-$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
 }
 
 # Run the supply rail over the upper n-well ring
-set xRail [expr {8 * $pitch + 0.79}]
+set xRail [expr {$lastDriverCol * $pitch + 0.79}]
 set yRailP [expr {$rowP + $halfP}]
-set yRailInv [expr {$rowInv + $halfInv}]
-foreach side {1 -1} {
-    rect m1 [expr {$side * 0.675}] [expr {$yRailP - 0.115}] [expr {$side * $xRail}] [expr {$yRailP + 0.115}]
-    rect m1 [expr {$side * 0.675}] [expr {$yRailP - 0.115}] [expr {$side * 0.905}] [expr {$yRailInv + 0.115}]
-}
-rect m1 -0.905 [expr {$yRailInv - 0.115}] 0.905 [expr {$yRailInv + 0.115}]
-for {set col -8} {$col <= 8} {incr col} {
-    if {$col == 0} {
-        square mcon 0 $yRailInv 0.17
-    } else {
-        square mcon [expr {$col * $pitch}] $yRailP 0.17
-    }
+rect m1 -$xRail [expr {$yRailP - 0.115}] $xRail [expr {$yRailP + 0.115}]
+for {set col -$lastDriverCol} {$col <= $lastDriverCol} {incr col} {
+    square mcon [expr {$col * $pitch}] $yRailP 0.17
 }
 
 # Run the ground rail over the lower substrate rings
 set yRailN [expr {$rowN - $halfN}]
 set yRailUnit [expr {$rowUnit - $halfUnit}]
-set xJog [expr {8 * $pitch + 0.79}]
-set xEdge [expr {($unitCol0 + [llength $unitBits] - 1) * $pitch + 0.79}]
+set xJog $xRail
+set unitCount [llength $unitBits]
+set xEdge [expr {$unitX0 + ($unitCount - 1) * $unitPitch + $unitHalfWidth}]
 rect m1 -$xJog [expr {$yRailN - 0.115}] $xJog [expr {$yRailN + 0.115}]
 foreach side {1 -1} {
     rect m1 [expr {$side * ($xJog - 0.115)}] [expr {$yRailN - 0.115}] [expr {$side * ($xJog + 0.115)}] [expr {$yRailUnit + 0.115}]
     rect m1 [expr {$side * ($xJog - 0.115)}] [expr {$yRailUnit - 0.115}] [expr {$side * $xEdge}] [expr {$yRailUnit + 0.115}]
-}
-set lastCol [expr {$unitCol0 + [llength $unitBits] - 1}]
-for {set col -$lastCol} {$col <= $lastCol} {incr col} {
-    if {abs($col) < $unitCol0} {
-        square mcon [expr {$col * $pitch}] $yRailN 0.17
-    } else {
-        square mcon [expr {$col * $pitch}] $yRailUnit 0.17
+    for {set slot 0} {$slot < $unitCount} {incr slot} {
+        square mcon [expr {$side * ($unitX0 + $slot * $unitPitch)}] $yRailUnit 0.17
     }
+}
+for {set col -$lastDriverCol} {$col <= $lastDriverCol} {incr col} {
+    square mcon [expr {$col * $pitch}] $yRailN 0.17
 }
 
 # Label the ports
@@ -262,10 +292,10 @@ proc pin {name x y layer} {
 }
 pin VIN 4.0 $yRailP metal1
 pin VSS 4.0 $yRailN metal1
-for {set bit 0} {$bit < 4} {incr bit} {
-    pin TRIM$bit 0.6 [lindex $trackTrim $bit] metal2
+foreach {col bit} $inverterColumns {
+    pin TRIM$bit [expr {$col * $pitch}] [lindex $trackBit $bit] metal1
 }
-pin TRIM4 4.0 $trackSel metal2
+pin TRIM4 -4.0 $trackSide metal2
 
 # Order the ports as in the schematic
 set order {VIN VSS XP XN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0}

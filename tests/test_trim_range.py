@@ -1,0 +1,137 @@
+"""Trim range bench measurement against known answers"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "trim_range.sp"
+CASE = ROOT / "tests" / "cases" / "trim_range_measure.sp"
+TIMEOUT = 120
+FIGURES = ["range_low_mv", "range_high_mv"]
+
+# Half the 0.1 mV bracket that the bench ends on
+TOLERANCE_MV = 0.051
+
+FIGURE = re.compile(r"^(\w+) =(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class OutputError(Exception):
+    """ngspice output with a figure that is not a number or is printed twice."""
+
+
+def control_block(text, where):
+    """Return the lines of the only .control block of a deck."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], f"{where}: no single .control block"
+    return starts[0], ends[0], lines
+
+
+def compose(edits):
+    """Put the bench's .control block into the case deck, after the case's parameter edits."""
+    case = CASE.read_text()
+    for old, new in edits:
+        assert case.count(old) == 1, f"{old!r} is not in the case deck exactly once"
+        case = case.replace(old, new)
+    start, end, bench = control_block(BENCH.read_text(), "trim_range bench")
+    case_start, case_end, lines = control_block(case, "trim_range case")
+    return "\n".join(lines[:case_start] + bench[start:end + 1] + lines[case_end + 1:]) + "\n"
+
+
+def printed(output):
+    """Return every printed figure by name. Raise OutputError on a non-numeric or repeated figure."""
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.group(1), match.group(2).strip()
+        if not NUMBER.match(value) or not math.isfinite(float(value)):
+            raise OutputError(f"{name} is not a number: {value!r}")
+        if name in figures:
+            raise OutputError(f"{name} is printed twice")
+        figures[name] = float(value)
+    return figures
+
+
+def simulate(name, edits, folder):
+    """Run the composed case on one thread and return its figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed")
+    path = folder / f"trim_range_{name}.sp"
+    path.write_text(compose(edits))
+    print(f"trim_range {name}: running ngspice", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                            timeout=TIMEOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, f"{name}: ngspice exited with {result.returncode}\n{result.stderr[-2000:]}"
+    return printed(result.stdout)
+
+
+def params(offset="0.37m", lsb_low="1.3m", lsb_high="1.3m", stuck="-1"):
+    line = f".param offset = {offset} lsb_low = {lsb_low} lsb_high = {lsb_high} stuck = {stuck}"
+    return [(".param offset = 0.37m lsb_low = 1.3m lsb_high = 1.3m stuck = -1", line)]
+
+
+# Known answers: trip point at codes -15 and +15 in mV
+KNOWN = [
+    ("even_steps", params(), [], (0.37 - 19.5, 0.37 + 19.5)),
+    ("lopsided_steps", params(offset="-0.52m", lsb_low="0.8m", lsb_high="1.45m"), [], (-0.52 - 12.0, -0.52 + 21.75)),
+    ("short_range", params(offset="0.33m", lsb_low="0.89m", lsb_high="0.96m"), [], (0.33 - 13.35, 0.33 + 14.4)),
+    ("sign_swapped", params(lsb_low="-1.3m", lsb_high="-1.3m"), [], (0.37 + 19.5, 0.37 - 19.5)),
+    ("low_supply", params(), [(".param vdd = 1.8", ".param vdd = 1.62")], (0.37 - 19.5, 0.37 + 19.5)),
+]
+
+
+@pytest.mark.parametrize("name, edits, more, expected", KNOWN, ids=[case[0] for case in KNOWN])
+def test_known_range(name, edits, more, expected, tmp_path):
+    figures = simulate(name, edits + more, tmp_path)
+    assert sorted(figures) == sorted(FIGURES), f"{name}: figures {sorted(figures)}"
+    assert figures["range_low_mv"] == pytest.approx(expected[0], abs=TOLERANCE_MV)
+    assert figures["range_high_mv"] == pytest.approx(expected[1], abs=TOLERANCE_MV)
+
+
+# Trip points that the bench cannot find give no figures
+VOID = [
+    ("beyond_span_high", params(offset="40m")),
+    ("beyond_span_low", params(offset="-40m")),
+    ("dec_stuck_high", params(stuck="1")),
+    ("dec_stuck_low", params(stuck="0")),
+]
+
+
+@pytest.mark.parametrize("name, edits", VOID, ids=[case[0] for case in VOID])
+def test_unfound_trip_gives_no_figures(name, edits, tmp_path):
+    figures = simulate(name, edits, tmp_path)
+    assert not set(FIGURES) & set(figures), f"{name}: printed {sorted(figures)}"
+
+
+@pytest.mark.parametrize("text", [
+    "range_low_mv = nan\n",
+    "range_low_mv = \n",
+    "range_low_mv = $&range_low_mv\n",
+    "range_low_mv = -19.1\nrange_low_mv = -19.2\n",
+], ids=["nan", "blank", "unexpanded", "twice"])
+def test_garbled_output_is_refused(text):
+    print("trim_range garbled output", flush=True)
+    with pytest.raises(OutputError):
+        printed(text)
+
+
+def test_case_follows_bench_sources():
+    print("trim_range: comparing the sources that the bench alters", flush=True)
+    bench = BENCH.read_text()
+    case = CASE.read_text()
+    for source in ["vout", "vt4", "vt3", "vt2", "vt1", "vt0"]:
+        assert re.search(rf"^{source} ", bench, re.MULTILINE), f"bench has no source {source}"
+        assert re.search(rf"^{source} ", case, re.MULTILINE), f"case has no source {source}"
+    _, _, lines = control_block(bench, "trim_range bench")
+    saves = [line.split() for line in lines if line.split()[:1] == ["save"]]
+    assert saves == [["save", "dec", "vin", "vfb", "vout", "vrefi"]]
