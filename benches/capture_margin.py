@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-FLOP = "sky130_fd_sc_hd__dfrtp_1"
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
 PIN = "D"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CASE = re.compile(rf"^(setup_case|hold_case) ({NUMBER}) ({NUMBER}) ({NUMBER}) ([01])$")

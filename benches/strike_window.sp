@@ -38,12 +38,35 @@ xcmp VIN 0 CLK VREFI VFB OUTP OUTN XP XN comparator
 xtrim VIN 0 XP XN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim
 xlatch VIN 0 OUTN OUTP DEC DECB srlatch
 
-* latch load, four pass-unit drivers and the controller flop
-xload0 DEC 0 0 VIN VIN load0 sky130_fd_sc_hd__inv_1
-xload1 DEC 0 0 VIN VIN load1 sky130_fd_sc_hd__inv_1
-xload2 DEC 0 0 VIN VIN load2 sky130_fd_sc_hd__inv_1
-xload3 DEC 0 0 VIN VIN load3 sky130_fd_sc_hd__inv_1
-cflop DEC 0 2f
+* DEC net: the six proportional pass units with their drivers, as drawn in
+* the pass array, the controller port and the wires
+xdrive_p0 gate0 DEC VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_n0 gate0 DEC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xunit0 VOUT gate0 VIN VIN sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+cw_gate0 gate0 0 2f
+xdrive_p1 gate1 DEC VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_n1 gate1 DEC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xunit1 VOUT gate1 VIN VIN sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+cw_gate1 gate1 0 2f
+xdrive_p2 gate2 DEC VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_n2 gate2 DEC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xunit2 VOUT gate2 VIN VIN sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+cw_gate2 gate2 0 2f
+xdrive_p3 gate3 DEC VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_n3 gate3 DEC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xunit3 VOUT gate3 VIN VIN sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+cw_gate3 gate3 0 2f
+xdrive_p4 gate4 DEC VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_n4 gate4 DEC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xunit4 VOUT gate4 VIN VIN sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+cw_gate4 gate4 0 2f
+xdrive_p5 gate5 DEC VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_n5 gate5 DEC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xunit5 VOUT gate5 VIN VIN sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+cw_gate5 gate5 0 2f
+* controller DEC port, one clkdlybuf4s15_1 ahead of the capture flops in the
+* routed controller, 2.2 fF at tt, and 1.1 fF of routed wire
+cflop DEC 0 3.3f
 cw_dec DEC 0 20f
 * the pass array's own DEC wire
 cw_dec_array DEC 0 15f
@@ -52,8 +75,10 @@ cw_outn OUTN 0 3f
 
 * strike timing
 * Strike k lands (k + 0.5) x 62.5 ps ahead of the rising CLK edge of cycle
-* 3k + 2, which leaves two clean cycles after it. That edge is taken as 1.15 ns
-* after the source edge, within 30 ps of the buffered edge at every corner.
+* 3k + 2, which is taken as 1.15 ns after the source edge, within 30 ps of the
+* buffered edge at every corner. The edge of cycle 3k + 3, which captures the
+* struck decision, and the clean edge of cycle 3k + 4 come before the next
+* strike.
 * Equal delays on both edges of an EXP source give 0.526 mA x (exp(-t/100p) -
 * exp(-t/5p)), which is 50 fC. The second sweep starts 125 cycles later, 26 ns
 * after VOUT has stepped up, which leaves the divider within 0.1 mV of its
@@ -148,9 +173,12 @@ istrike_outn38 OUTN 0 exp(0 {strike_peak} {strike_time(38) + sweep_offset} 5p {s
 istrike_outn39 OUTN 0 exp(0 {strike_peak} {strike_time(39) + sweep_offset} 5p {strike_time(39) + sweep_offset} 100p)
 
 * A phase is sensitive when DEC is wrong at the rising CLK edge that ends its
-* precharge or at the falling edge that ends the next evaluation. DEC must be
-* right at the rising edge before every strike, or the run gives no figures.
-* DEC is high in the first sweep and low in the second.
+* precharge or at the next rising edge, where the controller captures the
+* decision of the struck cycle. DEC is read at that capture edge and not at the
+* falling edge between, because at ss a late wrong decision still reaches DEC
+* after the falling edge. DEC must be right at the rising edge before every
+* strike, or the run gives no figures. DEC is high in the first sweep and low
+* in the second.
 .control
 set noaskquit
 save clk dec vin
@@ -167,15 +195,12 @@ set half = $&half_now
 
 * stop without figures when a clock edge or DEC is missing
 let t_rise = -1
-let t_fall = -1
 meas tran t_rise when v(clk)=$half rise=1
-meas tran t_fall when v(clk)=$half fall=1
-if (t_rise lt 0) or (t_fall lt 0)
+if t_rise lt 0
   echo "no CLK edge, no figures"
   quit 1
 end
 set t_rise = $&t_rise
-set t_fall = $&t_fall
 let dec_points = 0
 let dec_points = length(dec)
 if dec_points lt 2
@@ -195,17 +220,17 @@ while sweep lt 2
     let cycle = 3*k + 2 + 125*sweep
     let i_before = floor(($t_rise + (cycle - 1)*5n)/5p + 0.5)
     let i_rise = floor(($t_rise + cycle*5n)/5p + 0.5)
-    let i_fall = floor(($t_fall + cycle*5n)/5p + 0.5)
+    let i_capture = floor(($t_rise + (cycle + 1)*5n)/5p + 0.5)
     let wrong_before = (1 - sweep)*(dec[i_before] lt half_now) + sweep*(dec[i_before] gt half_now)
     let at_rise = (1 - sweep)*(dec[i_rise] lt half_now) + sweep*(dec[i_rise] gt half_now)
-    let at_fall = (1 - sweep)*(dec[i_fall] lt half_now) + sweep*(dec[i_fall] gt half_now)
+    let at_capture = (1 - sweep)*(dec[i_capture] lt half_now) + sweep*(dec[i_capture] gt half_now)
     if wrong_before
       let clean = 0
     end
-    if at_rise or at_fall
+    if at_rise or at_capture
       let sensitive[sweep] = sensitive[sweep] + 1
       let phase_ps = (k + 0.5)*62.5 + ($t_rise - 1.15n)*1e12
-      echo sweep $&sweep sensitive phase $&phase_ps ps before the rising edge, wrong at rise $&at_rise, at fall $&at_fall
+      echo sweep $&sweep sensitive phase $&phase_ps ps before the rising edge, wrong at rise $&at_rise, at capture $&at_capture
     end
     let k = k + 1
   end
@@ -222,11 +247,11 @@ if clean
   end
   let sensitive_low = sensitive[0]
   let sensitive_high = sensitive[1]
-  echo window_pct = $&window_pct
-  echo window_low_pct = $&window_low_pct
-  echo window_high_pct = $&window_high_pct
-  echo sensitive_low_phases = $&sensitive_low
-  echo sensitive_high_phases = $&sensitive_high
+  echo "window_pct = $&window_pct"
+  echo "window_low_pct = $&window_low_pct"
+  echo "window_high_pct = $&window_high_pct"
+  echo "sensitive_low_phases = $&sensitive_low"
+  echo "sensitive_high_phases = $&sensitive_high"
 else
   echo DEC was wrong in a clean cycle, no figures
 end

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from model import blocks
 from model.build import loop_from
-from model.controller import UNITS
 from model.loop import Conditions, ModelError, trim_code
 
 LOAD_MA = 10.0
@@ -31,7 +30,7 @@ def regulate(loop, vdd, code):
     figures = {
         "limit_cycles": quiet.limit_cycles(*WINDOW_NS),
         "mean_v": quiet.mean_v(*WINDOW_NS),
-        "spare_units": UNITS - quiet.mean_units(*WINDOW_NS),
+        "spare_units": loop.counted_units - quiet.mean_units(*WINDOW_NS),
     }
     if figures["limit_cycles"] < 2:
         print(f"model: {figures['limit_cycles']} limit cycles at {LOAD_MA:g} mA, no ripple figure", flush=True)

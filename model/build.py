@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from model.loop import Comparator, Loop, ModelError, PassUnit, Plant
+from model.loop import PROPORTIONAL_UNITS, Comparator, Loop, ModelError, PassUnit, Plant
 
 # Fit the regeneration law over small overdrives only, where it holds
 LAW_SPAN_MV = 20.0
@@ -54,5 +54,5 @@ def plant_from(parameters):
                  divider_ua=parameters["divider_ua"], sink_ma=parameters["sink_ma"])
 
 
-def loop_from(parameters):
-    return Loop(comparator_from(parameters), plant_from(parameters))
+def loop_from(parameters, proportional_units=PROPORTIONAL_UNITS):
+    return Loop(comparator_from(parameters), plant_from(parameters), proportional_units)

@@ -5,16 +5,18 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.controller import HIGH, LOW, UNITS, Controller
+from model.controller import HIGH, LOW, Controller
 
 PERIOD_NS = 5.0
-PROPORTIONAL_UNITS = 4
+ARRAY_UNITS = 64
+PROPORTIONAL_UNITS = 6
 VREF_V = 0.70
 TARGET_V = 1.400
 
 # The routed controller's clock to output at the slow corner, falling CLK edge
-# to EN at half supply, which the benches' d_cosim delay also follows
-CONTROLLER_DELAY_NS = 2.144
+# to EN at half supply (flow testbench, clk_to_en_ns). The harness generator
+# takes its d_cosim delay from here, and both use it at every corner.
+CONTROLLER_DELAY_NS = 2.135
 
 # The sink's driver pair, from DIS at half supply to the sink gate
 SINK_DELAY_NS = 0.15
@@ -77,7 +79,7 @@ class PassUnit:
     current_ma: np.ndarray          # one row for each supply in vin_v
     on_ns: float
     off_ns: float
-    leakage_ma: float               # all 64 units off
+    leakage_ma: float               # all ARRAY_UNITS units off
 
     def current(self, vout, vin):
         rows = [self._along_vout(row, vout) for row in self.current_ma]
@@ -100,7 +102,7 @@ class PassUnit:
 class Plant:
     """The array, output capacitance, divider, sink and load on VOUT.
 
-        C dVOUT/dt = Iu(VOUT, VIN) (n + 4 DEC) - Ileak - Idiv - Isink DIS - Iload
+        C dVOUT/dt = Iu(VOUT, VIN) (n + p DEC) - Ileak - Idiv - Isink DIS - Iload
     """
     unit: PassUnit
     capacitance_pf: float
@@ -111,7 +113,7 @@ class Plant:
     def derivative(self, vout, vin, units_on, sink_on, load_ma):
         # Scale the resistive and saturated loads by VOUT, and soften the load near 0 V as the benches do
         current_ma = self.unit.current(vout, vin) * units_on
-        current_ma -= self.unit.leakage_ma * (UNITS + PROPORTIONAL_UNITS - units_on) / (UNITS + PROPORTIONAL_UNITS)
+        current_ma -= self.unit.leakage_ma * (ARRAY_UNITS - units_on) / ARRAY_UNITS
         current_ma -= self.divider_ua * 1e-3 * vout / TARGET_V
         current_ma -= load_ma * math.tanh(vout / 0.2)
         if sink_on:
@@ -187,22 +189,26 @@ class Loop:
 
     Each cycle starts at a rising CLK edge at k T. There the controller
     captures DEC as it stands, and the comparator samples VFB. DEC takes the
-    new decision t(v) later and the four proportional units follow it. The
+    new decision t(v) later and the p proportional units follow it. The
     count answers the captured decision at the falling edge, T/2 after the
     capture, through the controller's output delay and the unit drivers:
     1.5 cycles of integral latency.
     """
 
-    def __init__(self, comparator, plant):
+    def __init__(self, comparator, plant, proportional_units=PROPORTIONAL_UNITS):
+        if not 0 <= proportional_units < ARRAY_UNITS:
+            raise ModelError(f"{proportional_units} proportional units in an array of {ARRAY_UNITS}")
         self.comparator = comparator
         self.plant = plant
+        self.proportional_units = proportional_units
+        self.counted_units = ARRAY_UNITS - proportional_units
 
     def run(self, cycles, conditions, start_v=0.0):
         comparator, plant, unit = self.comparator, self.plant, self.plant.unit
         rng = np.random.default_rng(conditions.seed)
         sigma_mv = comparator.noise_uv_rms * 1e-3 if conditions.noise else 0.0
 
-        controller = Controller()
+        controller = Controller(units=self.counted_units)
         vout, now = start_v, 0.0
         dec, captured_valid = False, False
         count, proportional, sink = 0, False, False
@@ -217,7 +223,7 @@ class Loop:
                 # Take a midpoint step
                 vin = conditions.vin_at(now)
                 load = conditions.load_at(now)
-                on = count + (PROPORTIONAL_UNITS if proportional else 0)
+                on = count + (self.proportional_units if proportional else 0)
                 half = vout + 0.5 * step * plant.derivative(vout, vin, on, sink, load)
                 vin = conditions.vin_at(now + 0.5 * step)
                 load = conditions.load_at(now + 0.5 * step)

@@ -16,11 +16,13 @@ import numpy as np
 
 from model import blocks
 from model.build import loop_from
-from model.loop import ModelError, trim_code
-from model.records import load_step_sweep, rejection_db, strike_sweep, tones, trim_yield
+from model.loop import ARRAY_UNITS, ModelError, trim_code
+from model.records import load_step_sweep, proportional_split, rejection_db, strike_sweep, tones, trim_yield
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+SPLITS = [4, 6, 8]
+NO_LOAD_BAND_V = (1.37, 1.43)
 TONE_MHZ = [0.2, 0.5, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0, 30.0, 50.0]
 LIMITS = {"ripple_mv": 40.0, "undershoot_mv": 250.0, "excursion_mv": 25.0, "rejection_db": 15.0,
           "window_pct": 20.0, "trimmed_typical_mv": 2.0, "trimmed_mv": 5.0}
@@ -167,6 +169,9 @@ def main(argv=None):
             entry["step_period"] = step_period
             entry["steps"] = steps
             entry["undershoot_mv"] = max(value for _, value in steps)
+
+            print(f"corner {corner}: proportional groups of {', '.join(map(str, SPLITS))}", flush=True)
+            entry["splits"] = {split: proportional_split(loop_from(parameters, split), vdd, code) for split in SPLITS}
             records["corners"][corner] = entry
 
             for name, value in (("excursion_mv", entry["excursion_mv"]), ("undershoot_mv", entry["undershoot_mv"]),
@@ -324,6 +329,38 @@ def write_report(records, misses, path):
         f"{100 * trim['yield_5mv']['-40']:.2f} % and {100 * trim['yield_5mv']['125']:.2f} % within 5 mV at -40 C "
         f"and 125 C. Before trim {100 * trim['untrimmed_beyond_5mv']:.1f} % lie beyond 5 mV, and "
         f"{100 * trim['codes_at_end']:.2f} % need a code at the end of the range.",
+        "",
+        "Proportional group",
+        "------------------",
+        "",
+        f"The array keeps {ARRAY_UNITS} equal units, of which the proportional group follows DEC and the rest "
+        "are counted. Each group is run on the same block parameters and trim code as above: ripple and spare "
+        "counted units at 10 mA, the settled cycle at no load against the 1.37 to 1.43 V band, and the worst "
+        "undershoot of a 1 to 5 mA step over 20 timings of the limit cycle at 1 mA.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Group",
+        "     - Ripple at 10 mA (mV)",
+        "     - Spare units",
+        "     - No-load cycle (V)",
+        "     - Worst undershoot (mV)",
+    ]
+    for corner, entry in corners.items():
+        for split, figures in entry["splits"].items():
+            low, high = figures["no_load_v"]
+            outside = " (outside)" if low < NO_LOAD_BAND_V[0] or high > NO_LOAD_BAND_V[1] else ""
+            lines += [
+                f"   * - {corner}",
+                f"     - {split}",
+                f"     - {figures['ripple_mv']:.1f}",
+                f"     - {figures['spare_units']:.1f}",
+                f"     - {low:.3f} to {high:.3f}{outside}",
+                f"     - {figures['undershoot_mv']:.1f}",
+            ]
+    lines += [
         "",
         "Misses",
         "------",

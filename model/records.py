@@ -142,3 +142,21 @@ def load_step_sweep(loop, vdd, code, phases=40, edge_ns=20.0, before_ns=100.0, a
         _, after = waveform.window(at, at + after_ns)
         results.append((at - start, (mean - after.min()) * 1e3))
     return (period if repeats else None), results
+
+
+def proportional_split(loop, vdd, code, phases=20):
+    """Ripple and spare units at 10 mA, the settled cycle at no load and the worst 1 to 5 mA undershoot.
+
+    The no-load cycle is read from 1.5 to 2.5 us after a start-up at no load.
+    The undershoot is the worst of load_step_sweep over phases timings.
+    """
+    at_load = loop.run(310, Conditions(load_ma=10.0, vin_v=vdd, code=code, noise=False))
+    no_load = loop.run(500, Conditions(load_ma=0.0, vin_v=vdd, code=code, noise=False))
+    _, light = no_load.window(1500.0, 2500.0)
+    _, steps = load_step_sweep(loop, vdd, code, phases=phases)
+    return {
+        "ripple_mv": at_load.ripple_mv(500.0, 1500.0),
+        "spare_units": loop.counted_units - at_load.mean_units(500.0, 1500.0),
+        "no_load_v": (float(light.min()), float(light.max())),
+        "undershoot_mv": max(value for _, value in steps),
+    }

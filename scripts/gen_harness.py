@@ -1,22 +1,31 @@
 #!/usr/bin/env python3
 """Regulator testbench harness generator."""
 
+import sys
 from pathlib import Path
 
-COUNTED = 60
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.loop import CONTROLLER_DELAY_NS  # noqa: E402
+
+COUNTED = 58
 
 # Controller clock to output
-# The routed controller takes 2.144 ns from the falling CLK edge at its port to
-# an EN or DIS port at the slow corner (flow testbench, sky130_fd_sc_hd
-# ss_n40C_1v60 view). The input bridge takes 60 ps and the output bridge
-# reaches half supply half way through its 100 ps ramp, so d_cosim adds the
-# rest.
-FLOW_CLOCK_TO_OUTPUT_PS = 2144
+# The loop model and the harness take one figure, the routed controller's
+# falling CLK edge at its port to an EN or DIS port at the slow corner. The
+# input bridge takes 60 ps and the output bridge reaches half supply half way
+# through its 100 ps ramp, so d_cosim's own delay is the rest.
+FLOW_CLOCK_TO_OUTPUT_PS = round(CONTROLLER_DELAY_NS * 1000)
 INPUT_BRIDGE_PS = 60
 OUTPUT_RAMP_PS = 100
 CONTROLLER_DELAY_PS = FLOW_CLOCK_TO_OUTPUT_PS - INPUT_BRIDGE_PS - OUTPUT_RAMP_PS // 2
 
-# Order of the d_cosim output vector: en[59] first, en[0], then dis
+# Controller DEC pin
+# The flow buffers the DEC port with one clkdlybuf4s15_1 ahead of the eight
+# capture flops: 2.2 fF of pin at tt and 1.1 fF of routed wire.
+CONTROLLER_DEC_LOAD_FF = 3.3
+
+# Order of the d_cosim output vector: en[57] first, en[0], then dis
 def controller_outputs():
     return [f"en{i}" for i in reversed(range(COUNTED))] + ["dis"]
 
@@ -85,8 +94,8 @@ def harness():
     lines += [f"rtrim{b} trim{b}_src trim{b} 1k" for b in range(4, -1, -1)]
     lines += [
         "",
-        "* controller input pins (about 2 fF each) and bridges",
-        "cw_ctrl_dec dec 0 2f",
+        "* controller input pins and bridges",
+        f"cw_ctrl_dec dec 0 {CONTROLLER_DEC_LOAD_FF:g}f",
         "cw_ctrl_clk clk 0 2f",
         "actrl_in [clk rst_n dec] [clk_d rst_n_d dec_d] ctrl_in",
         "* One threshold at half supply, because an unknown state between two",
@@ -94,7 +103,8 @@ def harness():
         f".model ctrl_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay={INPUT_BRIDGE_PS}p "
         f"fall_delay={INPUT_BRIDGE_PS}p",
         "",
-        f"* controller RTL as a Verilator library, {FLOW_CLOCK_TO_OUTPUT_PS} ps clock to output at the slow corner",
+        f"* controller RTL as a Verilator library, {FLOW_CLOCK_TO_OUTPUT_PS} ps from the falling CLK edge to EN",
+        f"* at the slow corner with the bridges, {CONTROLLER_DELAY_PS} ps of it in d_cosim",
         "* The wrapper sends each output XORed with a phase that toggles on every",
         "* rising edge, so that an output event lost at an abandoned timestep costs",
         "* one cycle. The phase flop below tracks the wrapper's own.",
@@ -114,6 +124,6 @@ def harness():
 
 
 if __name__ == "__main__":
-    target = Path(__file__).resolve().parent.parent / "benches" / "harness.spice"
+    target = ROOT / "benches" / "harness.spice"
     target.write_text(harness())
     print(f"wrote {target}")

@@ -77,7 +77,7 @@ def test_bad_liberty_fails():
     with pytest.raises(capture.MarginError):
         capture.margins(LIBERTY.replace("setup_rising", "setup_falling"), clock, setup, hold)
     with pytest.raises(capture.MarginError):
-        capture.margins(LIBERTY.replace('cell ("sky130_fd_sc_hd__dfrtp_1")', 'cell ("other")'), clock, setup, hold)
+        capture.margins(LIBERTY.replace('cell ("sky130_fd_sc_hd__dfxtp_1")', 'cell ("other")'), clock, setup, hold)
     with pytest.raises(capture.MarginError):
         capture.margins(LIBERTY, clock, [(0, 2.5, 6.0, 1)] + setup[1:], hold)
 

@@ -31,5 +31,5 @@ def test_passarray_has_every_unit():
     text = (ROOT / "circuits" / "passarray.spice").read_text()
     passes = [line for line in text.splitlines() if line.startswith("xpass")]
     assert len(passes) == 64
-    assert sum(" DEC " in line for line in text.splitlines() if line.startswith("xdp_")) == 4
+    assert sum(" DEC " in line for line in text.splitlines() if line.startswith("xdp_")) == 6
     assert " m=" not in text

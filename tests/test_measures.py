@@ -23,13 +23,16 @@ FIGURES = {
     "regulator": ["mean_v", "ripple_mv", "supply_above_load_ua", "load_ma", "units_on", "spare_units",
                   "release_peak_v", "release_ns", "longest_run", "limit_cycles"],
     "startup": ["peak_v", "tail_min_v", "tail_max_v", "settle_ns", "light_peak_v", "light_settle_ns"],
-    "loadstep": [f"{kind}{k}_mv" for k in range(4) for kind in ("undershoot", "overshoot")]
-                + ["undershoot_mv", "overshoot_mv"],
+    "loadstep": ["steps", "undershoot_mv", "overshoot_mv", "recovery_peak_v", "release_peak_v",
+                 "light_supply_above_load_ua"],
     "strike_regulator": ["strikes", "strikes_changed", "excursion_mv"],
     "supply_tone": ["tone_in_mv", "tone_out_mv", "rejection_db"],
     "search": ["trim_code", "trim_error_before_mv", "trim_error_after_mv"],
+    "strike_window": ["window_pct", "window_low_pct", "window_high_pct", "sensitive_low_phases",
+                      "sensitive_high_phases"],
 }
 FIGURES["binary_search"] = FIGURES["search"]
+FIGURES["loadstep_timing"] = FIGURES["loadstep"]
 
 # case deck of each set of lines
 DECKS = {"binary_search": "search"}
@@ -65,19 +68,49 @@ def bench_tran(bench, measures):
     return trans[-1]
 
 
-def loadstep_timing():
-    """Return the step starts (ns) and spacing of the bench's load profile."""
-    line = next(line for line in bench_lines("loadstep") if line.startswith("vprofile "))
-    tokens = line.split()[4:]
-    points = [(float(tokens[k].rstrip("n")), float(tokens[k + 1])) for k in range(0, len(tokens), 2)]
-    starts = [a[0] for a, b in zip(points, points[1:]) if a[1] == 1 and b[1] == 5]
-    releases = [a[0] for a, b in zip(points, points[1:]) if a[1] == 5 and b[1] == 1]
-    assert len(starts) == 4 and len(releases) == 4, f"loadstep: unexpected profile {line}"
-    return starts, 2 * (releases[0] - starts[0])
-
-
-LOADSTEP_STEPS, LOADSTEP_SPACING = loadstep_timing()
+# Load step case: twelve steps 320 ns apart from 500 ns, released 180 ns after each
+LOADSTEP_FIRST = 500.0
+LOADSTEP_SPACING = 320.0
+LOADSTEP_HOLD = GENERATOR.STEP_HOLD_NS
+LOADSTEP_STEPS = [LOADSTEP_FIRST + k * LOADSTEP_SPACING for k in range(GENERATOR.STEPS)]
 LOADSTEP_STOP = LOADSTEP_STEPS[-1] + LOADSTEP_SPACING
+
+
+def loadstep_level(k):
+    """VOUT before step k: 1.395, 1.400 or 1.405 V in turn."""
+    return 1.400 + 0.005 * (k % 3 - 1)
+
+
+def loadstep_vout(dips, peaks, rises):
+    """The case's VOUT source: before step k its level, a dip of dips[k] 50 ns
+    after the step, a recovery peak of peaks[k] above the level at 90 ns, 3 mV
+    above the level from 120 ns to the release, then rises[k] above that 30 ns
+    after the release and the next level 70 ns after it (all in V)."""
+    points = [(0.0, 0.0), (300.0, loadstep_level(0))]
+    for k, start in enumerate(LOADSTEP_STEPS):
+        level = loadstep_level(k)
+        release = start + LOADSTEP_HOLD
+        points += [(start, level), (start + 50, level - dips[k]), (start + 90, level + peaks[k]),
+                   (start + 120, level + 0.003), (release, level + 0.003),
+                   (release + 30, level + 0.003 + rises[k]), (release + 70, loadstep_level(k + 1))]
+    points.append((LOADSTEP_STOP + 100, loadstep_level(len(LOADSTEP_STEPS))))
+    return "vlevel vout 0 pwl(" + " ".join(f"{time:.1f}n {volts:.4f}" for time, volts in points) + ")"
+
+
+def loadstep_expected(dips, peaks, rises):
+    return {
+        "steps": (GENERATOR.STEPS, 1e-6),
+        "undershoot_mv": (max(dips) * 1e3, 0.01),
+        "overshoot_mv": (max(rises) * 1e3, 0.01),
+        "recovery_peak_v": (max(loadstep_level(k) + peak for k, peak in enumerate(peaks)), 1e-5),
+        "release_peak_v": (max(loadstep_level(k) + 0.003 + rise for k, rise in enumerate(rises)), 1e-5),
+        "light_supply_above_load_ua": (1050.0 - loadstep_level(0) / 1.4e3 * 1e6, 0.01),
+    }
+
+
+def loadstep_case(name, dips, peaks, rises):
+    line = loadstep_vout(dips, peaks, rises)
+    return known("loadstep", name, [("VLEVEL_LINE", line)], loadstep_expected(dips, peaks, rises))
 
 
 def regulator_control():
@@ -98,8 +131,17 @@ def startup_control():
 
 
 def loadstep_control():
-    measures = GENERATOR.loadstep_measures(LOADSTEP_STEPS, LOADSTEP_SPACING)
-    return [bench_tran("loadstep", measures), "", *measures]
+    measures = GENERATOR.step_measures()
+    position(bench_lines("loadstep"), measures, "loadstep")
+    times = [f"let step_at[{k}] = {start:.1f}n" for k, start in enumerate([*LOADSTEP_STEPS, LOADSTEP_STOP])]
+    return [f"tran 100p {LOADSTEP_STOP + 100:.0f}n", f"let step_at = vector({len(times)})", *times, "", *measures]
+
+
+def loadstep_timing_control():
+    loop = GENERATOR.step_timing_loop()
+    measures = GENERATOR.step_measures()
+    position(bench_lines("loadstep"), loop, "loadstep")
+    return [*GENERATOR.corner_lines(), "", *loop, "", *measures]
 
 
 def strike_control():
@@ -126,14 +168,32 @@ def binary_search_control():
     return search
 
 
+def plain_control(bench):
+    """Return the .control lines of a plain bench deck, split at its only analysis line."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], f"{bench}: no single .control block"
+    block = lines[starts[0] + 1:ends[0]]
+    analyses = [index for index, line in enumerate(block) if line.split()[:1] == ["tran"]]
+    assert len(analyses) == 1, f"{bench}: expected one tran line"
+    return block[:analyses[0] + 1], block[analyses[0] + 1:]
+
+
+def strike_window_control():
+    return plain_control("strike_window")[1]
+
+
 CONTROL = {
     "regulator": regulator_control,
     "startup": startup_control,
     "loadstep": loadstep_control,
+    "loadstep_timing": loadstep_timing_control,
     "strike_regulator": strike_control,
     "supply_tone": tone_control,
     "search": search_control,
     "binary_search": binary_search_control,
+    "strike_window": strike_window_control,
 }
 
 
@@ -146,12 +206,6 @@ def case_deck(case):
 def compose(case):
     """Place the generator's lines for the case at the end of the case deck's .control block."""
     deck = case_deck(case)
-
-    # Take the step times from the bench
-    if case == "loadstep":
-        old = next(line for line in deck.splitlines() if line.startswith(".param start0 "))
-        starts = " ".join(f"start{k} = {start:.1f}n" for k, start in enumerate(LOADSTEP_STEPS))
-        deck = edit(deck, old, f".param {starts} release = {LOADSTEP_SPACING / 2:.1f}n")
 
     lines = deck.splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
@@ -275,6 +329,15 @@ def test_case_saves_what_bench_saves(bench):
     assert save_line(case_deck(bench), f"{bench} case") == save_line(bench_text, bench)
 
 
+def test_strike_window_case_runs_bench_analysis():
+    print("strike_window: comparing the save and tran lines", flush=True)
+    bench = plain_control("strike_window")[0]
+    case = case_deck("strike_window")
+    assert save_line(case, "strike_window case") == save_line("\n".join(bench), "strike_window")
+    trans = [line.split() for line in case.splitlines() if line.split()[:1] == ["tran"]]
+    assert trans == [bench[-1].split()], "strike_window: the case deck's tran line differs from the bench's"
+
+
 # Known answers
 
 def known(case, name, edits, expected, absent=()):
@@ -288,17 +351,26 @@ def settled(crossing):
 
 REGULATOR_WINDOW = {
     "mean_v": (1.400, 2e-5), "ripple_mv": (10.0, 0.01), "supply_above_load_ua": (50.0, 0.1),
-    "load_ma": (10.0, 1e-3), "units_on": (37.5, 0.01), "spare_units": (22.5, 0.01)}
+    "load_ma": (10.0, 1e-3), "units_on": (37.5, 0.01), "spare_units": (GENERATOR.COUNTED - 37.5, 0.01)}
 SWAPPED_RUNS = ("high_run = 3 low_run = 2", "high_run = 2 low_run = 3")
 NO_HOLE = ("hole_first = 200 hole_last = 206", "hole_first = -9 hole_last = -9")
-LOADSTEP_DIPS = "d0 = 120m d1 = 80m d2 = 60m d3 = 40m"
-LOADSTEP_RISES = "o0 = 30m o1 = 50m o2 = 70m o3 = 90m"
+LOADSTEP_FALLING = [0.120 - 0.008 * k for k in range(12)]
+LOADSTEP_RISING = [0.030 + 0.006 * k for k in range(12)]
+LOADSTEP_MIDDLE = [0.040, 0.060, 0.050, 0.045, 0.130, 0.070, 0.055, 0.065, 0.050, 0.080, 0.060, 0.040]
 STRIKE_PATTERN = "high_run = 2 low_run = 2 pattern = 4"
 STRIKE_STEPS = "rise = 6m fall = 9m"
 
 # The EXP strike sources set no breakpoints, so each 50 fC lands about 0.6 %
 # short between the clock's own breakpoints. Excursions hold to 0.1 mV.
 STRIKE_TOLERANCE = 0.1
+
+
+def window(low, high):
+    """Expected strike window figures for the sensitive phases of each sweep, out of 40."""
+    return {"window_pct": (max(low, high) * 2.5, 1e-6), "window_low_pct": (low * 2.5, 1e-6),
+            "window_high_pct": (high * 2.5, 1e-6), "sensitive_low_phases": (low, 1e-6),
+            "sensitive_high_phases": (high, 1e-6)}
+
 
 KNOWN = [
     # Cycles 198 to 206 low, one rise lost at 200 and 205 and one gained at 207
@@ -336,18 +408,18 @@ KNOWN = [
         "tail_min_v": (1.36, 1e-5), "tail_max_v": (1.40, 1e-5), "settle_ns": (1e4, 1e-6),
         "light_settle_ns": (1e4, 1e-6)}),
 
-    known("loadstep", "undershoot_first_overshoot_last", [], {
-        "undershoot0_mv": (120.0, 0.01), "undershoot1_mv": (80.0, 0.01), "undershoot2_mv": (60.0, 0.01),
-        "undershoot3_mv": (40.0, 0.01), "overshoot0_mv": (30.0, 0.01), "overshoot1_mv": (50.0, 0.01),
-        "overshoot2_mv": (70.0, 0.01), "overshoot3_mv": (90.0, 0.01), "undershoot_mv": (120.0, 0.01),
-        "overshoot_mv": (90.0, 0.01)}),
-    known("loadstep", "undershoot_last_overshoot_first",
-          [(LOADSTEP_DIPS, "d0 = 40m d1 = 60m d2 = 80m d3 = 120m"), (LOADSTEP_RISES, "o0 = 90m o1 = 70m o2 = 50m o3 = 30m")], {
-        "undershoot0_mv": (40.0, 0.01), "undershoot3_mv": (120.0, 0.01), "overshoot0_mv": (90.0, 0.01),
-        "overshoot3_mv": (30.0, 0.01), "undershoot_mv": (120.0, 0.01), "overshoot_mv": (90.0, 0.01)}),
-    known("loadstep", "worst_in_middle",
-          [(LOADSTEP_DIPS, "d0 = 40m d1 = 60m d2 = 130m d3 = 50m"), (LOADSTEP_RISES, "o0 = 20m o1 = 110m o2 = 50m o3 = 30m")], {
-        "undershoot_mv": (130.0, 0.01), "overshoot_mv": (110.0, 0.01)}),
+    # Worst undershoot at the first step and worst overshoot at the last, then the reverse
+    loadstep_case("undershoot_first_overshoot_last", LOADSTEP_FALLING, LOADSTEP_RISING[::-1], LOADSTEP_RISING),
+    loadstep_case("undershoot_last_overshoot_first", LOADSTEP_FALLING[::-1], LOADSTEP_RISING, LOADSTEP_FALLING),
+    loadstep_case("worst_in_middle", LOADSTEP_MIDDLE, LOADSTEP_MIDDLE[::-1], LOADSTEP_MIDDLE[3:] + LOADSTEP_MIDDLE[:3]),
+
+    # A limit cycle of three cycles, then of five: twelve steps with their
+    # phases spread over the period, checked by test_step_phases below
+    known("loadstep_timing", "period_three", [], {
+        "steps": (12, 1e-6), "undershoot_mv": (100.0, 0.01), "overshoot_mv": (100.0, 0.01),
+        "recovery_peak_v": (1.3, 1.5e-3), "release_peak_v": (1.4, 1e-4), "light_supply_above_load_ua": (50.0, 0.01)}),
+    known("loadstep_timing", "period_five", [("high_run = 1 low_run = 2", "high_run = 2 low_run = 3")], {
+        "steps": (12, 1e-6), "undershoot_mv": (100.0, 0.01), "overshoot_mv": (100.0, 0.01)}),
 
     # Two high and two low decisions a period, so two OUTP and two OUTN strikes
     known("strike_regulator", "worst_on_outn", [], {
@@ -365,6 +437,19 @@ KNOWN = [
         "strikes": (4, 1e-6), "strikes_changed": (4, 1e-6), "excursion_mv": (9.0, STRIKE_TOLERANCE)}),
     known("strike_regulator", "no_decision_changed", [("flip_p = 1 flip_n = 1", "flip_p = 0 flip_n = 0")], {
         "strikes": (4, 1e-6), "strikes_changed": (0, 1e-6)}, absent=["excursion_mv"]),
+
+    # Phases 0 and 39 of the first sweep and phase 39 of the second are wrong at
+    # the rise that ends the struck precharge
+    known("strike_window", "wrong_at_rise", [], window(2, 1)),
+    # Wrong only between the falling edge and the capture edge: counted
+    known("strike_window", "late_low", [("late_low = 0", "late_low = 1.8")], window(3, 1)),
+    known("strike_window", "late_high", [("late_high = 0", "late_high = 1.8")], window(2, 2)),
+    # Wrong at the falling edge and right again at the capture edge: not counted
+    known("strike_window", "early_low", [("early_low = 0", "early_low = 1.8")], window(2, 1)),
+    known("strike_window", "early_high", [("early_high = 0", "early_high = 1.8")], window(2, 1)),
+    # The second sweep has more sensitive phases and gives window_pct
+    known("strike_window", "high_worse", [("late_high = 0", "late_high = 1.8"), ("extra_high = 0", "extra_high = 1.8")],
+          window(2, 5)),
 
     known("supply_tone", "tenth", [], {
         "tone_in_mv": (50.0, 0.01), "tone_out_mv": (5.0, 0.001), "rejection_db": (20.0, 0.01)}),
@@ -420,8 +505,18 @@ BAD = [
     bad("startup", "no_vout", [("bvout vout 0", "bvout unused 0")]),
 
     bad("loadstep", "run_ends_before_last_release",
-        [(f"tran 100p {LOADSTEP_STOP:.0f}n", f"tran 100p {LOADSTEP_STOP - 100:.0f}n")]),
-    bad("loadstep", "no_vout", [("vlevel vout 0", "vlevel unused 0")]),
+        [("VLEVEL_LINE", loadstep_vout(LOADSTEP_FALLING, LOADSTEP_FALLING, LOADSTEP_RISING)),
+         (f"tran 100p {LOADSTEP_STOP + 100:.0f}n", f"tran 100p {LOADSTEP_STOP - 150:.0f}n")]),
+    bad("loadstep", "no_vout", [("VLEVEL_LINE", loadstep_vout(LOADSTEP_FALLING, LOADSTEP_FALLING, LOADSTEP_RISING)
+                                 .replace("vlevel vout 0", "vlevel unused 0"))]),
+    bad("loadstep", "no_load_current", [("VLEVEL_LINE", loadstep_vout(LOADSTEP_FALLING, LOADSTEP_FALLING, LOADSTEP_RISING)),
+                                         ("vmeter vout vload 0", "vmeter unused vload 0")],
+        ["light_supply_above_load_ua"]),
+    bad("loadstep_timing", "no_limit_cycle", [("high_run = 1 low_run = 2", "high_run = 3 low_run = 0")]),
+    bad("loadstep_timing", "limit_cycle_stops", [("dec_stop = 20u", "dec_stop = 1.5u")]),
+    bad("loadstep_timing", "no_dec", [("bdec dec 0", "bdec unused 0")]),
+    bad("loadstep_timing", "no_clock", [("vclk clk 0", "vclk unused 0")]),
+    bad("loadstep_timing", "no_vout", [("bvout vout 0", "bvout unused 0")]),
 
     bad("strike_regulator", "no_limit_cycle", [("cycle_stop = 10000", "cycle_stop = 0")]),
     bad("strike_regulator", "limit_cycle_ends_after_three_strikes", [("cycle_stop = 10000", "cycle_stop = 160")]),
@@ -432,6 +527,12 @@ BAD = [
     bad("strike_regulator", "no_dec", [("bdec dec 0", "bdec unused 0")]),
     bad("strike_regulator", "no_vfb", [("bfb vfb 0", "bfb unused 0")]),
     bad("strike_regulator", "no_clock", [("vclk clk 0", "vclk unused 0")]),
+
+    bad("strike_window", "dec_low_in_clean_cycle", [("clean_dip = 0", "clean_dip = 1.8")]),
+    bad("strike_window", "dec_high_in_clean_cycle", [("clean_bump = 0", "clean_bump = 1.8")]),
+    bad("strike_window", "no_dec", [("vdec dec 0", "vdec unused 0")]),
+    bad("strike_window", "no_clk", [("vclk clk 0", "vclk unused 0")]),
+    bad("strike_window", "run_ends_before_last_capture", [("tran 5p 1237n 0 20p", "tran 5p 1224n 0 20p")]),
 
     bad("supply_tone", "run_ends_before_window", [("tran 100p 1.5u", "tran 100p 1.4u")]),
     bad("supply_tone", "no_vout", [("vharmonic vout tone_out", "vharmonic unused tone_out")],
@@ -452,3 +553,35 @@ def test_bad_input_gives_no_figure(case, edits, absent, tmp_path, request):
     shown = sorted(numeric(result.stdout) & set(absent))
     print(f"{case} {name}: exit {result.returncode}, figures {shown or 'none'}", flush=True)
     assert not shown, f"{case} {name} printed {', '.join(shown)}"
+
+
+# Step timing against the limit cycle
+
+STEP_LINE = re.compile(r"^step (\d+) at (\S+) s undershoot ")
+
+
+@pytest.mark.parametrize("high_run, low_run", [(1, 2), (2, 3)])
+def test_step_phases(high_run, low_run, tmp_path):
+    """Each step k lands k/12 of a period after a limit-cycle start, at least
+    300 ns after the one before it, and the step source follows it."""
+    period_ns = 5.0 * (high_run + low_run)
+    edits = [("high_run = 1 low_run = 2", f"high_run = {high_run} low_run = {low_run}")]
+    result = simulate("loadstep_timing", f"phases_{high_run}_{low_run}", edits, tmp_path)
+    assert result.returncode == 0, f"ngspice exited with {result.returncode}"
+    steps = {}
+    for line in result.stdout.splitlines():
+        match = STEP_LINE.match(line.strip())
+        if match:
+            steps[int(match.group(1))] = float(match.group(2)) * 1e9
+    print(f"loadstep_timing {high_run} high {low_run} low: steps at {steps}", flush=True)
+    assert sorted(steps) == list(range(GENERATOR.STEPS))
+
+    # Starts are the first high decision of each period, taken at the edge of 2.55 ns plus whole cycles
+    for k, start in steps.items():
+        phase = (start - 2.55) % period_ns
+        expected = k * period_ns / GENERATOR.STEPS
+        assert min(abs(phase - expected), period_ns - abs(phase - expected)) < 0.02, \
+            f"step {k} at {start} ns has phase {phase} ns, expected {expected} ns"
+    spacing = [steps[k + 1] - steps[k] for k in range(GENERATOR.STEPS - 1)]
+    floor = GENERATOR.STEP_HOLD_NS + 20 + GENERATOR.STEP_SETTLE_NS
+    assert all(floor + 5 <= gap < floor + 5 + period_ns for gap in spacing), f"step spacing {spacing}"

@@ -49,17 +49,18 @@ def test_one_unit_moves_vout_by_iu_t_over_c():
     assert plant.derivative(1.4, 1.8, 0, False, 1.0) == pytest.approx(-1.0 / CAPACITANCE_PF * math.tanh(7.0))
 
 
-def test_one_flipped_decision_adds_five_unit_periods():
+def test_one_flipped_decision_adds_a_period_of_the_group_and_one_unit():
     # With VOUT well above the trip point and no load, one flipped decision
-    # turns the proportional units on for one period and one counted unit on
-    # for one period: 5 Iu T / C in all.
+    # turns the p proportional units on for one period and one counted unit on
+    # for one period: (p + 1) Iu T / C in all.
     print("case one flipped decision", flush=True)
     # Hold the decision delay at 1 ns at every overdrive, so that the proportional units stay on exactly T
     loop = Loop(quiet_comparator(tau=0.0), bare_plant())
     waveform = loop.run(12, Conditions(load_ma=0.0, code=0, noise=False, flips={4: True}), start_v=1.6)
     assert list(waveform.decisions[:8]) == [HIGH] * 4 + [LOW] + [HIGH] * 3
     rise_mv = (waveform.vout_v[-1] - 1.6) * 1e3
-    assert rise_mv == pytest.approx(5 * UNIT_MA * PERIOD_NS / CAPACITANCE_PF * 1e3, rel=1e-6)
+    assert loop.proportional_units == 6
+    assert rise_mv == pytest.approx(7 * UNIT_MA * PERIOD_NS / CAPACITANCE_PF * 1e3, rel=1e-6)
 
 
 def test_delay_law_known_answer():
@@ -190,3 +191,11 @@ def test_saturated_loop_gives_no_ripple():
     assert figures["limit_cycles"] < 2
     assert "ripple_mv" not in figures and "ripple_with_noise_mv" not in figures
     assert figures["spare_units"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_split_keeps_the_array():
+    print("case proportional group against counted units", flush=True)
+    assert Loop(quiet_comparator(), bare_plant(), 8).counted_units == 56
+    assert Loop(quiet_comparator(), bare_plant()).counted_units == 58
+    with pytest.raises(ModelError):
+        Loop(quiet_comparator(), bare_plant(), 64)

@@ -1,6 +1,6 @@
 library ("capture_case") {
     time_unit : "1ns";
-    cell ("sky130_fd_sc_hd__dfrtp_1") {
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
         pin ("CLK") {
             direction : "input";
         }
