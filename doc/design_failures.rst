@@ -334,9 +334,22 @@ Marking two nets of the next state with the keep attribute, so that
 synthesis could not fold the final choice back into them, left 0.05 ns at the
 clock tree stage against 0.23 ns without it, and was not taken to routing. A
 positive-edge flop on an inverted clock, which needs about 0.25 ns less setup
-in the slow view, was mapped back to the negative-edge flop by synthesis. The
-row stays open at -0.078 ns. Hold (0.29 ns at the fast corner), the EN and
-DIS outputs and routing (no violation) are met in the same run.
+in the slow view, was mapped back to the negative-edge flop by synthesis.
+
+None of these attempts touched the fan-out, which was the part of the path
+that set the limit: one capture flop drove every register that waits for the
+decision (71 with 58 counted units) through a buffer tree of about 1.1 ns.
+DEC is now captured by eight flops on the same net and edge, each with the
+keep attribute and each driving one slice of six to ten registers. Without
+keep, synthesis merged them back into one flop. The first route of the
+copies met the capture paths with about 0.15 ns to spare but missed by
+0.042 ns on the en[9] output, because placement and its repair had timed the
+EN outputs on an ideal clock and left that flop 45 um from its output buffer.
+The constraints now give the register clock pins 0.8 ns of latency until the
+tree is built, and clear it afterwards. The route then meets setup by
+0.112 ns at the slow corner and 1.591 ns at the fast one, and hold by 0.370
+and 0.306 ns, with no route violation (``signoff sim`` of flow, tree of
+2026-12-25).
 
 Controller routing stalled at a222oi_1 pins
 -------------------------------------------
@@ -349,3 +362,32 @@ cell is now kept out of synthesis, the cells are padded by two sites in
 global and one in detailed placement, and the die is 140 um square, because
 120 um left the padded cells unplaceable after the repair at global routing.
 The route then ends with no violation in about a minute.
+
+Eight proportional units broke the no-load band at ff_cold
+-----------------------------------------------------------
+
+The array went from four proportional units to eight (56 counted), which
+took the worst 1 to 5 mA undershoot over twelve step timings from 248 mV to
+146 mV at ss_cold (``signoff sim`` of loadstep at ss_cold, tree of
+2026-12-25). At ff_cold, though, each low decision at no load now turns on
+about 4.4 mA for a whole cycle, which lifts VOUT by about 41 mV on the
+low-corner capacitor. The settled no-load cycle ran from 1.388 to 1.431 V,
+outside the 1.37 to 1.43 V band, so light_startup and light_release gave no
+settling time (10000 ns), and the ripple at 10 mA rose to 26.7 mV against
+12.3 mV with four (``signoff sim`` of startup and regulator at ff_cold, and a
+rerun of that regulator deck with VOUT written, tree of 2026-12-25). With six
+proportional units and 58 counted, the same runs gave 185 mV of undershoot
+at ss_cold, 19.9 mV of ripple and a no-load release settled in 262 ns at
+ff_cold. The array now has six.
+
+Load steps 300 ns apart found no limit cycle at ss_cold
+-------------------------------------------------------
+
+The first sweep of twelve step timings held 5 mA for 160 ns and looked for the
+1 mA limit cycle 120 ns after each release. It stopped without figures at tt
+and ss_cold ("no limit cycle at 1 mA before step 1"). After a step, sixteen
+low decisions re-arm the eight-step, the count runs to the top, and after the
+release it comes down one unit a cycle, which took up to 250 ns at ss_cold.
+The step now waits in 20 ns stretches, up to fifteen, until the decisions
+show two limit-cycle starts, and 5 mA is held for 180 ns. The steps then come
+about 350 ns apart at tt and 410 to 490 ns apart at ss_cold.

@@ -5,8 +5,8 @@ the core rail of a radiation-tolerant satellite payload processor. It takes 1.7
 to 1.9 V on VIN and holds VOUT at 1.400 V for loads up to 10 mA from -40 to
 125 C, with a 600 pF output capacitor on chip. A StrongARM comparator compares
 half of VOUT with the 0.70 V reference once per 200 MHz cycle, and a NAND SR
-latch holds each decision (DEC). DEC drives four pass units directly, and a
-synchronous controller counts the other sixty units up and down. The comparator
+latch holds each decision (DEC). DEC drives six pass units directly, and a
+synchronous controller counts the other fifty-eight units up and down. The comparator
 precharges its internal nodes as well as its outputs, so that charge collected
 from a single-event strike during precharge is cleared before evaluation. Its
 offset is trimmed by a 5-bit signed bank of switched MOS capacitors on those
@@ -15,10 +15,10 @@ internal nodes.
 ```
  VIN ─┬─────────────────────────────────────┬─────────────┐
       │                                     │             │
-   ┌──┴──────────┐  EN[59:0]     ┌──────────┴──────────┐  │
+   ┌──┴──────────┐  EN[57:0]     ┌──────────┴──────────┐  │
    │ calstep_    │──────────────►│ passarray           │  │ VOUT
-   │ ctrl (SV)   │──DIS──┐       │ 60 counted units    ├──┼──► load
-   └──▲──────────┘       │  DEC─►│ 4 proportional units│  │
+   │ ctrl (SV)   │──DIS──┐       │ 58 counted units    ├──┼──► load
+   └──▲──────────┘       │  DEC─►│ 6 proportional units│  │
       │ DEC              │       └─────────────────────┘  │
       │                  └──────►discharge ───────────────┤
       │                                         outcap ═══╡ 600 pF MIM
