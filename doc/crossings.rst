@@ -154,58 +154,76 @@ made of nMOS only, and fs has the slowest nMOS of the kit.
 Offset trim
 -----------
 
-The trim testbench reads the capacitance that code -1 adds on XP held at
-VIN - 0.5 V. A run takes about 2 s.
+The trim range testbench bisects the trip point of the comparator, trim bank
+and latch at codes -15 and +15, at 27 C and 1.8 V on the crossing's process
+and passives, where a tester finds the code. The trip point is taken against
+zero, so the comparator's own offset counts against the range. A run takes
+about 6 s. The temperature and supply of a crossing do not enter, so the cold
+and hot crossings of one process give the same figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Crossing
-     - Trim step (0.20 to 0.43 fF)
+     - Code -15 (at most -16.7 mV)
+     - Code +15 (at least +16.7 mV)
      - Result
-   * - trim_step
+   * - trim_range
      - ss_1v9_cold
-     - 0.317 fF
+     - -18.65 mV
+     - +20.95 mV
      - met
-   * - trim_step
+   * - trim_range
      - ff_1v7_hot
-     - 0.304 fF
+     - -22.85 mV
+     - +25.85 mV
      - met
-   * - trim_step
+   * - trim_range
      - sf_cold
-     - 0.317 fF
+     - -24.05 mV
+     - +27.35 mV
      - met
-   * - trim_step
+   * - trim_range
      - sf_hot
-     - 0.311 fF
+     - -24.05 mV
+     - +27.35 mV
      - met
-   * - trim_step
+   * - trim_range
      - fs_cold
-     - 0.302 fF
+     - -17.65 mV
+     - +19.95 mV
      - met
-   * - trim_step
+   * - trim_range
      - fs_hot
-     - 0.294 fF
+     - -17.65 mV
+     - +19.95 mV
      - met
-   * - trim_step
+   * - trim_range
      - ss_passives_low
-     - 0.299 fF
+     - -18.65 mV
+     - +20.95 mV
      - met
-   * - trim_step
+   * - trim_range
      - ff_passives_high
-     - 0.320 fF
+     - -22.95 mV
+     - +25.85 mV
      - met
 
 ::
 
-   signoff sim benches/crossings.toml trim_step --corner CROSSING -j 1 --out build/crossings/trim_step_CROSSING
+   signoff sim benches/crossings.toml trim_range -j 2 --out build/crossings/trim_range
+
+fs, with the slowest nMOS, has the narrowest range. The locked corners gave
+-20.85 and +23.45 mV at tt and -18.55 and +20.95 mV at ss in ``signoff sim``
+of trim_range with the trim block's own configuration, tree of 2026-12-25.
 
 SR latch
 --------
 
 The latch testbench measures SB falling to Q rising, both at half VIN, with Q
-on its DEC load. A run takes about 2 s.
+on its DEC load: the six proportional pass units with their drivers, the
+controller's DEC port and the wires. A run takes about 2 s.
 
 .. list-table::
    :header-rows: 1
@@ -216,44 +234,45 @@ on its DEC load. A run takes about 2 s.
      - Result
    * - latch_delay
      - ss_1v9_cold
-     - 0.273 ns
+     - 0.383 ns
      - met
    * - latch_delay
      - ff_1v7_hot
-     - 0.218 ns
+     - 0.313 ns
      - met
    * - latch_delay
      - sf_cold
-     - 0.354 ns
+     - 0.436 ns
      - met
    * - latch_delay
      - sf_hot
-     - 0.276 ns
+     - 0.372 ns
      - met
    * - latch_delay
      - fs_cold
-     - 0.239 ns
+     - 0.377 ns
      - met
    * - latch_delay
      - fs_hot
-     - 0.212 ns
+     - 0.363 ns
      - met
    * - latch_delay
      - ss_passives_low
-     - 0.275 ns
+     - 0.437 ns
      - met
    * - latch_delay
      - ff_passives_high
-     - 0.233 ns
+     - 0.290 ns
      - met
 
 ::
 
-   signoff sim benches/crossings.toml latch_delay --corner CROSSING -j 1 --out build/crossings/latch_delay_CROSSING
+   signoff sim benches/crossings.toml latch_delay -j 2 --out build/crossings/latch_delay
 
-Q is pulled up by a pMOS of the NAND, so sf_cold, with the slowest pMOS, is the
-slowest crossing. The locked ss_cold corner gave 0.342 ns in the signoff sim of
-latch_delay at ss_cold with the latch's own configuration, tree of 2026-12-25.
+Q is pulled up by a pMOS of the NAND and the DEC buffer, so sf_cold, with the
+slowest pMOS, and ss with low passives are the slowest crossings. The locked
+ss_cold corner gave 0.525 ns in the signoff sim of latch_delay at ss_cold with
+the latch's own configuration on the same load, tree of 2026-12-25.
 
 Comparator, trim and latch
 --------------------------
@@ -261,7 +280,7 @@ Comparator, trim and latch
 These testbenches run the divider, the comparator, the trim bank and the latch
 together on the DEC load. The decision testbench prints the decision time at
 5 mV of overdrive and the capture and hold margins of DEC at the controller's
-flop (sky130_fd_sc_hd__dfrtp_1). The kit has no Liberty of the skewed corners,
+flops (sky130_fd_sc_hd__dfxtp_1). The kit has no Liberty of the skewed corners,
 so at sf and fs the flop's setup and hold times come from its typical Liberty.
 A decision run and a strike window run take about 50 s each, and an offset run
 of four samples takes about 25 s.
@@ -277,67 +296,73 @@ of four samples takes about 25 s.
      - Result
    * - decision
      - ss_1v9_cold
-     - 1.566 ns
-     - 2.321 ns
-     - 1.467 ns
+     - 1.679 ns
+     - 1.968 ns
+     - 1.710 ns
      - met
    * - decision
      - ff_1v7_hot
-     - 0.853 ns
-     - 3.629 ns
-     - 0.930 ns
+     - 0.911 ns
+     - 3.428 ns
+     - 1.094 ns
      - met
    * - decision
      - sf_cold
-     - 0.893 ns
-     - 3.280 ns
-     - 1.019 ns
+     - 0.956 ns
+     - 3.090 ns
+     - 1.269 ns
      - met
    * - decision
      - sf_hot
-     - 0.836 ns
-     - 3.469 ns
-     - 1.019 ns
+     - 0.892 ns
+     - 3.256 ns
+     - 1.207 ns
      - met
    * - decision
      - fs_cold
-     - 1.665 ns
-     - 2.428 ns
-     - 1.428 ns
+     - 1.796 ns
+     - 2.129 ns
+     - 1.667 ns
      - met
    * - decision
      - fs_hot
-     - 1.239 ns
-     - 3.048 ns
-     - 1.298 ns
+     - 1.325 ns
+     - 2.797 ns
+     - 1.487 ns
      - met
    * - decision
      - ss_passives_low
-     - 1.222 ns
-     - 2.804 ns
-     - 1.399 ns
+     - 1.305 ns
+     - 2.522 ns
+     - 1.630 ns
      - met
    * - decision
      - ff_passives_high
-     - 0.929 ns
-     - 3.492 ns
-     - 0.904 ns
+     - 0.994 ns
+     - 3.295 ns
+     - 1.077 ns
      - met
 
 ::
 
-   signoff sim benches/crossings.toml decision --corner CROSSING -j 1 --out build/crossings/decision_CROSSING
+   signoff sim benches/crossings.toml decision -j 3 --out build/crossings/decision
 
 As for the comparator alone, fs_cold is the slowest crossing. The locked
-ss_cold corner gave a decision of 1.542 ns and a capture margin of 2.241 ns in
+ss_cold corner gave a decision of 1.658 ns and a capture margin of 1.832 ns in
 the signoff sim of decision at ss_cold with the regulator's configuration, tree
-of 2026-12-25. At 1 mV of overdrive fs_cold gave 1.906 ns (decision_1mv_ns, which no row
-bounds).
+of 2026-12-25. At 1 mV of overdrive fs_cold gave 2.053 ns (decision_1mv_ns,
+which no row bounds). These decision runs, and the latch and trim range runs
+above, were made again after the trim bank grew and the DEC net took six
+proportional units and the controller's DEC port. The larger bank loads XP and
+XN, which slowed the decision at fs_cold from 1.665 to 1.796 ns.
 
 The strike window is the share of the precharge half-period in which a 50 fC
 strike on the output that should stay high gives a wrong decision. The phases
 are 62.5 ps apart, so the window moves in steps of 2.5 %. The VOUT low and
 VOUT high columns are the sweeps with VFB 5 mV below and above the reference.
+DEC is read at the rising edge that ends the struck precharge and at the next
+rising edge, where the controller captures the decision. These runs were made
+again with that reading and the DEC net of six proportional units.
 
 .. list-table::
    :header-rows: 1
@@ -362,9 +387,9 @@ VOUT high columns are the sweeps with VFB 5 mV below and above the reference.
      - met
    * - strike_window
      - sf_cold
+     - 17.5 %
      - 15.0 %
-     - 15.0 %
-     - 15.0 %
+     - 17.5 %
      - met
    * - strike_window
      - sf_hot
@@ -399,7 +424,7 @@ VOUT high columns are the sweeps with VFB 5 mV below and above the reference.
 
 ::
 
-   signoff sim benches/crossings.toml strike_window --corner CROSSING -j 1 --out build/crossings/strike_window_CROSSING
+   signoff sim benches/crossings.toml strike_window -j 2 --out build/crossings/strike_window
 
 The offset testbench finds the trim code at 27 C and 1.8 V for each sample and
 holds it at the crossing. The trimmed offset is the magnitude of the trip point

@@ -12,11 +12,15 @@ Operation
 
 A StrongARM comparator compares half of VOUT with the reference once per clock
 cycle and evaluates while CLK is high. A NAND SR latch holds the decision (DEC)
-through precharge, and two inverters inside the latch drive the DEC net. DEC drives four pass units directly, which gives the loop
-its phase lead. The controller captures DEC on the rising edge that starts the
-next evaluation, where DEC has settled for more than half a cycle, and moves
-the count of the other sixty units on the falling edge after it, so that the
-units switch while the comparator precharges. The count moves by one unit per
+through precharge, and two inverters inside the latch drive the DEC net. DEC
+drives six pass units directly, which gives the loop its phase lead and
+answers a load step within the cycle. The controller captures DEC on the
+rising edge that starts the next evaluation, where DEC has settled for more
+than half a cycle, and moves the count of the other fifty-eight units on the
+falling edge after it, so that the units switch while the comparator
+precharges. Eight capture flops share DEC, each feeding one slice of the
+count logic, so that the decision reaches every register within the half
+period at the slow corner. The count moves by one unit per
 cycle toward the decision. After three low decisions it steps up by eight units
 per cycle, but only while armed. It is armed at reset and after sixteen low
 decisions in a row, and the first high decision disarms it. A first high
@@ -123,10 +127,14 @@ The comparator, trim bank and latch are simulated from their extracted
 netlists (capacitance only) in every testbench. The divider, pass array,
 discharge, output capacitor and the kit's clock and logic cells are simulated
 from their schematics with junction areas and estimated wire loads. The
-controller runs in the loop through d_cosim with the routed design's
-slow-corner clock to output, 2.144 ns. The sign-off tool labels the
-transistor and model figures "schematic" (open item ``sim_view_label``), so
-the View column below gives what each testbench simulates.
+controller runs in the loop through d_cosim with the routed design's clock to
+output at the slow corner, 2.135 ns, and the loop model takes the same delay.
+Both keep it at every corner. The routed controller answers in 0.704 ns at the
+fast corner (flow testbench, tree of 2026-12-25), so the loop figures at tt
+and ff_cold are pessimistic. The sign-off tool labels a figure "schematic"
+whenever any block of its testbench is simulated from its schematic, as the
+divider, pass array, discharge and output capacitor are, so the View column
+below gives what each testbench simulates.
 
 The calstep_ldo configuration ends SIGNOFF OPEN. Two rows miss their limits
 after three or more recorded attempts and stand in ``signoff/pending``: the
@@ -146,11 +154,11 @@ offset, half its hysteresis toward the level that DEC holds and, where asked,
 a seeded draw of its noise. DEC follows after the regeneration law
 t(v) = t_5mV + tau ln(5 mV / v), fitted to the block runs for each DEC edge.
 A decision whose comparator output would cross after CLK falls leaves the
-latch as it was. The four proportional units follow DEC after their driver
+latch as it was. The six proportional units follow DEC after their driver
 delay. The controller's law, the one in ``rtl/calstep_ctrl.sv``, steps the
 count at the falling edge after the capture, and the count reaches the units
-2.144 ns later. Between these events VOUT obeys
-C dVOUT/dt = Iu(VOUT, VIN) (n + 4 DEC) - Ileak - Idiv - Isink DIS - Iload,
+2.135 ns later. Between these events VOUT obeys
+C dVOUT/dt = Iu(VOUT, VIN) (n + 6 DEC) - Ileak - Idiv - Isink DIS - Iload,
 integrated by midpoint steps of at most 0.5 ns.
 
 The model testbench takes every parameter from block runs at its own corner,

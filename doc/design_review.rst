@@ -134,15 +134,17 @@ Second review
      - serious
      - The output precharge devices hold a struck output above the NAND
        threshold at the 0.43 mA strike peak. A phase counts as sensitive if
-       DEC is wrong at the next rising or the next falling edge.
+       DEC is wrong at the rising edge that ends the struck precharge or at
+       the next rising edge, where the controller captures the decision.
      - The strike_window bench at every corner.
    * - 3
      - When DEC feeds many controller flops directly, a strike or a slow
        decision near the sampling edge can step some bits up and others down.
      - serious
-     - DEC is captured in one flop on the falling edge and all logic runs
-       from it. The integral path still acts about 1.2 cycles after the
-       sample.
+     - DEC is captured on the rising edge and the count steps on the falling
+       edge after it, so the integral path acts about 1.5 cycles after the
+       sample. The capture is now eight flops on the same net and edge (S1
+       below), which can disagree only where one flop would be metastable.
      - ``tests/test_ctrl_law.py`` applies DEC within a few ps of the rising
        edge and checks every step and the thermometer code.
 
@@ -294,3 +296,89 @@ the landing.
        of 2026-12-25.
      - Every whole-regulator testbench at every corner. The load step at
        every phase in make model.
+
+Second landing review
+---------------------
+
+The second landing was reviewed by reading its netlists, testbenches, model
+and open items, and by running held-out decks on its circuits. The cases below
+are answered in this version. The full-range load steps, the model's
+agreement away from tt and the peak after a step (S3, S4 and S9) need a
+measure of the error's size in the loop, the large-signal path, which is not
+built yet. They stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The routed controller missed setup by 0.078 ns at the slow corner
+       (ss_n40C_1v60, 5 % derate). One capture flop drove every register that
+       waits for the decision through about 1.1 ns of buffer tree, and the
+       three recorded attempts had left that fan-out alone.
+     - serious
+     - Eight capture flops on DEC, kept apart through synthesis, each choose
+       the next state of one slice of six to ten registers. The register
+       clock pins carry 0.8 ns of latency until the tree is built, so that
+       placement times the EN outputs through it. The harness and the loop
+       model take one clock to output from the new route, 2.135 ns.
+     - Rows flow_setup_slack, flow_hold_slack and flow_route_violations:
+       FLOW_FIGURES. The logic testbench and ``tests/test_ctrl_law.py`` show
+       the law unchanged.
+   * - S2
+     - The undershoot row's worst timing was not searched. The testbench
+       stepped at four arbitrary phases of the limit cycle, and its worst
+       figure sat 8 mV under the 250 mV limit at ss_cold.
+     - serious
+     - The loadstep testbench steps at twelve timings spread over one period
+       of the measured 1 mA limit cycle, each release serving as the
+       settling time of the next step. The proportional group grew from four
+       units to six, and the array stays 64 equal units. Eight units were
+       tried and left the no-load cycle outside its band at ff_cold (see the
+       design failures).
+     - Row undershoot_margin of the project's own, at most 200 mV at every
+       corner: UNDERSHOOT_FIGURES. spare_units, ripple and the no-load rows
+       hold.
+   * - S5
+     - The trim bank reached -13.1 and +14.7 mV at codes -15 and +15 at tt,
+       short of the 16.7 mV of 3.5 sigma, and the block's own row, a step
+       capacitance derived from the wrong gain, could not see it.
+     - serious
+     - Unit capacitors of 0.42 by 0.22 um (0.506 fF a step) and a NOR and
+       inverter on every plate, so that each idle plate is held by one
+       device whatever the sign. The block is judged by the trip point at
+       codes -15 and +15 at 27 C and 1.8 V.
+     - Rows trim_range_low and trim_range_high of the trim configuration:
+       -18.55 and +20.95 mV at ss, -20.85 and +23.45 mV at tt. The old bank
+       gives -13.05 and +14.75 mV at tt and fails both. The offset rows hold
+       (OFFSET_FIGURES), and *Model records* has the trim curve and yield.
+   * - S6
+     - The strike window testbench read DEC at the falling edge that ends
+       evaluation, while the controller captures at the next rising edge. At
+       ss_cold a struck decision reached DEC wrong 47 ps after that falling
+       edge and was not counted.
+     - moderate
+     - DEC is read at the rising edge that captures it.
+     - Row strike_window at every corner: WINDOW_FIGURES. Its known-answer
+       tests count a decision wrong only between the falling edge and the
+       capture edge, and not one that is right again at the capture edge.
+   * - S7
+     - The open item sim_view_label called a correct label of the sign-off
+       tool a tool fault.
+     - moderate
+     - The item is removed. The datasheet's View column names what each
+       testbench simulates.
+     - The pending list that CI prints.
+   * - S8
+     - No document gave the controller's current, about twelve times the
+       analog current above the load.
+     - moderate
+     - The datasheet gives the controller's current from the flow's power
+       report beside the analog current, with the total quiescent current and
+       the current efficiency at 1 mA and 10 mA.
+     - Datasheet, *Supply current*.
