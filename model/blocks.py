@@ -22,6 +22,9 @@ WIDE_SPAN_V = 25.6e-3
 SIDE_SPAN_V = 3.2e-3
 RESOLUTION_V = 0.05e-3
 
+# Trim curve search, wide enough for codes -15 and +15 at 125 C
+TRIM_SPAN_V = 51.2e-3
+
 # A first cycle 2 mV from the trial sets DEC before the decision that is read,
 # and moves VFB through the divider's settling by only some 0.03 mV
 HELD_MV = 2.0
@@ -268,7 +271,7 @@ def trim_curve_from_markers(markers, name="trim_curve"):
     codes = [int(values[0]) for values in found if len(values) == 3]
     if len(found) != 31 or codes != list(range(-15, 16)):
         raise BlockError(f"{name}: trip markers for codes {codes}, not -15 to +15")
-    trips = [bracket_midpoint(low, high, -WIDE_SPAN_V, WIDE_SPAN_V, f"{name}: code {code:g}") * 1e3
+    trips = [bracket_midpoint(low, high, -TRIM_SPAN_V, TRIM_SPAN_V, f"{name}: code {code:g}") * 1e3
              for code, low, high in found]
     return {"codes": list(range(-15, 16)), "trip_mv": trips}
 

@@ -20,7 +20,7 @@ vout VOUT 0 dc 1.4 pwl(0 1.4 3.55n 1.4 3.65n 1.4)
 xdiv VOUT VREF 0 VFB VREFI divider
 
 * The trip point of each code from -15 to +15 is VFB - VREFI where DEC
-* changes, bisected over +/-25.6 mV to 0.05 mV on DEC at the end of a run of
+* changes, bisected over +/-51.2 mV to 0.05 mV on DEC at the end of a run of
 * two cycles from the operating point, as the offset deck reads code 0.
 .control
 set num_threads=1
@@ -55,10 +55,10 @@ while code le 15
   alter vt0 dc = $vdd_now*bit0
 
   * bisect on DEC at the end of the run
-  let low = -25.6m
-  let high = 25.6m
+  let low = -51.2m
+  let high = 51.2m
   let k = 0
-  while k lt 10
+  while k lt 11
     let mid = (low + high)/2
     let vset = ($vrefi + mid)/$ratio
     alter @vout[pwl] = [ 0 $&vset 3.55n $&vset 3.65n $&vset ]
