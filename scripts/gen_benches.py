@@ -400,6 +400,28 @@ def startup():
     )
 
 
+def limit_cycle_starts(count):
+    """Lines that find the limit-cycle starts, DEC high after DEC low, among count
+    decisions held in vector decisions: their number, the first and the last."""
+    return [
+        "* limit-cycle starts, DEC high after DEC low",
+        "let starts = 0",
+        "let first_start = -1",
+        "let last_start = -1",
+        "let j = 1",
+        f"while j lt {count}",
+        "  if (decisions[j] = 1) and (decisions[j-1] = 0)",
+        "    if first_start lt 0",
+        "      let first_start = j",
+        "    end",
+        "    let last_start = j",
+        "    let starts = starts + 1",
+        "  end",
+        "  let j = j + 1",
+        "end",
+    ]
+
+
 STEPS = 12
 STEP_HOLD_NS = 180
 STEP_SETTLE_NS = 100
@@ -457,21 +479,7 @@ def step_timing_loop():
         "    let j = j + 1",
         "  end",
         "",
-        "  * limit-cycle starts, low-VOUT decisions after high ones",
-        "  let starts = 0",
-        "  let first_start = -1",
-        "  let last_start = -1",
-        "  let j = 1",
-        "  while j lt look_back",
-        "    if (decisions[j] = 1) and (decisions[j-1] = 0)",
-        "      if first_start lt 0",
-        "        let first_start = j",
-        "      end",
-        "      let last_start = j",
-        "      let starts = starts + 1",
-        "    end",
-        "    let j = j + 1",
-        "  end",
+        *["  " + line for line in limit_cycle_starts("look_back")],
         "  let start_cycle = cycle_now - look_back + 1 + last_start",
         "  let needed = 2 + (period = 0)",
         "  if (period = 0) and (starts ge needed)",
@@ -649,21 +657,7 @@ def strike_loop(look_back=40, recovery=20, first_stop=600):
         "    let j = j + 1",
         "  end",
         "",
-        "  * limit-cycle starts, high decisions after low ones",
-        "  let starts = 0",
-        "  let first_start = -1",
-        "  let last_start = -1",
-        "  let j = 1",
-        f"  while j lt {look_back}",
-        "    if (decisions[j] = 1) and (decisions[j-1] = 0)",
-        "      if first_start lt 0",
-        "        let first_start = j",
-        "      end",
-        "      let last_start = j",
-        "      let starts = starts + 1",
-        "    end",
-        "    let j = j + 1",
-        "  end",
+        *["  " + line for line in limit_cycle_starts(look_back)],
         "  if starts lt 3",
         '    echo "no limit cycle before strike $&strikes, no figures"',
         "    quit 1",

@@ -8,14 +8,13 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_output import FIGURE, NUMBER, OutputError, printed
 from project_modules import load
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TIMEOUT = 120
 
-FIGURE = re.compile(r"^(\w+) =(.*)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 BENCHES = ["regulator", "startup", "loadstep", "strike_regulator", "supply_tone"]
 
@@ -36,10 +35,6 @@ FIGURES["loadstep_timing"] = FIGURES["loadstep"]
 
 # case deck of each set of lines
 DECKS = {"binary_search": "search"}
-
-
-class OutputError(Exception):
-    """ngspice output with a figure that is missing or not a number."""
 
 
 GENERATOR = load("scripts/gen_benches.py")
@@ -242,22 +237,6 @@ def simulate(case, name, edits, folder):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                             timeout=TIMEOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
     return result
-
-
-def printed(output):
-    """Return every printed figure by name. Raise OutputError on a non-numeric or repeated figure."""
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.group(1), match.group(2).strip()
-        if not NUMBER.match(value) or not math.isfinite(float(value)):
-            raise OutputError(f"{name} is not a number: {value!r}")
-        if name in figures:
-            raise OutputError(f"{name} is printed twice")
-        figures[name] = float(value)
-    return figures
 
 
 def numeric(output):

@@ -1,6 +1,5 @@
 """Trim range bench measurement against known answers"""
 
-import math
 import os
 import re
 import shutil
@@ -8,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_output import OutputError, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "trim_range.sp"
@@ -18,12 +18,6 @@ FIGURES = ["range_low_mv", "range_high_mv"]
 # Half the 0.1 mV bracket that the bench ends on
 TOLERANCE_MV = 0.051
 
-FIGURE = re.compile(r"^(\w+) =(.*)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-class OutputError(Exception):
-    """ngspice output with a figure that is not a number or is printed twice."""
 
 
 def control_block(text, where):
@@ -44,22 +38,6 @@ def compose(edits):
     start, end, bench = control_block(BENCH.read_text(), "trim_range bench")
     case_start, case_end, lines = control_block(case, "trim_range case")
     return "\n".join(lines[:case_start] + bench[start:end + 1] + lines[case_end + 1:]) + "\n"
-
-
-def printed(output):
-    """Return every printed figure by name. Raise OutputError on a non-numeric or repeated figure."""
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.group(1), match.group(2).strip()
-        if not NUMBER.match(value) or not math.isfinite(float(value)):
-            raise OutputError(f"{name} is not a number: {value!r}")
-        if name in figures:
-            raise OutputError(f"{name} is printed twice")
-        figures[name] = float(value)
-    return figures
 
 
 def simulate(name, edits, folder):
