@@ -112,13 +112,16 @@ temperature and supply. Every whole-regulator testbench runs this search on its
 own circuit before it measures at its corner, and ``make trim SEED=7`` runs a
 binary search for one mismatch sample.
 
-Without mismatch at tt, code +1 moves the trip point by +1.03 mV and code -1
-by -0.63 mV, and codes -15 and +15 put it at -13.1 and +14.7 mV. At -40 C the
-range shrinks to -10.6 and +11.9 mV, and at 125 C it grows to -16.2 and
-+18.1 mV (model block runs and the trim curve of ``make model``, tree of
-2026-12-25). For seed 7, ``make trim`` holds code 3 and moves the mean output
-error from -7.96 to -0.40 mV (``make trim SEED=7`` on the tree of
-2026-12-25, whose circuits and testbenches are those of commit d614582).
+Without mismatch at 27 C and 1.8 V, code +1 moves the trip point by +1.60 mV
+and code -1 by -1.65 mV at tt, and codes -15 and +15 put it at -20.85 and
++23.45 mV against zero. At ss they reach -18.55 and +20.95 mV and at ff
+-22.95 and +25.95 mV, which covers 3.5 times the untrimmed offset sigma
+(16.7 mV) at every process (trim_range in the trim block's own
+configuration, CI run of commit 2221ccd). The step grows with
+temperature, since it follows the input pair's I/gm, and *Model records*
+gives the curve at -40, 27 and 125 C. For seed 7, ``make trim`` holds code 2
+and moves the mean output error from -6.02 to -0.16 mV (``make trim SEED=7``
+on the tree of commit 2221ccd).
 
 Results
 -------
@@ -130,18 +133,17 @@ from their schematics with junction areas and estimated wire loads. The
 controller runs in the loop through d_cosim with the routed design's clock to
 output at the slow corner, 2.135 ns, and the loop model takes the same delay.
 Both keep it at every corner. The routed controller answers in 0.704 ns at the
-fast corner (flow testbench, tree of 2026-12-25), so the loop figures at tt
+fast corner (flow testbench, CI run of commit 2221ccd), so the loop figures at tt
 and ff_cold are pessimistic. The sign-off tool labels a figure "schematic"
 whenever any block of its testbench is simulated from its schematic, as the
 divider, pass array, discharge and output capacitor are, so the View column
 below gives what each testbench simulates.
 
-The calstep_ldo configuration ends SIGNOFF OPEN. Two rows miss their limits
-after three or more recorded attempts and stand in ``signoff/pending``: the
-start-up peak at 10 mA (1.641 V at ff_cold against 1.60 V) and the
-controller's setup slack at the slow corner (-0.078 ns). The three planted
-faults are caught. The comparator, trim and latch configurations each end
-SIGNOFF PASS.
+The calstep_ldo configuration ends SIGNOFF OPEN. One row of the project's own
+misses its limit after five recorded attempts and stands in
+``signoff/pending``: the start-up peak at 10 mA (1.635 V at ff_cold against
+1.60 V). Every row of the specification is met. The three planted faults are
+caught. The comparator, trim and latch configurations each end SIGNOFF PASS.
 
 .. include:: results.rst
 
@@ -167,9 +169,9 @@ comparator, trim and latch extracted. The noise is an estimate: ngspice has
 no periodic noise analysis and its devices are silent in transient, so the
 input pair is held in evaluation at its balanced point and the density from
 ``.noise`` is integrated over a noise bandwidth of 1/(2 t_int). This gives
-263 uV rms at tt. The ripple that is compared with the transistors leaves the
+261 uV rms at tt. The ripple that is compared with the transistors leaves the
 noise out, as the transistor testbenches must. The agreement goal is judged at
-tt (CI run of commit d614582).
+tt (CI run of commit 2221ccd).
 
 .. list-table::
    :header-rows: 1
@@ -181,40 +183,44 @@ tt (CI run of commit d614582).
      - Spare units, model
      - Spare units, transistors
    * - tt
-     - 7.20 mV
-     - 7.84 mV
-     - 10.1 mV
-     - 28.0
-     - 27.8
+     - 12.02 mV
+     - 11.89 mV
+     - 12.9 mV
+     - 27.0
+     - 27.0
    * - ss_cold
-     - 5.92 mV
-     - 4.11 mV
-     - 11.1 mV
-     - 9.5
-     - 9.0
+     - 6.90 mV
+     - 6.86 mV
+     - 10.9 mV
+     - 8.0
+     - 8.0
    * - ss_hot
-     - 6.58 mV
-     - 2.86 mV
+     - 4.33 mV
+     - 4.31 mV
      - 11.3 mV
-     - 11.7
-     - 11.5
+     - 10.5
+     - 10.5
    * - ff_cold
-     - 13.2 mV
-     - 12.3 mV
-     - 18.7 mV
-     - 37.3
-     - 37.2
+     - 11.75 mV
+     - 20.00 mV
+     - 20.9 mV
+     - 36.5
+     - 36.2
 
-The model's ripple lies 8.1 % below the transistors' at tt, within the 25 %
-goal, and 7 % above them at ff_cold. At both ss corners the model's ripple is
-1.4 to 2.3 times the transistors'. The model's spare units agree within 0.5
-units at every corner. ``make model`` runs the records that are too long for
-CI on the same model and writes *Model records*. Near 7 to 10 MHz the model
-passes a supply tone almost unattenuated (-1.7 to 0.6 dB of rejection), and
-at ss_cold the rejection below 2 MHz is about 15 dB, because VIN then dips to
-1.65 V, below the specified range, where all 60 counted units are on. Over
-forty step phases the worst undershoot of a 1 to 5 mA step is 245 mV at
-ss_cold, against the transistors' 242 mV over their four phases.
+The model's ripple lies 1.1 % above the transistors' at tt, within the 25 %
+goal, and within 1 % of them at both ss corners, but 41 % below them at
+ff_cold, where the model also searches its trim code at the corner (code -1)
+and the testbenches hold the code found at 27 C (code 0). The model's spare
+units agree within 0.3 units at every corner. ``make model`` runs the records
+that are too long for CI on the same model and writes *Model records*. Near
+7 to 10 MHz the model passes a supply tone almost unattenuated (-1.3 to 1.6 dB
+of rejection at ss_cold, tt and ss_hot), and at ss_cold the rejection below
+1 MHz is about 15 dB, because VIN then dips to 1.65 V, below the specified
+range, where all 58 counted units are on. At 2 MHz it is 28.6 dB or more. Over
+forty step timings the worst undershoot of a 1 to 5 mA step in the model is
+195 mV at ss_cold, against the transistors' 185.8 mV over twelve timings. The
+records also compare proportional groups of four, six and eight units at
+every corner.
 
 Controller
 ----------
@@ -227,87 +233,125 @@ Controller
      - Run
    * - Mismatches against the reference model, 144 cases, 29,998 cycles
      - 0
-     - CI run of commit d614582
+     - CI run of commit 2221ccd
    * - Unknown output bits after reset at 25 phases, 50 lanes
      - 0
-     - CI run of commit d614582
-   * - Cells (76 flops, 318 logic gates and inverters, 149 repair buffers, 17 clock cells)
-     - 560, 6207 um2 with taps in a 140 um by 140 um die
-     - CI run of commit d614582
+     - CI run of commit 2221ccd
+   * - Cells (81 flops, 8 of them capturing DEC, 315 logic gates and inverters, 148 repair buffers, 17 clock cells)
+     - 561, 6046 um2 with taps in a 140 um by 140 um die
+     - CI run of commit 2221ccd
    * - Worst setup slack, slow (ss_n40C_1v60) and fast (ff_n40C_1v95) with a 5 % derate
-     - -0.078 ns (slow), 1.591 ns (fast)
-     - CI run of commit d614582
+     - 0.162 ns (slow), 1.593 ns (fast)
+     - CI run of commit 2221ccd
    * - Worst hold slack
-     - 0.923 ns (slow), 0.288 ns (fast)
-     - CI run of commit d614582
+     - 0.383 ns (slow), 0.304 ns (fast)
+     - CI run of commit 2221ccd
    * - Detailed-route violations
      - 0
-     - CI run of commit d614582
-   * - Clock to EN or DIS, slow corner
-     - 2.144 ns
-     - CI run of commit d614582
+     - CI run of commit 2221ccd
+   * - Clock to EN or DIS
+     - 2.135 ns (slow), 0.704 ns (fast)
+     - CI run of commit 2221ccd
    * - Power at 200 MHz, typical view, DEC toggling every cycle and each register output at 0.05
-     - 1576 uW
-     - CI run of commit d614582
+     - 1523 uW
+     - CI run of commit 2221ccd
 
-The controller's power is not part of the analog supply current row. The
-reset test checks outputs only: a register left out of reset that feeds only
-a condition reads as the else branch in simulation and shows no unknown
+The reset test checks outputs only: a register left out of reset that feeds
+only a condition reads as the else branch in simulation and shows no unknown
 output (shown on a copy of the controller with stepped_eight and dis_q left
 out of reset, tree of 2026-12-25).
+
+Supply current
+--------------
+
+The controller draws most of the quiescent current. Its figure comes from the
+flow's power report at the typical view (1.8 V) with the activity that the
+flow script states, divided by 1.8 V. It is not from a transistor run, and
+the supply_current row of the specification (analog blocks above the load)
+leaves it out. The analog currents come from the regulator testbench at 10 mA
+and from the 100 ns before the first load step of the loadstep testbench at
+1 mA, both at tt (CI run of commit 2221ccd). The current efficiency is the
+load current over the VIN current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - At 1 mA
+     - At 10 mA
+     - Source
+   * - Analog blocks above the load (comparator, latch, divider, drivers, sink)
+     - 79 uA
+     - 66 uA
+     - loadstep and regulator testbenches, transistors
+   * - Controller at 200 MHz
+     - 846 uA
+     - 846 uA
+     - flow power report, 1523 uW at 1.8 V
+   * - Total quiescent current
+     - 925 uA
+     - 912 uA
+     - sum of the two above
+   * - Current efficiency
+     - 52 %
+     - 92 %
+     - load over load plus quiescent current
+
+The controller's power does not follow the load in this estimate, because the
+flow script gives every register output the same activity at any load. At
+ff_cold the analog current above a 1 mA load is 146 uA (loadstep testbench).
 
 Curves
 ------
 
 .. figure:: figures/startup_tt.png
 
-   Start-up from reset at 10 mA, tt (rerun of the deck of ``signoff sim`` of
-   startup at tt, tree of 2026-12-25, by ``scripts/plot_waveforms.py``).
+   Start-up from reset at 10 mA, tt (rerun of the startup deck of the CI run
+   of commit 2221ccd, by ``scripts/plot_waveforms.py``).
 
 .. figure:: figures/loadstep_tt.png
 
-   Load steps between 1 and 5 mA with 20 ns edges at four phases, tt (rerun
-   of the deck of ``signoff sim`` of loadstep at tt, tree of 2026-12-25). After
-   each step sixteen low decisions re-arm the eight-step, which carries VOUT
-   to about 1.58 V before the loop settles.
+   Twelve load steps between 1 and 5 mA with 20 ns edges, timed over one
+   period of the 1 mA limit cycle, tt (rerun of the loadstep deck of the CI
+   run of commit 2221ccd). After each step sixteen low decisions re-arm the
+   eight-step, which carries VOUT to about 1.57 V before the loop settles.
 
 .. figure:: figures/regulator_tt.png
 
    VOUT and DEC at 10 mA and after the release to no load at 1.5 us, tt
-   (rerun of the deck of ``signoff sim`` of regulator at tt, tree of
-   2026-12-25).
+   (rerun of the regulator deck of the CI run of commit 2221ccd).
 
 .. figure:: figures/model_spectrum.png
 
    VOUT spectrum at 10 mA from the loop model with noise, 200 us at each
-   corner (``make model``, tree of 2026-12-25).
+   corner (``make model``, tree of commit 07607e8).
 
 .. figure:: figures/strike_window_phases.png
 
    Phases of the precharge half-period in which a 50 fC strike on the output
    that should stay high gives a wrong latched decision (strike window
-   testbench at each corner in ``make model``, tree of 2026-12-25).
+   testbench at each corner in ``make model``, tree of commit 07607e8).
 
 .. figure:: figures/model_strike_excursion.png
 
    VOUT excursion from one wrong decision at each cycle of the limit cycle
-   (loop model, ``make model``, tree of 2026-12-25).
+   (loop model, ``make model``, tree of commit 07607e8).
 
 .. figure:: figures/trim_yield.png
 
    Offset before and after trim: the 30 samples of the offset testbench at tt
    and a model population drawn from their mean and sigma, trimmed on the
-   transistor trim curve (``make model``, tree of 2026-12-25).
+   transistor trim curve (``make model``, tree of commit 07607e8).
 
 .. figure:: figures/model_supply_rejection.png
 
    Rejection of a 50 mV supply tone against frequency (loop model, ``make
-   model``, tree of 2026-12-25).
+   model``, tree of commit 07607e8).
 
 .. figure:: figures/model_load_step.png
 
    Undershoot of a 1 to 5 mA step at forty phases of the 1 mA limit cycle
-   (loop model, ``make model``, tree of 2026-12-25).
+   (loop model, ``make model``, tree of commit 07607e8).
 
 Layout
 ------
@@ -324,8 +368,8 @@ Layout
      - CLK to output at 5 mV, at most 2.0 ns
      - see Results
    * - trim
-     - 605.7 um2
-     - one trim step on XP, 0.20 to 0.43 fF
+     - 736 um2
+     - trip point at codes -15 and +15, at most -16.7 and at least +16.7 mV at 27 C and 1.8 V
      - see Results
    * - srlatch
      - 95.7 um2
@@ -333,7 +377,7 @@ Layout
      - see Results
 
 Each drawn block passes DRC and LVS in its own configuration (CI run of commit
-d614582). The divider, pass array, discharge and output capacitor are not
+2221ccd). The divider, pass array, discharge and output capacitor are not
 drawn yet.
 
 .. figure:: figures/comparator_layout.png
@@ -396,7 +440,7 @@ Every whole-regulator testbench first searches the trim code at 27 C, 1.8 V and
    * - ``startup``
      - Reset release at 10 mA (settling and peak), then at no load
    * - ``loadstep``
-     - Four 1 to 5 mA steps and 5 to 1 mA releases with 20 ns edges at different limit-cycle phases
+     - Twelve 1 to 5 mA steps with 20 ns edges, timed over one period of the measured 1 mA limit cycle, each released to 1 mA 180 ns later; the current above the load at 1 mA
    * - ``strike_regulator``
      - 50 fC strikes at each decision of one limit-cycle period, 100 ps after the clock edge, on the output that should stay high
    * - ``supply_tone``
@@ -413,5 +457,5 @@ Every whole-regulator testbench first searches the trim code at 27 C, 1.8 V and
      - The controller against a reference model of its law, and the reset test for unknown outputs, in Icarus
    * - ``flow``
      - The controller through the stock OpenROAD flow (sky130hd), timed at the slow and fast corners
-   * - ``comparator_delay``, ``trim_step``, ``latch_delay``
-     - The drawn blocks alone (their own configurations)
+   * - ``comparator_delay``, ``trim_range``, ``latch_delay``
+     - The drawn blocks in their own configurations: the comparator alone, the trip point of the comparator, trim and latch at codes -15 and +15, and the latch alone

@@ -179,9 +179,11 @@ rule.
 Start-up peak at 10 mA above 1.60 V at ff_cold
 ----------------------------------------------
 
-At ff_cold the eight-steps from reset reach all 60 units before VOUT crosses
-1.40 V, where about 23 are needed, and the 1.5-cycle latency of the count lets
-VOUT run up to 1.642 V against the 1.60 V of the row. The peak is set within
+At ff_cold the eight-steps from reset reach the top of the count before VOUT
+crosses 1.40 V, where about 22 counted units are needed, and the 1.5-cycle
+latency of the count lets VOUT run up to 1.642 V against the 1.60 V of the
+row (1.635 V with six proportional units and 58 counted, CI run of commit
+2221ccd). The peak is set within
 two cycles of the crossing, so only the count at the crossing and the first
 step after it move it. Five attempts are recorded:
 
@@ -391,3 +393,43 @@ release it comes down one unit a cycle, which took up to 250 ns at ss_cold.
 The step now waits in 20 ns stretches, up to fifteen, until the decisions
 show two limit-cycle starts, and 5 mA is held for 180 ns. The steps then come
 about 350 ns apart at tt and 410 to 490 ns apart at ss_cold.
+
+Trim range short of 3.5 sigma, and a lopsided first step
+--------------------------------------------------------
+
+The trim block's own row bounded the step capacitance at 0.20 to 0.43 fF,
+derived from 4.67 mV per fF on an earlier comparator. The drawn comparator
+gives about 3.0 to 3.2 mV per fF at tt and 2.9 at ss, so the 0.314 fF step
+moved the trip point by about 0.95 mV and codes -15 and +15 reached only -13.1
+and +14.7 mV at tt, against the 16.7 mV of 3.5 times the offset sigma. The
+row could not see this, because it measured capacitance and not the trip
+point.
+
+The NAND plate drivers also held an idle plate through one pfet or two,
+depending on TRIM4. XP and XN couple into the plate buses during evaluation,
+and the softer plates bounced more, so the sign bit alone moved the trip point
+by 0.35 mV and the first steps were -0.65 and +1.00 mV. With 10 pF on every
+plate in a trial run the shift vanished and both steps became 0.996 mV.
+
+The unit is now 0.42 by 0.22 um (0.506 fF a step), and each plate has a NOR
+and an inverter, so every idle plate is held by one device. The block is
+judged by the trip point at codes -15 and +15. The range is -20.85 and
++23.45 mV at tt, -18.55 and +20.95 mV at ss and -22.95 and +25.95 mV at ff,
+the steps at code -1 and +1 are -1.65 and +1.60 mV at tt, and codes 0 and -0
+trip at the same point (``signoff sim`` of trim_range with the trim block's
+own configuration and a trial deck of the same circuit at codes -1, -0, 0
+and +1, tree of 2026-12-25). The old bank gives -13.05 and +14.75 mV at tt
+under the same row. The remaining 7 % between the two ends comes from the
+comparator, whose trip point compresses more when XP is loaded.
+
+Strike window read before the capture edge
+-------------------------------------------
+
+The strike window testbench counted a phase as sensitive when DEC was wrong at
+the rising edge that ends the struck precharge or at the falling edge that
+ends the next evaluation. At ss_cold a strike on OUTP 382 ps before the rising
+edge slowed the next evaluation. DEC was right at the falling edge and crossed
+half VIN wrong 47 ps later, so the controller captured a wrong decision that
+the testbench did not count (rerun of the strike window deck at ss_cold to
+100 ns with added measures, tree of 2026-12-25). DEC is now read at the rising
+edge that captures it, and the low sweep at ss_cold went from 12.5 to 15 %.

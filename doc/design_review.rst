@@ -328,8 +328,9 @@ built yet. They stand in signoff/pending.
        placement times the EN outputs through it. The harness and the loop
        model take one clock to output from the new route, 2.135 ns.
      - Rows flow_setup_slack, flow_hold_slack and flow_route_violations:
-       FLOW_FIGURES. The logic testbench and ``tests/test_ctrl_law.py`` show
-       the law unchanged.
+       setup 0.162 ns (slow) and 1.593 ns (fast), hold 0.383 and 0.304 ns,
+       no route violation (CI run of commit 2221ccd). The logic testbench and
+       ``tests/test_ctrl_law.py`` show the law unchanged.
    * - S2
      - The undershoot row's worst timing was not searched. The testbench
        stepped at four arbitrary phases of the limit cycle, and its worst
@@ -342,8 +343,10 @@ built yet. They stand in signoff/pending.
        tried and left the no-load cycle outside its band at ff_cold (see the
        design failures).
      - Row undershoot_margin of the project's own, at most 200 mV at every
-       corner: UNDERSHOOT_FIGURES. spare_units, ripple and the no-load rows
-       hold.
+       corner: 134.5, 185.8, 153.1 and 88.4 mV at tt, ss_cold, ss_hot and
+       ff_cold (CI run of commit 2221ccd). spare_units (8.0 at ss_cold),
+       ripple (20.0 mV at ff_cold) and the no-load rows hold. *Model records*
+       compares groups of four, six and eight at every corner.
    * - S5
      - The trim bank reached -13.1 and +14.7 mV at codes -15 and +15 at tt,
        short of the 16.7 mV of 3.5 sigma, and the block's own row, a step
@@ -356,7 +359,8 @@ built yet. They stand in signoff/pending.
      - Rows trim_range_low and trim_range_high of the trim configuration:
        -18.55 and +20.95 mV at ss, -20.85 and +23.45 mV at tt. The old bank
        gives -13.05 and +14.75 mV at tt and fails both. The offset rows hold
-       (OFFSET_FIGURES), and *Model records* has the trim curve and yield.
+       (0.73 mV at tt, 2.21 mV at ss_hot, CI run of commit 2221ccd), and
+       *Model records* has the trim curve and yield.
    * - S6
      - The strike window testbench read DEC at the falling edge that ends
        evaluation, while the controller captures at the next rising edge. At
@@ -364,7 +368,8 @@ built yet. They stand in signoff/pending.
        edge and was not counted.
      - moderate
      - DEC is read at the rising edge that captures it.
-     - Row strike_window at every corner: WINDOW_FIGURES. Its known-answer
+     - Row strike_window at every corner: 17.5, 15, 17.5 and 17.5 % at tt,
+       ss_cold, ss_hot and ff_cold (CI run of commit 2221ccd). Its known-answer
        tests count a decision wrong only between the falling edge and the
        capture edge, and not one that is right again at the capture edge.
    * - S7

@@ -34,6 +34,7 @@ PLOTS = {
         "analysis": 1,
         "window": None,
         "title": "Load steps between 1 and 5 mA",
+        "at_end": True,
     },
 }
 
@@ -58,7 +59,14 @@ def run_deck(bench, corner, work):
     wanted = PLOTS[bench]["analysis"]
     if len(analyses) <= wanted:
         sys.exit(f"{bench}: run.sp has {len(analyses)} transients, analysis {wanted} is missing")
-    deck.insert(analyses[wanted] + 1, f"wrdata waves.txt {signals}")
+    # A run that stops and resumes is written at the end of its control block
+    if PLOTS[bench].get("at_end"):
+        ends = [index for index, line in enumerate(deck) if line.strip().lower() == ".endc"]
+        if len(ends) != 1:
+            sys.exit(f"{bench}: run.sp has {len(ends)} .endc lines, expected one")
+        deck.insert(ends[0], f"wrdata waves.txt {signals}")
+    else:
+        deck.insert(analyses[wanted] + 1, f"wrdata waves.txt {signals}")
     deck.insert(analyses[0], "set num_threads=1")
     (work / "run.sp").write_text("\n".join(deck) + "\n")
 

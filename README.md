@@ -34,48 +34,51 @@ internal nodes.
 ## Results
 
 The figures below are the worst over the corners of each row (tt, ss_cold,
-ss_hot, ff_cold) from the CI run of commit d614582, which ended SIGNOFF OPEN
-for calstep_ldo: both failing rows are listed in `signoff/pending` after three
-or more recorded attempts each. The comparator, trim bank and latch
-configurations each ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`)
-gives every row with its corner and view, from a table generated from that
-run by `scripts/datasheet_results.py`.
+ss_hot, ff_cold) from the CI run of commit 2221ccd, which ended SIGNOFF OPEN
+for calstep_ldo: its one failing row, the start-up peak of the project's own,
+is listed in `signoff/pending` after five recorded attempts. Every row of the
+specification is met. The comparator, trim bank and latch configurations each
+ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives every row with
+its corner and view, from a table generated from that run by
+`scripts/datasheet_results.py`.
 
 The comparator, the trim bank and the SR latch are simulated from their
 extracted netlists (capacitance only) in every testbench. The other analog
 blocks are schematics with junction areas and estimated wire loads, and the
 controller runs in the loop through d_cosim with the routed design's
 slow-corner clock to output. In the table, "extracted core" means these three
-blocks extracted and the rest on schematics. The sign-off tool labels those
-figures "schematic", which is listed as a tool item in `signoff/pending`.
+blocks extracted and the rest on schematics. The sign-off tool labels such a
+figure "schematic", because some blocks of its testbench are schematics.
 
 | Figure | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Mean VOUT at 10 mA (mean_output) | 1.370 to 1.430 V | 1.4032 V | tt | extracted core | CI run of commit d614582 |
-| Ripple, peak to peak (ripple) | at most 40 mV | 12.25 mV | ff_cold | extracted core | CI run of commit d614582 |
-| Supply current above the load (supply_current) | at most 200 uA | 70.9 uA | tt | extracted core | CI run of commit d614582 |
-| Start-up to within 30 mV at 10 mA (startup) | at most 1000 ns | 202.6 ns | tt | extracted core | CI run of commit d614582 |
-| Undershoot, 1 to 5 mA in 20 ns (undershoot) | at most 250 mV | 241.9 mV | ss_cold | extracted core | CI run of commit d614582 |
-| Comparator decision at 5 mV (decision_time) | at most 2.0 ns | 1.545 ns | ss_cold | extracted core | CI run of commit d614582 |
-| Trimmed offset, 30 samples (offset_trimmed) | at most 5 mV (2 mV at tt) | 2.19 mV (0.50 mV at tt) | ss_cold | extracted core | CI run of commit d614582 |
-| Untrimmed offset sigma (offset_sigma_untrimmed) | reported | 4.76 mV | tt | extracted core | CI run of commit d614582 |
-| Strike window, 50 fC (strike_window) | at most 20 % | 17.5 % | tt | extracted core | CI run of commit d614582 |
-| VOUT excursion from a strike (strike_excursion) | at most 25 mV | 8.04 mV | ff_cold | extracted core | CI run of commit d614582 |
-| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 18.6 dB | ss_cold | extracted core | CI run of commit d614582 |
-| Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.641 V, missed | ff_cold | extracted core | CI run of commit d614582 |
-| Model ripple at tt against the transistors (goal) | within 25 % | 7.20 against 7.84 mV, 8.1 % | tt | model | CI run of commit d614582 |
-| Controller against its reference model (logic_failures) | 0 | 0 | none | RTL | CI run of commit d614582 |
-| Unknown outputs after reset (logic_unknowns) | 0 | 0 | none | RTL | CI run of commit d614582 |
-| Controller setup slack (flow_setup_slack, open) | at least 0 ns | -0.078 ns, missed | slow | routed | CI run of commit d614582 |
-| Controller hold slack (flow_hold_slack) | at least 0 ns | 0.288 ns | fast | routed | CI run of commit d614582 |
-| Detailed-route violations (flow_route_violations) | 0 | 0 | none | routed | CI run of commit d614582 |
-| Controller power at 200 MHz (flow_power, stretch) | reported | 1576 uW | typical view | routed | CI run of commit d614582 |
+| Mean VOUT at 10 mA (mean_output) | 1.370 to 1.430 V | 1.4019 V | ss_hot | extracted core | CI run of commit 2221ccd |
+| Ripple, peak to peak (ripple) | at most 40 mV | 20.00 mV | ff_cold | extracted core | CI run of commit 2221ccd |
+| Supply current above the load (supply_current) | at most 200 uA | 65.9 uA | tt | extracted core | CI run of commit 2221ccd |
+| Start-up to within 30 mV at 10 mA (startup) | at most 1000 ns | 200.5 ns | ff_cold | extracted core | CI run of commit 2221ccd |
+| Undershoot, 1 to 5 mA in 20 ns, twelve timings (undershoot) | at most 250 mV | 185.8 mV | ss_cold | extracted core | CI run of commit 2221ccd |
+| The same with margin (undershoot_margin, own row) | at most 200 mV | 185.8 mV | ss_cold | extracted core | CI run of commit 2221ccd |
+| Comparator decision at 5 mV (decision_time) | at most 2.0 ns | 1.658 ns | ss_cold | extracted core | CI run of commit 2221ccd |
+| Trimmed offset, 30 samples (offset_trimmed) | at most 5 mV (2 mV at tt) | 2.21 mV (0.73 mV at tt) | ss_hot | extracted core | CI run of commit 2221ccd |
+| Untrimmed offset sigma (offset_sigma_untrimmed) | reported | 4.77 mV | tt | extracted core | CI run of commit 2221ccd |
+| Trim range at codes -15 and +15, 27 C (trim_range_low, trim_range_high, own rows) | beyond -16.7 and +16.7 mV | -18.55 and +20.95 mV | ss process, 27 C | extracted | CI run of commit 2221ccd |
+| Strike window, 50 fC (strike_window) | at most 20 % | 17.5 % | tt | extracted core | CI run of commit 2221ccd |
+| VOUT excursion from a strike (strike_excursion) | at most 25 mV | 10.84 mV | ff_cold | extracted core | CI run of commit 2221ccd |
+| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 18.4 dB | ss_cold | extracted core | CI run of commit 2221ccd |
+| Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.635 V, missed | ff_cold | extracted core | CI run of commit 2221ccd |
+| Model ripple at tt against the transistors (goal) | within 25 % | 12.02 against 11.89 mV, 1.1 % | tt | model | CI run of commit 2221ccd |
+| Controller against its reference model (logic_failures) | 0 | 0 | none | RTL | CI run of commit 2221ccd |
+| Unknown outputs after reset (logic_unknowns) | 0 | 0 | none | RTL | CI run of commit 2221ccd |
+| Controller setup slack (flow_setup_slack) | at least 0 ns | 0.162 ns | slow | routed | CI run of commit 2221ccd |
+| Controller hold slack (flow_hold_slack) | at least 0 ns | 0.304 ns | fast | routed | CI run of commit 2221ccd |
+| Detailed-route violations (flow_route_violations) | 0 | 0 | none | routed | CI run of commit 2221ccd |
+| Controller power at 200 MHz (flow_power, stretch) | reported | 1523 uW | typical view | routed | CI run of commit 2221ccd |
 
 ![VOUT and DEC at 10 mA and after the release to no load, tt](doc/figures/regulator_tt.png)
 
 VOUT and DEC at 10 mA and after the release to no load at 1.5 us, tt, with the
-comparator, trim and latch extracted (rerun of the deck of `signoff sim` of
-regulator at tt, tree of 2026-12-25, by `scripts/plot_waveforms.py`).
+comparator, trim and latch extracted (rerun of the regulator deck of the
+CI run of commit 2221ccd, by `scripts/plot_waveforms.py`).
 
 ## Loop model
 
@@ -87,8 +90,9 @@ corner through the netlists that sign-off gives it, then prints the model's
 ripple, mean and spare units. `make model` runs the records that are too long
 for CI on the same model (the VOUT spectrum, the strike at every cycle of the
 limit cycle, supply rejection against frequency, the load step at every
-phase, and trim yield over 100,000 drawn dies on the transistor trim curve)
-and writes *Model records* and their plots in `doc/`.
+phase, trim yield over 100,000 drawn dies on the transistor trim curve, and
+proportional groups of four, six and eight units) and writes *Model records*
+and their plots in `doc/`.
 
 ## Controller
 
@@ -113,7 +117,7 @@ configuration of its own (`signoff/comparator.toml`, `signoff/trim.toml`,
 | Block | Matching | Row of its own |
 |---|---|---|
 | comparator | Input pair as a cross-quad of 4 um fingers in two rows, with a dummy at each row end; latch and precharge devices mirrored about the axis; XP and XN on equal metal | CLK to output at 5 mV, at most 2.0 ns |
-| trim | Unit capacitors in common-centroid order, the XP and XN banks mirrored | One trim step on XP, 0.20 to 0.43 fF |
+| trim | Unit capacitors in common-centroid order, the XP and XN banks mirrored, one NOR and inverter on each plate | Trip point at codes -15 and +15 with the extracted comparator and latch, at most -16.7 and at least +16.7 mV at 27 C and 1.8 V |
 | srlatch | NAND pair mirrored, two-inverter DEC buffer with a dummy first stage on QB | SB to Q into the DEC load, at most 1.0 ns, and the narrowest set pulse, at most 0.5 ns |
 
 ![Comparator layout](doc/figures/comparator_layout.png)
@@ -151,9 +155,8 @@ make test
 `make trim SEED=7` takes one mismatch sample with a fixed seed, binary-searches
 the 5-bit trim code against the mean output at 5 mA, 27 C, 1.8 V and typical,
 and prints the code with the mean output error before and after.
-For seed 7 it holds code 3 and moves the error from -7.96 to -0.40 mV
-(`make trim SEED=7` on the tree of 2026-12-25, whose trim testbench and
-circuits are those of commit d614582).
+For seed 7 it holds code 2 and moves the error from -6.02 to -0.16 mV
+(`make trim SEED=7` on the tree of commit 2221ccd).
 
 `make corners` runs every testbench at every corner with the mismatch set
 through `signoff run`, and `make strike` sweeps the strike phase across the
