@@ -91,7 +91,7 @@ specification.
 
 Every figure below comes from the signoff sim of the tree of 2026-12-25. Each
 run was made by the command given under its table, with CROSSING replaced by
-the crossing's name, and no more than two runs went at once. Every run
+the crossing's name, and no more than four runs went at once. Every run
 completed without a simulator error, and every row was met.
 
 Comparator
@@ -428,7 +428,9 @@ again with that reading and the DEC net of six proportional units.
 
 The offset testbench finds the trim code at 27 C and 1.8 V for each sample and
 holds it at the crossing. The trimmed offset is the magnitude of the trip point
-there. Sample 70001 was the worst at every crossing.
+there. Sample 70001 was the worst at every crossing but ff_1v7_hot, where
+70003 was. These runs were made again with the grown trim bank and the DEC
+net of six proportional units, one crossing at a time.
 
 .. list-table::
    :header-rows: 1
@@ -440,48 +442,48 @@ there. Sample 70001 was the worst at every crossing.
      - Result
    * - offset
      - ss_1v9_cold
-     - 0.563 mV
+     - 1.300 mV
      - 0.100 mV
      - met
    * - offset
      - ff_1v7_hot
-     - 1.300 mV
-     - 0.113 mV
+     - 0.756 mV
+     - 0.253 mV
      - met
    * - offset
      - sf_cold
-     - 0.919 mV
-     - 0.100 mV
+     - 1.500 mV
+     - 0.066 mV
      - met
    * - offset
      - sf_hot
-     - 1.481 mV
-     - 0.213 mV
+     - 0.700 mV
+     - 0.266 mV
      - met
    * - offset
      - fs_cold
-     - 1.738 mV
+     - 1.900 mV
      - 0.100 mV
      - met
    * - offset
      - fs_hot
-     - 1.663 mV
-     - 0.188 mV
+     - 0.900 mV
+     - 0.100 mV
      - met
    * - offset
      - ss_passives_low
-     - 2.038 mV
-     - 0.113 mV
+     - 1.100 mV
+     - 0.119 mV
      - met
    * - offset
      - ff_passives_high
-     - 1.100 mV
-     - 0.263 mV
+     - 1.700 mV
+     - 0.053 mV
      - met
 
 ::
 
-   signoff sim benches/crossings.toml offset --corner CROSSING -j 1 --samples 4 --seed 7 --out build/crossings/offset_CROSSING
+   signoff sim benches/crossings.toml offset --corner CROSSING -j 4 --samples 4 --seed 7 --out build/crossings/offset_CROSSING
 
 Whole regulator
 ---------------
@@ -505,78 +507,79 @@ was met at every crossing.
      - Spare units
      - Release to no load (ns)
    * - ss_1v9_cold
-     - -1
-     - 1.3981
-     - 11.21
-     - 59.4
-     - 27.5
-     - 32.5
-     - 341.1
+     - 0
+     - 1.4004
+     - 7.29
+     - 76.4
+     - 26.5
+     - 31.5
+     - 351.5
    * - ff_1v7_hot
      - 0
-     - 1.4003
-     - 6.55
-     - 70.3
-     - 40.0
-     - 20.0
-     - 305.9
+     - 1.4018
+     - 11.05
+     - 78.9
+     - 39.2
+     - 18.8
+     - 308.0
    * - sf_cold
-     - -1
-     - 1.3995
-     - 4.83
-     - 60.2
-     - 52.2
-     - 7.8
-     - 352.2
+     - 0
+     - 1.4019
+     - 4.56
+     - 74.2
+     - 51.5
+     - 6.5
+     - 344.0
    * - sf_hot
-     - -1
-     - 1.4001
-     - 2.87
-     - 69.9
-     - 47.5
-     - 12.5
-     - 363.8
+     - 0
+     - 1.4011
+     - 5.08
+     - 78.1
+     - 46.5
+     - 11.5
+     - 365.8
    * - fs_cold
      - 0
-     - 1.3995
-     - 5.94
-     - 56.3
-     - 40.0
-     - 20.0
-     - 318.3
+     - 1.3998
+     - 9.67
+     - 60.8
+     - 39.0
+     - 19.0
+     - 310.1
    * - fs_hot
      - 0
-     - 1.4005
-     - 3.20
-     - 73.3
-     - 40.5
-     - 19.5
-     - 367.8
+     - 1.4009
+     - 5.74
+     - 82.0
+     - 39.5
+     - 18.5
+     - 359.6
    * - ss_passives_low
-     - -1
-     - 1.3992
-     - 5.90
-     - 63.8
-     - 48.2
-     - 11.8
-     - 385.2
+     - 0
+     - 1.4018
+     - 5.42
+     - 81.0
+     - 47.5
+     - 10.5
+     - 386.9
    * - ff_passives_high
-     - -1
-     - 1.3998
-     - 9.79
-     - 62.9
-     - 22.8
-     - 37.2
-     - 295.8
+     - 0
+     - 1.4007
+     - 16.06
+     - 70.6
+     - 21.8
+     - 36.2
+     - 278.7
 
 The limits are 1.370 to 1.430 V for the mean, at most 40 mV of ripple, at
 least 6 spare units and at most 1000 ns for the release. The fewest spare
-units, 7.8, are at sf_cold, where the slow pMOS pass devices carry the least
-current. Each run took 147 to 166 s on one core.
+units, 6.5 of 58, are at sf_cold, where the slow pMOS pass devices carry the
+least current. That is the thinnest margin of the crossings, and it leaves
+about half a unit for the drawn array's straps there (7.8 of 60 with four
+proportional units before).
 
-Each figure comes from a signoff sim of the tree of 2026-12-25, whose
-circuits, controller and regulator testbench are those of commit e04533b,
-made by this command with CROSSING filled in::
+Each figure comes from a signoff sim of the tree of commit a5d43ab, with six
+proportional units and 58 counted, made by this command::
 
-   signoff sim benches/crossings.toml regulator --corner CROSSING -j 1
+   signoff sim benches/crossings.toml regulator -j 4 --out build/crossings/regulator
 

@@ -307,7 +307,7 @@ Curves
 .. figure:: figures/startup_tt.png
 
    Start-up from reset at 10 mA, tt (rerun of the startup deck of the CI run
-   of commit 2221ccd, by ``scripts/plot_waveforms.py``).
+   of commit a5d43ab, by ``scripts/plot_waveforms.py``).
 
 .. figure:: figures/loadstep_tt.png
 
@@ -319,7 +319,7 @@ Curves
 .. figure:: figures/regulator_tt.png
 
    VOUT and DEC at 10 mA and after the release to no load at 1.5 us, tt
-   (rerun of the regulator deck of the CI run of commit 2221ccd).
+   (rerun of the regulator deck of the CI run of commit a5d43ab).
 
 .. figure:: figures/model_spectrum.png
 

@@ -348,10 +348,10 @@ copies met the capture paths with about 0.15 ns to spare but missed by
 0.042 ns on the en[9] output, because placement and its repair had timed the
 EN outputs on an ideal clock and left that flop 45 um from its output buffer.
 The constraints now give the register clock pins 0.8 ns of latency until the
-tree is built, and clear it afterwards. The route then meets setup by
-0.112 ns at the slow corner and 1.591 ns at the fast one, and hold by 0.370
-and 0.306 ns, with no route violation (``signoff sim`` of flow, tree of
-2026-12-25).
+tree is built, and clear it afterwards. The route then met setup by
+0.112 ns at the slow corner with 56 counted units, and with 58 it meets setup
+by 0.162 ns at the slow corner and 1.593 ns at the fast one, and hold by 0.383
+and 0.304 ns, with no route violation (CI run of commit 2221ccd).
 
 Controller routing stalled at a222oi_1 pins
 -------------------------------------------

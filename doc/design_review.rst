@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before circuit work, a second set of cases was worked
-through the plan later, and the first landing of the circuits was reviewed
-against its netlists and testbenches. Each finding below names the testbench or run
+through the plan later, and the first and second landings of the circuits were
+reviewed against their netlists and testbenches. Each finding below names the testbench or run
 that covers it. A finding whose cover is not built yet is also listed in
 signoff/pending.
 

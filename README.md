@@ -78,7 +78,7 @@ figure "schematic", because some blocks of its testbench are schematics.
 
 VOUT and DEC at 10 mA and after the release to no load at 1.5 us, tt, with the
 comparator, trim and latch extracted (rerun of the regulator deck of the
-CI run of commit 2221ccd, by `scripts/plot_waveforms.py`).
+CI run of commit a5d43ab, by `scripts/plot_waveforms.py`).
 
 ## Loop model
 
@@ -103,7 +103,11 @@ asserts reset at 25 phases of the clock and counts unknown output bits, both in
 Icarus. `flow/run_flow.py` takes the controller through the stock
 OpenROAD-flow-scripts flow for sky130hd, times the routed design one corner at
 a time with a 5 % derate, and prints the slacks, route violations, power and
-clock to output. `make logic` runs both.
+clock to output. `make logic` runs both. DEC is captured by eight flops, each
+feeding one slice of the count logic, because one flop with the whole fan-out
+missed setup in the half period at the slow corner. The testbench harness and
+the loop model take the routed clock to output of the slow corner at every
+corner.
 
 ## Layout
 
@@ -161,42 +165,40 @@ For seed 7 it holds code 2 and moves the error from -6.02 to -0.16 mV
 `make corners` runs every testbench at every corner with the mismatch set
 through `signoff run`, and `make strike` sweeps the strike phase across the
 precharge half-period at each corner. `make model` runs the model's long
-records (about 10 minutes) and `make logic` the controller's testbench and flow
+records (about 15 minutes) and `make logic` the controller's testbench and flow
 (about 5 minutes). `.ci/run` installs what is missing,
 builds the controller and the layouts, runs the tests and `signoff run` on
 every configuration, and prints `signoff/pending`. The crossings of the
 operating ranges (for example ss at 1.9 V and -40 C) are run outside CI and
 recorded in *Crossings of the operating ranges*.
 
-A CI run takes about 17 minutes on 8 cores and 96 CPU-minutes (the CI run of
-commit 23ecfc4 in a clean clone: 1032 s, 94.4 CPU-minutes of user time and
-1.3 of system time). The clean-clone run of commit b993aea, with the same
-figures, took 104.1 CPU-minutes, so the run sits close to the 100
-CPU-minutes aimed at, as listed in `signoff/pending`. Each ngspice run is
-single-threaded, so a 2-core machine needs about an hour. The times of the
-testbenches in the run of commit 23ecfc4, each on one core (the flow on two
-threads), were:
+A CI run takes about 15 minutes on 8 cores and 94 CPU-minutes (the CI run of
+commit a5d43ab in a clean clone with an empty HOME: 866 s, 92.9 CPU-minutes of
+user time and 0.8 of system time, with the same figures row for row as the
+CI run of commit 2221ccd). Each ngspice run is single-threaded, so a 2-core
+machine needs about 50 minutes. The times of the testbenches in the run of
+commit a5d43ab, each on one core (the flow on two threads), were:
 
 | Testbench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| regulator | 193 s | 205 s | 183 s | 210 s | 791 s |
-| startup | 184 s | 181 s | 176 s | 200 s | 741 s |
-| loadstep | 228 s | 229 s | 226 s | 243 s | 926 s |
-| strike_regulator | 181 s | 210 s | 172 s | 177 s | 740 s |
-| supply_tone | 141 s | 151 s | 131 s | 148 s | 571 s |
-| decision | 56 s | 53 s | 54 s | 52 s | 215 s |
-| strike_window | 58 s | 57 s | 56 s | 54 s | 225 s |
-| offset (31 or 30 runs) | 96 s | 146 s | 150 s | 163 s | 555 s |
-| model | 29 s | 31 s | 31 s | 30 s | 121 s |
+| regulator | 159 s | 159 s | 158 s | 174 s | 650 s |
+| startup | 149 s | 148 s | 149 s | 165 s | 611 s |
+| loadstep | 283 s | 372 s | 343 s | 301 s | 1299 s |
+| strike_regulator | 172 s | 182 s | 133 s | 155 s | 642 s |
+| supply_tone | 125 s | 120 s | 122 s | 136 s | 503 s |
+| decision | 63 s | 61 s | 61 s | 61 s | 246 s |
+| strike_window | 68 s | 70 s | 65 s | 68 s | 271 s |
+| offset (31 or 30 runs) | 116 s | 168 s | 171 s | 186 s | 641 s |
+| model | 32 s | 35 s | 33 s | 33 s | 133 s |
 | logic | | | | | 8 s |
-| flow (wall) | | | | | 266 s |
-| All testbenches of `signoff/calstep_ldo.toml` | | | | | 5159 s |
+| flow (wall) | | | | | 114 s |
+| All testbenches of `signoff/calstep_ldo.toml` | | | | | 5118 s |
 
-The three planted faults took 126 s on several cores, the three block
-configurations 27 s together, and the tests, controller library and layouts
-about 1.5 minutes. The whole-regulator testbenches cost 40 to 60 % more per
-run than before the DEC buffer went into the latch (regulator 139 s at tt in
-the CI run of commit 9075db2), which is most of the growth.
+The three planted faults took 130 s on several cores, the three block
+configurations 20 s together, and the tests, controller library and layouts
+about 1.5 minutes. The loadstep testbench is the longest, because its twelve
+steps wait for the 1 mA limit cycle after each release, which takes longest at
+ss_cold.
 
 ## Files
 
