@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.controller import UNITS
+
 DECKS = Path(__file__).resolve().parent / "decks"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MARKER = "calstep"
@@ -49,7 +51,6 @@ NOISE_START_HZ = 1e6
 NOISE_POINTS = 40
 
 # Pass array
-UNITS = 58
 SUPPLY_STEP_V = 0.05
 VOUT_START_V = 1.0
 VOUT_STOP_V = 1.8

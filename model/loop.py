@@ -5,11 +5,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.controller import HIGH, LOW, Controller
+from model.controller import HIGH, LOW, UNITS, Controller
 
 PERIOD_NS = 5.0
 ARRAY_UNITS = 64
-PROPORTIONAL_UNITS = 6
+PROPORTIONAL_UNITS = ARRAY_UNITS - UNITS
 VREF_V = 0.70
 TARGET_V = 1.400
 

@@ -6,9 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model.controller import UNITS as COUNTED  # noqa: E402
 from model.loop import CONTROLLER_DELAY_NS  # noqa: E402
-
-COUNTED = 58
 
 # Controller clock to output
 # The loop model and the harness take one figure, the routed controller's

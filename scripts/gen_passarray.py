@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """Pass array netlist generator."""
 
+import sys
 from pathlib import Path
 
-UNITS = 64
-COUNTED = 58
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.controller import UNITS as COUNTED  # noqa: E402
+from model.loop import ARRAY_UNITS as UNITS  # noqa: E402
+
 
 # Junction geometry for a device of width w (um), 0.29 um diffusion
 def junction(w):
@@ -60,6 +64,6 @@ def netlist():
 
 
 if __name__ == "__main__":
-    target = Path(__file__).resolve().parent.parent / "circuits" / "passarray.spice"
+    target = ROOT / "circuits" / "passarray.spice"
     target.write_text(netlist())
     print(f"wrote {target}")
