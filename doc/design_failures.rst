@@ -433,3 +433,13 @@ half VIN wrong 47 ps later, so the controller captured a wrong decision that
 the testbench did not count (rerun of the strike window deck at ss_cold to
 100 ns with added measures, tree of 2026-12-25). DEC is now read at the rising
 edge that captures it, and the low sweep at ss_cold went from 12.5 to 15 %.
+
+Trim curve search too narrow for the grown bank
+-----------------------------------------------
+
+The first ``make model`` after the trim bank grew stopped at the trim curve at
+125 C: code -15 lay at the end of the +/-25.6 mV bisection span (make model,
+tree of commit 2221ccd). The step follows the input pair's I/gm, which grows
+with temperature, and the range there reaches -25.8 and +29.0 mV. The trim
+curve is now bisected over +/-51.2 mV in eleven steps, which keeps the
+0.05 mV resolution.
