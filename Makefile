@@ -59,7 +59,8 @@ strike:
 		$(SIGNOFF) sim $(CONFIG) strike_window --corner $$corner || exit 1; \
 	done
 
-# Long records of the loop model, with their plots and doc/model_records.rst
+# Long records of the loop model, with their plots, doc/model_records.rst and
+# the large-signal candidates of doc/large_signal_candidates.rst
 # The model takes its parameters from block runs at each corner, and the
 # strike phases and the mismatch set from the transistor testbenches.
 MODEL_RUNS := build/model
@@ -72,6 +73,7 @@ model: layout
 	$(SIGNOFF) sim benches/model.toml trim_curve --corner tt --at temp=-40,27,125 --out $(MODEL_RUNS)/trim_curve
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --out $(MODEL_RUNS)/offset
 	$(PYTHON) -m model.make_records $(MODEL_RUNS)
+	$(PYTHON) -m model.large_signal $(MODEL_RUNS)
 
 # Controller bench with its reset test, then the controller through the flow
 logic:

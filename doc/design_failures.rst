@@ -443,3 +443,35 @@ tree of commit 2221ccd). The step follows the input pair's I/gm, which grows
 with temperature, and the range there reaches -25.8 and +29.0 mV. The trim
 curve is now bisected over +/-51.2 mV in eleven steps, which keeps the
 0.05 mV resolution.
+
+Model ripple 41 % low at ff_cold
+--------------------------------
+
+The loop model gave 11.75 mV of ripple at 10 mA at ff_cold against the
+transistors' 20.00 mV, while it agreed within 1.1 % at the other three corners
+(model and regulator testbenches, CI run of commit 2221ccd). The model searched
+its trim code on the block parameters of the corner itself, at -40 C and
+1.9 V, and found code -1. Every whole-regulator testbench finds its code at
+27 C, 1.8 V and 5 mA and holds it, and at ff_cold that is code 0. One code
+moves the trip point by 1.5 mV at VFB, and at ff_cold that decides the shape of
+the limit cycle: on the same block parameters the model gives a two-cycle
+pattern with the count held and 11.75 mV at code -1, and runs of one and two
+with the count moving and 19.47 mV at code 0 (loop model runs on the block
+parameters of ``signoff sim`` of the model testbench at ff_cold, tree of
+2026-12-25).
+
+The model testbench now runs its block decks a second time on the same die at
+the tester's conditions. It writes a copy of the corner's header with only the
+temperature and supply changed to 27 C and 1.8 V, so the process, resistor and
+capacitor corners and the seed stay, searches the code on those parameters at
+5 mA and holds it at the corner. The model then gives 12.02, 6.90, 4.33 and
+19.47 mV at tt, ss_cold, ss_hot and ff_cold against the transistors' 11.89,
+6.86, 4.31 and 20.00 mV (``signoff sim`` of the model testbench at each corner,
+tree of 2026-12-25, against the CI run of commit 2221ccd), and rows of the
+project's own hold the agreement within 25 % at ss_cold, ss_hot and ff_cold.
+The larger disagreement at both ss corners in the model table of an earlier
+datasheet (5.92 against 4.11 mV and 6.58 against 2.86 mV) belongs to a tree
+with four proportional units and the small trim bank, and was not rerun. The
+hazard stays: where the trip point lies near the boundary between two cycle
+shapes, one trim step can move the ripple by half, so the agreement depends on
+both finding the same code.

@@ -387,3 +387,229 @@ built yet. They stand in signoff/pending.
        report beside the analog current, with the total quiescent current and
        the current efficiency at 1 mA and 10 mA.
      - Datasheet, *Supply current*.
+
+Large-signal path
+-----------------
+
+These are the design notes of the large-signal path, written before any
+transistor work and given to the review below. The fine comparator gives the
+loop only the sign of the error, so the landed controller answers a full-range
+load step only through the eight-step that re-arms after sixteen low
+decisions. Every figure here comes from the loop model on the block runs of
+each corner of ``make model`` (tree of 2026-12-25), unless a transistor run is
+named.
+
+Model against the transistors
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The model now finds its trim code on the corner's die at 27 C and 1.8 V, as
+every whole-regulator testbench does (see the design failures, *Model ripple
+41 % low at ff_cold*). Its ripple at 10 mA is then 12.02, 6.90, 4.33 and
+19.47 mV at tt, ss_cold, ss_hot and ff_cold against the transistors' 11.89,
+6.86, 4.31 and 20.00 mV (CI run of commit 2221ccd).
+
+For the full-range step a held-out deck was run on the landed design at every
+corner: the regulator testbench with the load at zero from reset, 10 mA from
+1.2 us in 20 ns and zero again from 2.0 us in 20 ns (``signoff sim`` of a copy
+of the regulator testbench, core extracted, tree of 2026-12-25). It gave an
+undershoot of 550, 646, 712 and 465 mV and a release overshoot of 366, 289,
+288 and 442 mV at tt, ss_cold, ss_hot and ff_cold. The model gives 366, 286,
+289 and 445 mV for the release, within 1.2 %. Its undershoot at the same step
+time is 611, 802, 645 and 508 mV, but the undershoot depends on where the step
+falls in the no-load cycle, which lasts about 100 ns: over twenty step times
+5 to 10 ns apart the model spans 545 to 672, 634 to 887, 554 to 790 and 439
+to 662 mV, and each transistor figure lies inside its corner's span. The
+full-step testbench must therefore take the worst of several step times, as
+the 1 to 5 mA testbench does, before the 25 % agreement on the undershoot can
+be judged.
+
+Candidates
+^^^^^^^^^^
+
+Each candidate was added to the model (``LargeSignal`` in ``model/loop.py``,
+the coarse law in ``model/controller.py``) and run on the same cases at every
+corner by ``python3 -m model.large_signal``. The cases are the full step from
+no load to 10 mA and its release, each in 20 ns, the 1 to 5 mA step at forty
+times over one period of the 1 mA cycle with the highest VOUT after its
+minimum, start-up from reset at 10 mA, the ripple at 10 mA and the no-load
+cycle, a flipped decision of every comparator at every sample of one period of
+the settled cycles at 10 mA and at no load and at each of the forty samples
+after the step and after the release, the same flips next to every lone
+decision of one window comparator, and the window comparators at +3.5 sigma
+(edges outward), -3.5 sigma (inward) and split between the two. A settling
+time counts from the event to the start of the last 100 ns or more within
+20 mV peak to peak.
+
+The candidates, each at the settings that served it best in sweeps of its
+group size, coarse size and hold-off:
+
+- Window with a damped coarse law. Two clocked comparators on each side on
+  divider taps 60 mV below and 66 mV above 1.400 V, ANDed on the same sample,
+  captured with DEC. A captured vote steps the count by 32, then no coarse
+  step for three cycles, none the other way for 24, half the size at each
+  reversal, and the full size again after 32 quiet cycles.
+- Window with a forced group. The same window, whose vote also forces on 32
+  counted units at the top of the count (low side) or forces off 32 at the
+  bottom (high side) through a gate in their drivers, without the controller's
+  latency. The coarse size is 16. It was also run with a pair of four times the
+  area (half the offset sigma) and edges at 45 and 50 mV.
+- Faster arming. No window: a coarse step of eight when a run of equal
+  decisions is longer than twice the longest of the last eight runs (at least
+  four), in either direction, with the same damping.
+- Continuous-time droop detector. One continuous-time comparator on each
+  side, edges at 60 and 66 mV, answering 3 ns after VOUT crosses. Its output
+  forces 24 units on or off as above, and the controller takes it through a
+  two-flop synchronizer and steps coarse by eight after two synchronized
+  samples in a row. It was also run with the coarse step gated by three equal
+  fine decisions.
+
+.. include:: large_signal_candidates.rst
+
+The window with the coarse law alone meets the full step with 197 to 227 mV
+under, but its coarse units arrive through the controller's 1.5 cycles of
+latency, about 10 ns after the sample, so it needs a coarse step of 32 units.
+That step overshoots: the 1 to 5 mA step reaches 229 mV at tt, start-up peaks
+at 1.71 V with three coarse reversals at ff_cold, and a strike next to a lone
+window decision gives 55 to 353 mV. Faster arming leaves the
+full step at 528 to 829 mV, since it still waits for a run of decisions.
+
+The clocked window with a forced group gives the lowest undershoot (89 to
+102 mV), but a vote in space does not make it immune to strikes. Where the
+offsets of the two voters of a side differ, one of them decides alone over a
+band of VOUT, and a strike on the other on such a sample completes the vote
+and forces 32 units for a whole cycle: 77 to 129 mV of excursion. A strike on
+a voter that has legitimately fired breaks the vote for a cycle during the
+step: 47 to 59 mV. The larger pair narrows the band but leaves 25 to 97 mV.
+
+The continuous-time detector is chosen. A strike on it asserts or drops its
+output only while the strike current flows, so the forced group moves by a
+fraction of a nanosecond, and the synchronizer with two samples in a row keeps
+a glitch at a capture edge out of the count. It has no vote, so no lone
+decision. With the coarse step gated by three equal fine decisions, a struck
+fine decision in the recovery breaks the run and delays the coarse step, which
+deepens the undershoot by up to 48.5 mV at ss_cold, so the gate is not taken.
+
+Plan
+^^^^
+
+The chosen path adds two blocks and changes three:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Change
+   * - droop and surge detectors (new)
+     - A continuous-time comparator on each side of the window, at most
+       30 uA each from VIN, self-biased, with an input pair of the fine
+       comparator's area (offset sigma 4.77 mV at its input or less). The
+       droop detector compares a divider tap that is 0.70 V when VOUT is
+       1.340 V with VREFI and asserts WLO below it. The surge detector asserts
+       WHI above 1.466 V. Each answers within 3 ns of VOUT crossing its edge at
+       10 mV overdrive at the input, at every corner, with about 2 mV of
+       hysteresis at VOUT. A 50 fC strike on any of its nodes moves its output
+       for no longer than 0.5 ns.
+   * - divider
+     - Taps for the two edges, with shunts in proportion, as the divider's
+       row requires.
+   * - passarray
+     - 60 counted units and 4 on DEC. The top 24 counted units (EN[59:36])
+       are on when EN or WLO is high, the bottom 24 (EN[23:0]) are on when EN
+       is high and WHI is low, each through one gate in its driver.
+   * - calstep_ctrl
+     - WLO and WHI pass two flops on the rising CLK edge. A coarse step of
+       eight units up (WLO) or down (WHI) follows two synchronized samples in
+       a row, then no coarse step for the next three cycles and none the other
+       way for the next 24; a coarse step against the previous one is half
+       the size, and the full eight returns after 32 cycles without one. The
+       eight-steps from reset and the re-arm after sixteen low decisions are
+       removed, and so is the take-back of sixteen. Single steps, the sink
+       after sixteen high decisions and the count's saturation at 0 and 60
+       stay.
+
+The specification's "eight after three equal decisions" stays the size of the
+coarse step. The step now follows the detector's two synchronized samples
+rather than three equal fine decisions, for the reason above.
+
+The window's inner edges must clear the largest settled cycle at any load.
+With the detectors at -3.5 sigma (33 mV at VOUT) they sit at 1.373 and
+1.433 V. The model's settled cycles at no load, 1, 5 and 10 mA stay within
+1.387 and 1.416 V at every corner, which leaves 14 and 17 mV for the trimmed
+fine offset, at most 2.21 mV at VFB or 4.4 mV at VOUT over the mismatch set. The forced group must not cross the window within the detector's
+delay, or the two detectors hunt: with 24 units at ff_cold (9.6 mA) the model
+stays settled at the inward offset end with a delay of 3 ns and hunts with
+106 to 137 mV of ripple at 4 and 5 ns. That sets the detector's 3 ns, and
+32 units hunt already at 3 ns.
+
+The model's figures of the chosen path, for the rows that the transistor work
+must hold (nominal offsets; the offset ends are in the tables above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - No load to 10 mA in 20 ns, under (300 mV)
+     - 113 mV
+     - 174 mV
+     - 149 mV
+     - 123 mV
+   * - 10 mA to no load in 20 ns, over (300 mV)
+     - 120 mV
+     - 198 mV
+     - 180 mV
+     - 99 mV
+   * - Highest VOUT after the 1 to 5 mA step (1.50 V)
+     - 1.44 V
+     - 1.42 V
+     - 1.42 V
+     - 1.44 V
+   * - Start-up peak at 10 mA (1.60 V)
+     - 1.47 V
+     - 1.43 V
+     - 1.44 V
+     - 1.48 V
+   * - Within 20 mV after the full step (300 ns, no coarse reversal)
+     - 150 ns, 0
+     - 180 ns, 0
+     - 155 ns, 0
+     - 160 ns, 0
+   * - Within 20 mV after the release to no load (300 ns)
+     - never (no-load cycle 22.5 mV)
+     - 225 ns
+     - 250 ns
+     - never (no-load cycle 28.3 mV)
+   * - Strike excursion, every comparator at every sample (25 mV)
+     - 15.8 mV
+     - 24.1 mV
+     - 18.1 mV
+     - 19.9 mV
+   * - Worst 1 to 5 mA undershoot (200 mV, locked 250 mV)
+     - 82.7 mV
+     - 87.8 mV
+     - 83.5 mV
+     - 81.2 mV
+   * - Ripple at 10 mA (40 mV)
+     - 7.2 mV
+     - 8.55 mV
+     - 6.52 mV
+     - 12.3 mV
+
+The current above the load is the landed 65.9 uA at tt (CI run of commit
+2221ccd) and 77.8 uA at ff_cold (regulator testbench, tree of 2026-12-25)
+plus at most 60 uA for the two detectors, so at most 138 uA against 160 uA.
+This is a budget, not a model figure.
+
+No candidate meets the settling row after the release to no load at tt and
+ff_cold. After the release the loop settles into its no-load cycle, which is
+22.5 and 28.3 mV peak to peak there with any path, because one low decision at
+no load turns on the proportional group and a counted unit together (at
+ff_cold one unit is 0.40 mA). Smaller sinks and groups of three to six units
+were tried in the model and left ff_cold at 20 to 44 mV. The row stays a goal
+for the drawn pass array, where a smaller unit at the bottom of the count is
+the lever. The strike excursion at ss_cold, 24.1 mV during the full step, has
+1 mV of margin in the model.

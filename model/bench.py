@@ -48,12 +48,13 @@ def main():
         workdir = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         print(f"error: the model bench runs under signoff, which sets SIGNOFF_*: {error}", file=sys.stderr)
         return 2
 
     # Measure the blocks on transistors
-    print(f"model: block runs at {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd} V, {temp} C", flush=True)
+    print(f"model: block runs at {corner}, {vdd} V, {temp} C", flush=True)
     try:
         parameters = blocks.measure(header, netlist, workdir, vdd, temp)
         loop = loop_from(parameters)
@@ -61,11 +62,18 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # Search the trim code at 5 mA, then regulate at 10 mA
-    # The search runs on this corner's block parameters, so away from typical
-    # it stands in for the tester's code, which is found at 27 C and 1.8 V.
-    print("model: trim search at 5 mA", flush=True)
-    code, errors = trim_code(loop, vin_v=vdd)
+    # Search the trim code on this die at 27 C, 1.8 V and 5 mA, then hold it
+    try:
+        if (vdd, temp) == (blocks.TESTER_VDD, blocks.TESTER_TEMP):
+            tester_loop = loop
+        else:
+            print("model: block runs at 27 C and 1.8 V for the trim search", flush=True)
+            tester_loop = loop_from(blocks.measure_at_tester(header, netlist, workdir, corner))
+    except (blocks.BlockError, ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("model: trim search at 5 mA, 27 C and 1.8 V", flush=True)
+    code, errors = trim_code(tester_loop, vin_v=blocks.TESTER_VDD)
     print(f"model: code {code}, error {errors[code] * 1e3:.2f} mV", flush=True)
     figures = regulate(loop, vdd, code)
     figures["trim_code"] = code

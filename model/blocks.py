@@ -697,6 +697,46 @@ def load_parameters(path):
     return validate(parameters)
 
 
+# Tester conditions
+
+TESTER_VDD = 1.8
+TESTER_TEMP = 27.0
+
+
+def tester_header(text):
+    """The corner's header with its temperature and supply set to the tester's, 27 C and 1.8 V.
+
+    The process, resistor and capacitor corners and the seed stay as they are,
+    so the runs see the same die at the conditions where its code is found."""
+    lines = text.splitlines()
+    found = {"temp": 0, "vdd": 0}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] == [".temp"]:
+            lines[index] = f".temp {TESTER_TEMP:g}"
+            found["temp"] += 1
+        elif words[:1] == [".param"] and len(words) == 2 and words[1].startswith("vdd="):
+            lines[index] = f".param vdd={TESTER_VDD:g}"
+            found["vdd"] += 1
+    if found != {"temp": 1, "vdd": 1}:
+        raise BlockError(f"the corner header sets the temperature {found['temp']} times and vdd {found['vdd']} "
+                         f"times, not once each")
+    return "\n".join(lines) + "\n"
+
+
+def measure_at_tester(header, netlist, workdir, corner):
+    """Run every block deck on the corner's die at 27 C and 1.8 V, in workdir/tester."""
+    folder = Path(workdir) / "tester"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read the corner header {header}: {error}") from None
+    path = folder / "header.spice"
+    path.write_text(tester_header(text))
+    return measure(path, netlist, folder, TESTER_VDD, TESTER_TEMP, f"{corner} at 27 C and 1.8 V")
+
+
 # Corner run
 
 def measure(header, netlist, workdir, vdd, temp, corner=None):

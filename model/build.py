@@ -54,5 +54,5 @@ def plant_from(parameters):
                  divider_ua=parameters["divider_ua"], sink_ma=parameters["sink_ma"])
 
 
-def loop_from(parameters, proportional_units=PROPORTIONAL_UNITS):
-    return Loop(comparator_from(parameters), plant_from(parameters), proportional_units)
+def loop_from(parameters, proportional_units=PROPORTIONAL_UNITS, path=None):
+    return Loop(comparator_from(parameters), plant_from(parameters), proportional_units, path)

@@ -71,3 +71,105 @@ def law(decisions, units=UNITS):
         counts.append(count)
         discharges.append(dis)
     return counts, discharges
+
+
+class CoarseController(Controller):
+    """The count with a coarse path that sees the size of the error.
+
+    A coarse request comes from the window vote captured with the decision
+    (low or high) on captures edges in a row, with the last equal_decisions
+    decisions in the same direction, or, where there is no window, from a run of equal
+    decisions longer than the settled runs (adaptive). A coarse step moves the
+    count by the coarse size, after which no coarse step follows in the next
+    holdoff cycles and none in the opposite direction in the next lockout
+    cycles. A coarse
+    step opposite to the previous one halves the size, and the full size
+    returns after quiet cycles without one. Between coarse steps the landed
+    law applies, with its re-arm after sixteen low decisions where rearm is
+    set and its eight-steps armed at reset where reset_armed is set.
+    """
+
+    def __init__(self, units=UNITS, coarse=8, holdoff=0, lockout=0, quiet=32, rearm=True, reset_armed=True,
+                 adaptive=False, history=8, run_floor=4, captures=1, equal_decisions=0):
+        self.coarse, self.holdoff, self.lockout, self.quiet = coarse, holdoff, lockout, quiet
+        self.captures, self.equal_decisions = captures, equal_decisions
+        self.rearm, self.reset_armed, self.adaptive = rearm, reset_armed, adaptive
+        self.history, self.run_floor = history, run_floor
+        super().__init__(units)
+
+    def reset(self):
+        super().reset()
+        self.armed = self.reset_armed
+        self.size = self.coarse
+        self.holdoff_left = 0
+        self.locked = {1: 0, -1: 0}
+        self.last_direction = 0
+        self.since_coarse = 0
+        self.runs = []
+        self.run_length = 0
+        self.run_level = None
+        self.coarse_steps = []          # (step index, direction, size)
+        self.steps = 0
+        self.votes = {1: 0, -1: 0}      # consecutive captures of each vote
+
+    def _track_run(self, decision):
+        if decision == self.run_level:
+            self.run_length += 1
+        else:
+            if self.run_level is not None:
+                self.runs = (self.runs + [self.run_length])[-self.history:]
+            self.run_level, self.run_length = decision, 1
+
+    def _request(self, decision, low, high):
+        if self.adaptive:
+            if not self.runs:
+                return 0
+            threshold = max(self.run_floor, min(RUN_LIMIT, 2 * max(self.runs) + 1))
+            if self.run_length >= threshold:
+                return 1 if decision == LOW else -1
+            return 0
+        self.votes = {1: self.votes[1] + 1 if low and not high else 0,
+                      -1: self.votes[-1] + 1 if high and not low else 0}
+        for direction, count in self.votes.items():
+            equal = self.run_level == (LOW if direction > 0 else HIGH) and self.run_length >= self.equal_decisions
+            if count >= self.captures and equal:
+                return direction
+        return 0
+
+    def step(self, decision, low=False, high=False):
+        if decision not in (LOW, HIGH):
+            raise ValueError(f"decision must be {LOW} or {HIGH}, not {decision!r}")
+        self.steps += 1
+        self._track_run(decision)
+        self.since_coarse += 1
+
+        # Keep the fine law's runs and sink, then take a coarse step where one is asked for and allowed
+        direction = self._request(decision, low, high)
+        coarse = direction and self.coarse and not self.holdoff_left and not self.locked[direction]
+        self.holdoff_left = max(0, self.holdoff_left - 1)
+        for side in self.locked:
+            self.locked[side] = max(0, self.locked[side] - 1)
+        if coarse:
+            before = self.count
+            super().step(decision)
+            if self.since_coarse > self.quiet:
+                self.size = self.coarse
+            elif self.last_direction == -direction:
+                self.size = max(1, self.size // 2)
+            self.count = min(self.units, max(0, before + direction * self.size))
+            self.coarse_steps.append((self.steps, direction, self.size))
+            self.holdoff_left = self.holdoff
+            self.locked[-direction] = self.lockout
+            self.last_direction = direction
+            self.since_coarse = 0
+            self.armed = False
+            self.stepped_eight = False
+            if self.adaptive:
+                self.run_length = 0
+            return self.count, self.dis
+
+        armed_before = self.armed
+        count, dis = super().step(decision)
+        if not self.rearm and decision == LOW and self.low_run == RUN_LIMIT and not armed_before:
+            self.armed = False
+        return count, dis

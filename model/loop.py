@@ -1,11 +1,12 @@
 """calstep_ldo cycle-by-cycle loop model"""
 
+import heapq
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.controller import HIGH, LOW, UNITS, Controller
+from model.controller import HIGH, LOW, UNITS, CoarseController, Controller
 
 PERIOD_NS = 5.0
 ARRAY_UNITS = 64
@@ -20,6 +21,9 @@ CONTROLLER_DELAY_NS = 2.135
 
 # The sink's driver pair, from DIS at half supply to the sink gate
 SINK_DELAY_NS = 0.15
+
+# The gate that joins a window vote to the forced units' drivers
+GATE_NS = 0.1
 
 
 class ModelError(Exception):
@@ -129,7 +133,8 @@ class Conditions:
     code: int = 0
     noise: bool = True
     seed: int = 1
-    flips: dict = field(default_factory=dict)      # cycle: True to invert that decision
+    flips: dict = field(default_factory=dict)      # cycle, or (cycle, comparator): True to invert that decision
+    glitches: list = field(default_factory=list)   # (time ns, comparator, length ns) asserting a detector
 
     def load_at(self, time_ns):
         return self.load_ma(time_ns) if callable(self.load_ma) else self.load_ma
@@ -146,6 +151,7 @@ class Waveform:
     decisions: np.ndarray           # one for each rising edge, LOW or HIGH
     counts: np.ndarray              # count after each rising edge's capture
     units_on: np.ndarray            # counted units on at each event
+    coarse_steps: list = field(default_factory=list)    # (cycle, direction, size) of each coarse step
 
     def window(self, start_ns, stop_ns):
         inside = (self.time_ns >= start_ns) & (self.time_ns <= stop_ns)
@@ -184,6 +190,65 @@ class Waveform:
         return grid, np.interp(grid, self.time_ns, self.vout_v)
 
 
+@dataclass
+class LargeSignal:
+    """A path that gives the loop the size of the error.
+
+    Window comparators on divider taps fire on the low side when VOUT is below
+    TARGET_V less low_edge_mv, and on the high side above TARGET_V plus
+    high_edge_mv. The voters of one side decide on the same sample and their
+    latched outputs are ANDed. offsets_mv holds each comparator's offset
+    referred to VOUT, keyed (side, index), positive moving its edge away from
+    TARGET_V. A clocked window decides at each rising edge with the fine
+    comparator's delay law, and a continuous detector detector_ns after VOUT
+    crosses its edge. The low vote forces on group_up counted units at the top
+    of the count, and the high vote forces off group_down at its bottom, each
+    through a gate. The controller takes the votes on the edge that captures
+    DEC, one edge later where they pass a synchronizer first, and steps coarse
+    after captures of them in a row and equal_decisions equal decisions of the
+    fine comparator in the same direction. Without sensing, the coarse path is asked for by runs longer than the
+    settled runs (adaptive).
+    """
+    name: str
+    sensing: str = "clocked"        # clocked, continuous or none
+    low_edge_mv: float = 50.0
+    high_edge_mv: float = 50.0
+    voters: int = 2
+    offsets_mv: dict = field(default_factory=dict)
+    group_up: int = 0
+    group_down: int = 0
+    detector_ns: float = 2.0
+    detector_hysteresis_mv: float = 2.0
+    coarse: int = 0
+    holdoff: int = 0
+    lockout: int = 0
+    quiet: int = 32
+    rearm: bool = True
+    reset_armed: bool = True
+    adaptive: bool = False
+    dec_steers_sink: bool = False
+    captures: int = 1
+    synchronized: bool = False
+    equal_decisions: int = 0
+
+    def comparators(self):
+        if self.sensing == "none":
+            return []
+        return [(side, index) for side in ("low", "high") for index in range(self.voters)]
+
+    def trip_v(self, side, index):
+        offset = self.offsets_mv.get((side, index), 0.0) * 1e-3
+        if side == "low":
+            return TARGET_V - self.low_edge_mv * 1e-3 - offset
+        return TARGET_V + self.high_edge_mv * 1e-3 + offset
+
+    def controller(self, units):
+        return CoarseController(units, coarse=self.coarse, holdoff=self.holdoff, lockout=self.lockout,
+                                quiet=self.quiet, rearm=self.rearm, reset_armed=self.reset_armed,
+                                adaptive=self.adaptive, captures=self.captures,
+                                equal_decisions=self.equal_decisions)
+
+
 class Loop:
     """The regulator, one clock cycle at a time.
 
@@ -192,52 +257,122 @@ class Loop:
     new decision t(v) later and the p proportional units follow it. The
     count answers the captured decision at the falling edge, T/2 after the
     capture, through the controller's output delay and the unit drivers:
-    1.5 cycles of integral latency.
+    1.5 cycles of integral latency. A large-signal path, where given, adds
+    its window votes beside DEC.
     """
 
-    def __init__(self, comparator, plant, proportional_units=PROPORTIONAL_UNITS):
+    def __init__(self, comparator, plant, proportional_units=PROPORTIONAL_UNITS, path=None):
         if not 0 <= proportional_units < ARRAY_UNITS:
             raise ModelError(f"{proportional_units} proportional units in an array of {ARRAY_UNITS}")
         self.comparator = comparator
         self.plant = plant
         self.proportional_units = proportional_units
         self.counted_units = ARRAY_UNITS - proportional_units
+        self.path = path
+        if path is not None:
+            if path.sensing not in ("clocked", "continuous", "none"):
+                raise ModelError(f"unknown sensing {path.sensing!r}")
+            if not (0 <= path.group_up <= self.counted_units and 0 <= path.group_down <= self.counted_units):
+                raise ModelError("a forced group larger than the counted units")
+
+    def counted_on(self, count, forced):
+        """Counted units on, with the low vote's group forced on or the high vote's forced off."""
+        if forced > 0:
+            return count + self.path.group_up - max(0, count - (self.counted_units - self.path.group_up))
+        if forced < 0:
+            return max(0, count - self.path.group_down)
+        return count
 
     def run(self, cycles, conditions, start_v=0.0):
-        comparator, plant, unit = self.comparator, self.plant, self.plant.unit
+        comparator, plant, unit, path = self.comparator, self.plant, self.plant.unit, self.path
         rng = np.random.default_rng(conditions.seed)
         sigma_mv = comparator.noise_uv_rms * 1e-3 if conditions.noise else 0.0
 
-        controller = Controller(units=self.counted_units)
+        controller = path.controller(self.counted_units) if path else Controller(units=self.counted_units)
+        windows = path.comparators() if path else []
+        continuous = bool(path) and path.sensing == "continuous"
+        # While the sink is on, DEC turns it off in place of turning the proportional units on
+        steered = bool(path) and path.dec_steers_sink
         vout, now = start_v, 0.0
         dec, captured_valid = False, False
-        count, proportional, sink = 0, False, False
-        events = []                             # (time, kind, value)
+        count, proportional, sink, forced = 0, False, False, 0
+        asserted = {name: False for name in windows}     # latched or detector outputs
+        synchronizer = (False, False)
+        glitching = {name: 0 for name in windows}
+        events = []                             # heap of (time, order, kind, value)
+        order = [0]
         times, voltages, units = [now], [vout], [0]
         decisions, counts = [], []
+
+        def push(time, kind, value):
+            order[0] += 1
+            heapq.heappush(events, (time, order[0], kind, value))
+
+        def vote(side):
+            names = [name for name in windows if name[0] == side]
+            return bool(names) and all(asserted[name] or glitching[name] for name in names)
+
+        # The forced state last sent to the drivers, and when it arrives
+        sent = {"state": 0, "at": 0.0}
+
+        def update_forced(time):
+            wanted = 1 if vote("low") else -1 if vote("high") else 0
+            if wanted != sent["state"]:
+                delay = unit.on_ns if wanted > 0 or sent["state"] < 0 else unit.off_ns
+                # Keep the driver events in the order they were sent
+                sent["at"] = max(sent["at"], time + GATE_NS + delay)
+                sent["state"] = wanted
+                push(sent["at"], "forced", wanted)
+
+        for start, name, length in conditions.glitches:
+            push(start, "glitch", (name, 1))
+            push(start + length, "glitch", (name, -1))
+
+        def detect(time):
+            # Continuous detectors switch detector_ns after VOUT crosses their edge
+            for name in windows:
+                side, index = name
+                edge = path.trip_v(side, index)
+                hysteresis = path.detector_hysteresis_mv * 1e-3 / 2
+                beyond = vout < edge - hysteresis if side == "low" else vout > edge + hysteresis
+                within = vout > edge + hysteresis if side == "low" else vout < edge - hysteresis
+                state = pending.get(name, asserted[name])
+                if beyond and not state:
+                    pending[name] = True
+                    push(time + path.detector_ns, "window", (name, True))
+                elif within and state:
+                    pending[name] = False
+                    push(time + path.detector_ns, "window", (name, False))
+
+        pending = {}
+        step_limit = 0.25 if continuous else 0.5
 
         def advance(until):
             nonlocal vout, now
             while now < until - 1e-9:
-                step = min(until - now, 0.5)
+                step = min(until - now, step_limit)
                 # Take a midpoint step
                 vin = conditions.vin_at(now)
                 load = conditions.load_at(now)
-                on = count + (self.proportional_units if proportional else 0)
-                half = vout + 0.5 * step * plant.derivative(vout, vin, on, sink, load)
+                lifted = proportional and not (steered and sink)
+                on = (self.counted_on(count, forced) if path else count) + \
+                    (self.proportional_units if lifted else 0)
+                sinking = sink and not (steered and proportional)
+                half = vout + 0.5 * step * plant.derivative(vout, vin, on, sinking, load)
                 vin = conditions.vin_at(now + 0.5 * step)
                 load = conditions.load_at(now + 0.5 * step)
-                vout += step * plant.derivative(half, vin, on, sink, load)
+                vout += step * plant.derivative(half, vin, on, sinking, load)
                 now += step
+                if continuous:
+                    detect(now)
             times.append(now)
             voltages.append(vout)
             units.append(count)
 
         def settle_events(until):
-            nonlocal count, proportional, sink, dec
-            events.sort(key=lambda event: event[0])
+            nonlocal count, proportional, sink, dec, forced
             while events and events[0][0] <= until:
-                time, kind, value = events.pop(0)
+                time, _, kind, value = heapq.heappop(events)
                 advance(time)
                 if kind == "count":
                     count = value
@@ -247,19 +382,33 @@ class Loop:
                     sink = value
                 elif kind == "dec":
                     dec = value
+                elif kind == "forced":
+                    forced = value
+                elif kind == "window":
+                    asserted[value[0]] = value[1]
+                    update_forced(time)
+                elif kind == "glitch":
+                    glitching[value[0]] += value[1]
+                    update_forced(time)
             advance(until)
 
         for cycle in range(cycles):
             edge = cycle * PERIOD_NS
             settle_events(edge)
 
-            # Capture DEC for the controller
+            # Capture DEC and the votes for the controller
             if captured_valid:
                 captured = LOW if dec else HIGH
-                new_count, new_sink = controller.step(captured)
+                if path:
+                    votes = (vote("low"), vote("high"))
+                    if path.synchronized:
+                        votes, synchronizer = synchronizer, votes
+                    new_count, new_sink = controller.step(captured, *votes)
+                else:
+                    new_count, new_sink = controller.step(captured)
                 delay = unit.on_ns if new_count > count else unit.off_ns
-                events.append((edge + PERIOD_NS / 2 + CONTROLLER_DELAY_NS + delay, "count", new_count))
-                events.append((edge + PERIOD_NS / 2 + CONTROLLER_DELAY_NS + SINK_DELAY_NS, "sink", new_sink))
+                push(edge + PERIOD_NS / 2 + CONTROLLER_DELAY_NS + delay, "count", new_count)
+                push(edge + PERIOD_NS / 2 + CONTROLLER_DELAY_NS + SINK_DELAY_NS, "sink", new_sink)
             captured_valid = True
 
             # Sample VFB against VREF
@@ -267,7 +416,7 @@ class Loop:
             if sigma_mv:
                 difference_mv += rng.normal(0.0, sigma_mv)
             decision = LOW if difference_mv < 0 else HIGH
-            if conditions.flips.get(cycle):
+            if conditions.flips.get(cycle) or conditions.flips.get((cycle, "fine")):
                 decision = HIGH if decision == LOW else LOW
             decisions.append(decision)
             counts.append(controller.count)
@@ -277,12 +426,25 @@ class Loop:
             overdrive = abs(difference_mv)
             if rising != dec and comparator.resolves(overdrive, rising):
                 at = edge + comparator.delay_ns(overdrive, rising)
-                events.append((at, "dec", rising))
-                events.append((at + (unit.on_ns if rising else unit.off_ns), "proportional", rising))
+                push(at, "dec", rising)
+                push(at + (unit.on_ns if rising else unit.off_ns), "proportional", rising)
+
+            # Sample the window on the same edge
+            if path and path.sensing == "clocked":
+                for name in windows:
+                    side, index = name
+                    trip = path.trip_v(side, index)
+                    beyond = vout < trip if side == "low" else vout > trip
+                    if conditions.flips.get((cycle, name)):
+                        beyond = not beyond
+                    window_overdrive = abs(vout - trip) * plant.divider_ratio * 1e3
+                    if beyond != asserted[name] and comparator.resolves(window_overdrive, beyond):
+                        push(edge + comparator.delay_ns(window_overdrive, beyond), "window", (name, beyond))
 
         settle_events(cycles * PERIOD_NS)
         return Waveform(np.array(times), np.array(voltages), np.array(decisions), np.array(counts),
-                        np.array(units, dtype=float))
+                        np.array(units, dtype=float),
+                        list(getattr(controller, "coarse_steps", [])))
 
 
 def trim_code(loop, vin_v=1.8, load_ma=5.0, cycles=160, window=(450.0, 800.0)):

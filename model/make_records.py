@@ -16,7 +16,7 @@ import numpy as np
 
 from model import blocks
 from model.build import loop_from
-from model.loop import ARRAY_UNITS, ModelError, trim_code
+from model.loop import ARRAY_UNITS, ModelError
 from model.records import load_step_sweep, proportional_split, rejection_db, strike_sweep, tones, trim_yield
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +48,18 @@ def tree():
 def parameters_of(runs, folder, run):
     path = runs / folder / "spec" / "model" / run / "model_parameters.json"
     return blocks.load_parameters(path)
+
+
+def trim_code_of(runs, corner):
+    """The code that the model testbench found on this corner's die at 27 C and 1.8 V."""
+    path = runs / corner / "spec" / "model" / corner / "model_figures.json"
+    try:
+        code = json.loads(path.read_text())["trim_code"]
+    except (OSError, ValueError, KeyError) as error:
+        raise RecordError(f"no trim code in {path}: {error}")
+    if not isinstance(code, int) or not -15 <= code <= 15:
+        raise RecordError(f"{path}: trim code {code!r} is not an integer from -15 to +15")
+    return code
 
 
 def log_values(path, name, text=None):
@@ -143,7 +155,7 @@ def main(argv=None):
             parameters = parameters_of(runs, corner, corner)
             loop = loop_from(parameters)
             vdd = parameters["vdd"]
-            code, _ = trim_code(loop, vin_v=vdd)
+            code = trim_code_of(runs, corner)
             entry = {"trim_code": code}
 
             print(f"corner {corner}: spectrum", flush=True)
