@@ -78,20 +78,21 @@ class CoarseController(Controller):
 
     A coarse request comes from the window vote captured with the decision
     (low or high) on captures edges in a row, with the last equal_decisions
-    decisions in the same direction, or, where there is no window, from a run of equal
-    decisions longer than the settled runs (adaptive). A coarse step moves the
-    count by the coarse size, after which no coarse step follows in the next
-    holdoff cycles and none in the opposite direction in the next lockout
-    cycles. A coarse
-    step opposite to the previous one halves the size, and the full size
-    returns after quiet cycles without one. Between coarse steps the landed
-    law applies, with its re-arm after sixteen low decisions where rearm is
-    set and its eight-steps armed at reset where reset_armed is set.
+    decisions in the same direction, or, where there is no window, from a run
+    of equal decisions longer than the settled runs (adaptive). A coarse step
+    moves the count by the coarse size, after which no coarse step follows in
+    the next holdoff cycles and none in the opposite direction in the next
+    lockout cycles. A coarse step opposite to the previous one halves the size
+    where halving is set, and the full size returns after quiet cycles without
+    one. Between coarse steps the landed law applies, with its re-arm after
+    sixteen low decisions where rearm is set and its eight-steps armed at reset
+    where reset_armed is set.
     """
 
     def __init__(self, units=UNITS, coarse=8, holdoff=0, lockout=0, quiet=32, rearm=True, reset_armed=True,
-                 adaptive=False, history=8, run_floor=4, captures=1, equal_decisions=0):
+                 adaptive=False, history=8, run_floor=4, captures=1, equal_decisions=0, halving=True):
         self.coarse, self.holdoff, self.lockout, self.quiet = coarse, holdoff, lockout, quiet
+        self.halving = halving
         self.captures, self.equal_decisions = captures, equal_decisions
         self.rearm, self.reset_armed, self.adaptive = rearm, reset_armed, adaptive
         self.history, self.run_floor = history, run_floor
@@ -154,7 +155,7 @@ class CoarseController(Controller):
             super().step(decision)
             if self.since_coarse > self.quiet:
                 self.size = self.coarse
-            elif self.last_direction == -direction:
+            elif self.last_direction == -direction and self.halving:
                 self.size = max(1, self.size // 2)
             self.count = min(self.units, max(0, before + direction * self.size))
             self.coarse_steps.append((self.steps, direction, self.size))

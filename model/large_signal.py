@@ -14,7 +14,7 @@ import numpy as np
 
 from model import blocks
 from model.build import loop_from
-from model.loop import PERIOD_NS, TARGET_V, Conditions, LargeSignal, ModelError
+from model.loop import PERIOD_NS, TARGET_V, VREF_V, Conditions, LargeSignal, ModelError
 from model.records import sweep_cycles
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -26,8 +26,14 @@ SETTLE_LIMIT_NS = 300.0
 SETTLED_STRETCH_NS = 100.0
 LOOK_NS = 600.0
 STEP_TIMINGS = 40
+STARTUP_LOADS_MA = (0.0, 0.1, 1.0, 10.0)
+BACK_TO_BACK_GAPS_NS = (20.0, 60.0, 100.0, 140.0, 220.0, 300.0)
+LIGHT_LOADS_MA = (1.0, 0.1, 0.0)
 STRIKE_SAMPLES = 40
 SIGMA_SPAN = 3.5
+
+# Longest upset of a detector's output by a 50 fC strike on any of its nodes
+DETECTOR_UPSET_NS = 1.0
 
 # Offset sigma of a window comparator at its input: the drawn fine
 # comparator's pair (extracted mismatch set), and a pair of four times its area
@@ -94,15 +100,45 @@ def full_step(loop, vdd, code, flips=None, glitches=None, at=STEP_AT_NS, hold=HO
     }
 
 
-def startup(loop, vdd, code, load_ma=10.0, stop_ns=1500.0):
-    waveform = loop.run(int(stop_ns / PERIOD_NS) + 1, Conditions(load_ma=load_ma, vin_v=vdd, code=code, noise=False))
-    time, vout = waveform.window(0.0, stop_ns)
-    first = np.nonzero(vout >= TARGET_V - 0.03)[0]
-    if len(first) == 0:
-        raise ModelError("start-up never reached 1.37 V")
-    return {"startup_peak_v": float(vout.max()),
-            "startup_settle_ns": settle_ns(waveform, float(time[first[0]]), stop_ns),
-            "startup_reversals": reversals(waveform, 0.0, stop_ns)}
+def startup(loop, vdd, code, loads=STARTUP_LOADS_MA, stop_ns=1500.0):
+    """Start-up from reset: the highest peak over the loads, and the settling and reversals at 10 mA."""
+    figures = {"startup_peak_v": -math.inf}
+    for load_ma in loads:
+        waveform = loop.run(int(stop_ns / PERIOD_NS) + 1,
+                            Conditions(load_ma=load_ma, vin_v=vdd, code=code, noise=False))
+        time, vout = waveform.window(0.0, stop_ns)
+        figures["startup_peak_v"] = max(figures["startup_peak_v"], float(vout.max()))
+        if load_ma == 10.0:
+            first = np.nonzero(vout >= TARGET_V - 0.03)[0]
+            if len(first) == 0:
+                raise ModelError("start-up at 10 mA never reached 1.37 V")
+            figures["startup_settle_ns"] = settle_ns(waveform, float(time[first[0]]), stop_ns)
+            figures["startup_reversals"] = reversals(waveform, 0.0, stop_ns)
+    return figures
+
+
+def back_to_back(loop, vdd, code, gaps=BACK_TO_BACK_GAPS_NS):
+    """The full step soon after a release, and the release soon after a full step, over several gaps."""
+    worst = {"again_undershoot_mv": -math.inf, "again_overshoot_mv": -math.inf}
+    for gap in gaps:
+        # Release at 1.2 us from a settled 10 mA, then 10 mA again after the gap
+        down, up = ramp(STEP_AT_NS, 10.0, 0.0), ramp(STEP_AT_NS + gap, 0.0, 10.0)
+        profile = lambda time, down=down, up=up, gap=gap: down(time) if time < STEP_AT_NS + gap else up(time)
+        waveform = loop.run(int((STEP_AT_NS + gap + LOOK_NS) / PERIOD_NS) + 1,
+                            Conditions(load_ma=profile, vin_v=vdd, code=code, noise=False))
+        before = waveform.mean_v(STEP_AT_NS - 200.0, STEP_AT_NS)
+        _, vout = waveform.window(STEP_AT_NS + gap, STEP_AT_NS + gap + LOOK_NS)
+        worst["again_undershoot_mv"] = max(worst["again_undershoot_mv"], (before - vout.min()) * 1e3)
+
+        # Step from no load at 1.2 us, then release after the gap
+        up, down = ramp(STEP_AT_NS, 0.0, 10.0), ramp(STEP_AT_NS + gap, 10.0, 0.0)
+        profile = lambda time, down=down, up=up, gap=gap: up(time) if time < STEP_AT_NS + gap else down(time)
+        waveform = loop.run(int((STEP_AT_NS + gap + LOOK_NS) / PERIOD_NS) + 1,
+                            Conditions(load_ma=profile, vin_v=vdd, code=code, noise=False))
+        before = waveform.mean_v(STEP_AT_NS - 200.0, STEP_AT_NS)
+        _, vout = waveform.window(STEP_AT_NS + gap, STEP_AT_NS + gap + LOOK_NS)
+        worst["again_overshoot_mv"] = max(worst["again_overshoot_mv"], (vout.max() - before) * 1e3)
+    return worst
 
 
 def load_steps(loop, vdd, code, timings=STEP_TIMINGS, settle=1000.0, after=300.0):
@@ -140,8 +176,8 @@ def strike_flips(loop, cycle, name):
 
 
 def strike_glitch(loop, cycle, name):
-    """A detector strike: its output asserted for the strike's length, at the time a clocked one would sample."""
-    return [(cycle * PERIOD_NS, name, 0.3)]
+    """A detector strike: its output asserted for its upset time, from the capture edge of the cycle."""
+    return [(cycle * PERIOD_NS, name, DETECTOR_UPSET_NS)]
 
 
 def strikes(loop, vdd, code):
@@ -227,18 +263,41 @@ def lone_decision_strikes(loop, vdd, code):
     return {"lone_samples": lone, "strike_lone_mv": worst}
 
 
-def offset_corners(path, sigma_mv, ratio):
+def offset_corners(path, sigma_mv):
     """The path with every window comparator at +3.5 sigma (edges outward) and at -3.5 sigma (inward), and with
-    the voters of each side split between the two ends."""
+    the voters of each side split between the two. Each side's spread is referred to VOUT through its own tap."""
     if path is None or path.sensing == "none":
         return {}
-    span = SIGMA_SPAN * sigma_mv / ratio
+
+    def span(side):
+        edge_v = TARGET_V - path.low_edge_mv * 1e-3 if side == "low" else TARGET_V + path.high_edge_mv * 1e-3
+        return SIGMA_SPAN * sigma_mv * edge_v / VREF_V
+
     names = path.comparators()
     return {
-        "outward": replace(path, offsets_mv={name: span for name in names}),
-        "inward": replace(path, offsets_mv={name: -span for name in names}),
-        "split": replace(path, offsets_mv={name: (-span if name[1] == 0 else span) for name in names}),
+        "outward": replace(path, offsets_mv={name: span(name[0]) for name in names}),
+        "inward": replace(path, offsets_mv={name: -span(name[0]) for name in names}),
+        "split": replace(path, offsets_mv={name: (-span(name[0]) if name[1] == 0 else span(name[0]))
+                                           for name in names}),
     }
+
+
+def light_load_strikes(loop, vdd, code):
+    """Worst excursion for one wrong fine decision at every sample of one period of the settled cycle at light
+    loads, where one struck decision lifts VOUT furthest toward the surge edge."""
+    worst = 0.0
+    for load in LIGHT_LOADS_MA:
+        first = int(1500.0 / PERIOD_NS)
+        calm = loop.run(first + 120, Conditions(load_ma=load, vin_v=vdd, code=code, noise=False))
+        period, _ = sweep_cycles(calm.decisions[first - 200:first])
+        for offset in range(period):
+            cycle = first + offset
+            struck = loop.run(first + 80 + offset, Conditions(load_ma=load, vin_v=vdd, code=code, noise=False,
+                                                              flips={cycle: True}))
+            _, calm_v = calm.window(750.0, cycle * PERIOD_NS)
+            _, struck_v = struck.window(cycle * PERIOD_NS, cycle * PERIOD_NS + 300.0)
+            worst = max(worst, (struck_v.max() - calm_v.max()) * 1e3, (calm_v.min() - struck_v.min()) * 1e3)
+    return worst
 
 
 def evaluate(job):
@@ -252,12 +311,16 @@ def evaluate(job):
     figures.update(full)
     figures.update(startup(loop, vdd, code))
     figures.update(load_steps(loop, vdd, code))
+    figures.update(back_to_back(loop, vdd, code))
+    ends = offset_corners(path, sigma_mv) if with_offsets else {}
     if with_strikes:
         figures.update(strikes(loop, vdd, code))
-        split = offset_corners(path, sigma_mv, parameters["divider_ratio"]).get("split")
+        split = ends.get("split") or offset_corners(path, sigma_mv).get("split")
         figures.update(lone_decision_strikes(loop_from(parameters, proportional, split) if split else loop, vdd,
                                              code))
-    ends = offset_corners(path, sigma_mv, parameters["divider_ratio"]) if with_offsets else {}
+        if "inward" in ends:
+            figures["strike_inward_light_mv"] = light_load_strikes(loop_from(parameters, proportional,
+                                                                             ends["inward"]), vdd, code)
     for end, shifted in ends.items():
         shifted_loop = loop_from(parameters, proportional, shifted)
         _, full = full_step(shifted_loop, vdd, code)
@@ -269,6 +332,8 @@ def evaluate(job):
         for name in ("step_undershoot_mv", "step_peak_v", "step_reversals"):
             figures[f"{end}_{name}"] = steps[name]
         figures[f"{end}_startup_peak_v"] = start["startup_peak_v"]
+        if end == "outward":
+            figures.update({f"outward_{name}": value for name, value in back_to_back(shifted_loop, vdd, code).items()})
     return figures
 
 
@@ -299,8 +364,8 @@ def run_all(runs, candidates, workers, with_strikes=True, corners=CORNERS, with_
 
 # The chosen path: a continuous-time detector on each side of the window
 CHOSEN = LargeSignal("droop_detector", sensing="continuous", voters=1, low_edge_mv=60.0, high_edge_mv=66.0,
-                     detector_ns=3.0, group_up=24, group_down=24, coarse=8, captures=2, synchronized=True,
-                     holdoff=3, lockout=24, rearm=False, reset_armed=False)
+                     detector_ns=3.0, group_up=24, group_down=60, coarse=8, captures=2, synchronized=True,
+                     holdoff=3, lockout=0, halving=False, rearm=False, reset_armed=False)
 CHOSEN_PROPORTIONAL = 4
 
 
@@ -327,7 +392,9 @@ TABLES = [
       ("release_overshoot_mv", "10 mA to no load, over (mV)", "{:.0f}"),
       ("step_undershoot_mv", "1 to 5 mA, worst under (mV)", "{:.0f}"),
       ("step_peak_v", "Recovery peak (V)", "{:.3f}"),
-      ("startup_peak_v", "Start-up peak (V)", "{:.3f}"),
+      ("startup_peak_v", "Start-up peak, 0 to 10 mA (V)", "{:.3f}"),
+      ("again_undershoot_mv", "10 mA again 20 to 300 ns after a release, under (mV)", "{:.0f}"),
+      ("again_overshoot_mv", "Release 20 to 300 ns after a step, over (mV)", "{:.0f}"),
       ("full_settle_ns", "Within 20 mV after the step (ns)", "{:.0f}"),
       ("release_settle_ns", "Within 20 mV after the release (ns)", "{:.0f}"),
       ("coarse_reversals", "Coarse reversals", "{:.0f}"),
@@ -339,11 +406,13 @@ TABLES = [
       ("strike_event_fine_mv", "Fine, full step and release (mV)", "{:.1f}"),
       ("strike_settled_window_mv", "Path, settled (mV)", "{:.1f}"),
       ("strike_event_window_mv", "Path, full step and release (mV)", "{:.1f}"),
-      ("strike_lone_mv", "Path, next to a lone decision (mV)", "{:.1f}")]),
+      ("strike_lone_mv", "Path, next to a lone decision (mV)", "{:.1f}"),
+      ("strike_inward_light_mv", "Fine, 0 to 1 mA, window inward (mV)", "{:.1f}")]),
     ("Window comparators at the ends of their offset spread",
      [("outward_full_undershoot_mv", "Outward: no load to 10 mA (mV)", "{:.0f}"),
       ("outward_release_overshoot_mv", "Outward: 10 mA to no load (mV)", "{:.0f}"),
       ("outward_startup_peak_v", "Outward: start-up peak (V)", "{:.3f}"),
+      ("outward_again_undershoot_mv", "Outward: 10 mA again after a release (mV)", "{:.0f}"),
       ("inward_ripple_10ma_mv", "Inward: ripple at 10 mA (mV)", "{:.1f}"),
       ("inward_no_load_pp_mv", "Inward: no-load cycle (mV)", "{:.1f}"),
       ("inward_step_peak_v", "Inward: recovery peak (V)", "{:.3f}"),

@@ -230,6 +230,7 @@ class LargeSignal:
     captures: int = 1
     synchronized: bool = False
     equal_decisions: int = 0
+    halving: bool = True
 
     def comparators(self):
         if self.sensing == "none":
@@ -246,7 +247,7 @@ class LargeSignal:
         return CoarseController(units, coarse=self.coarse, holdoff=self.holdoff, lockout=self.lockout,
                                 quiet=self.quiet, rearm=self.rearm, reset_armed=self.reset_armed,
                                 adaptive=self.adaptive, captures=self.captures,
-                                equal_decisions=self.equal_decisions)
+                                equal_decisions=self.equal_decisions, halving=self.halving)
 
 
 class Loop:

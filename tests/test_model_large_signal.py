@@ -213,13 +213,14 @@ def test_excursion_beyond_the_calm_envelope(bump, expected):
 
 
 def test_offset_ends_move_the_edges_both_ways():
+    # 3.5 sigma of 4 mV at the input is 27 mV at VOUT through the 1.35 V tap and 29 mV through the 1.45 V one
     print("case window offset ends", flush=True)
-    ends = offset_corners(path(), 4.0, 0.5)
-    assert ends["outward"].trip_v("low", 0) == pytest.approx(TARGET_V - 0.050 - 0.028)
-    assert ends["inward"].trip_v("high", 1) == pytest.approx(TARGET_V + 0.050 - 0.028)
-    assert ends["split"].trip_v("low", 0) == pytest.approx(TARGET_V - 0.050 + 0.028)
-    assert ends["split"].trip_v("low", 1) == pytest.approx(TARGET_V - 0.050 - 0.028)
-    assert offset_corners(None, 4.0, 0.5) == {}
+    ends = offset_corners(path(), 4.0)
+    assert ends["outward"].trip_v("low", 0) == pytest.approx(TARGET_V - 0.050 - 0.027)
+    assert ends["inward"].trip_v("high", 1) == pytest.approx(TARGET_V + 0.050 - 0.029)
+    assert ends["split"].trip_v("low", 0) == pytest.approx(TARGET_V - 0.050 + 0.027)
+    assert ends["split"].trip_v("low", 1) == pytest.approx(TARGET_V - 0.050 - 0.027)
+    assert offset_corners(None, 4.0) == {}
 
 
 def test_coarse_step_waits_for_the_votes_in_a_row():
@@ -242,3 +243,10 @@ def test_synchronizer_delays_the_coarse_step_one_cycle(synchronized, first):
     loop = Loop(quiet_comparator(), bare_plant(), path=path(group_up=0, coarse=8, synchronized=synchronized))
     waveform = loop.run(6, Conditions(load_ma=5.0, code=0, noise=False), start_v=1.2)
     assert waveform.coarse_steps[0][0] == first
+
+
+def test_no_halving_keeps_the_size_at_a_reversal():
+    print("case coarse reversal without halving", flush=True)
+    controller = CoarseController(coarse=8, holdoff=0, lockout=0, reset_armed=False, halving=False)
+    assert [controller.step(decision, low=low, high=high)[0] for decision, low, high in
+            ((LOW, True, False), (LOW, True, False), (HIGH, False, True))] == [8, 16, 8]

@@ -86,13 +86,18 @@ CI run of commit a5d43ab, by `scripts/plot_waveforms.py`).
 with its offset, hysteresis, noise estimate and decision delay, the latch, the
 controller's law, the proportional and counted units, the output node and the
 load. The `model` testbench measures every parameter on transistors at its own
-corner through the netlists that sign-off gives it, then prints the model's
-ripple, mean and spare units. `make model` runs the records that are too long
-for CI on the same model (the VOUT spectrum, the strike at every cycle of the
-limit cycle, supply rejection against frequency, the load step at every
-phase, trim yield over 100,000 drawn dies on the transistor trim curve, and
-proportional groups of four, six and eight units) and writes *Model records*
-and their plots in `doc/`.
+corner through the netlists that sign-off gives it, runs the same block decks
+on that die at 27 C and 1.8 V, finds the trim code there as the testbenches
+do, and then prints the model's ripple, mean and spare units at the corner.
+Its ripple is held within 25 % of the transistors' at every corner. `make
+model` runs the records that are too long for CI on the same model (the VOUT
+spectrum, the strike at every cycle of the limit cycle, supply rejection
+against frequency, the load step at every phase, trim yield over 100,000
+drawn dies on the transistor trim curve, and proportional groups of four, six
+and eight units) and writes *Model records* and their plots in `doc/`. It
+also compares the candidates for the large-signal path on full-range load
+steps, start-up, strikes and window offsets at every corner, which *Design
+review* uses to choose the path.
 
 ## Controller
 
