@@ -431,10 +431,12 @@ the coarse law in ``model/controller.py``) and run on the same cases at every
 corner by ``python3 -m model.large_signal``. The cases are the full step from
 no load to 10 mA and its release, each in 20 ns, the 1 to 5 mA step at forty
 times over one period of the 1 mA cycle with the highest VOUT after its
-minimum, start-up from reset at 10 mA, the ripple at 10 mA and the no-load
+minimum, start-up from reset at 0, 0.1, 1 and 10 mA, the full step 20 to
+300 ns after a release and the release 20 to 300 ns after a full step, the ripple at 10 mA and the no-load
 cycle, a flipped decision of every comparator at every sample of one period of
 the settled cycles at 10 mA and at no load and at each of the forty samples
-after the step and after the release, the same flips next to every lone
+after the step and after the release, and at every sample of the cycles at 0,
+0.1 and 1 mA with the window at its inward end, the same flips next to every lone
 decision of one window comparator, and the window comparators at +3.5 sigma
 (edges outward), -3.5 sigma (inward) and split between the two. A settling
 time counts from the event to the start of the last 100 ns or more within
@@ -457,19 +459,20 @@ group size, coarse size and hold-off:
   decisions is longer than twice the longest of the last eight runs (at least
   four), in either direction, with the same damping.
 - Continuous-time droop detector. One continuous-time comparator on each
-  side, edges at 60 and 66 mV, answering 3 ns after VOUT crosses. Its output
-  forces 24 units on or off as above, and the controller takes it through a
+  side, edges at 60 and 66 mV, answering 3 ns after VOUT crosses. The droop
+  detector forces on 24 units at the top of the count and the surge detector
+  forces off every counted unit, and the controller takes both through a
   two-flop synchronizer and steps coarse by eight after two synchronized
-  samples in a row. It was also run with the coarse step gated by three equal
-  fine decisions.
+  samples in a row. Its proportional group is four units. It was also run
+  with the coarse step gated by three equal fine decisions.
 
 .. include:: large_signal_candidates.rst
 
 The window with the coarse law alone meets the full step with 197 to 227 mV
 under, but its coarse units arrive through the controller's 1.5 cycles of
 latency, about 10 ns after the sample, so it needs a coarse step of 32 units.
-That step overshoots: the 1 to 5 mA step reaches 229 mV at tt, start-up peaks
-at 1.71 V with three coarse reversals at ff_cold, and a strike next to a lone
+That step overshoots: the 1 to 5 mA step reaches 229 mV at tt, start-up from
+reset peaks at 1.70 to 1.91 V with up to three coarse reversals, and a strike next to a lone
 window decision gives 55 to 353 mV. Faster arming leaves the
 full step at 528 to 829 mV, since it still waits for a run of decisions.
 
@@ -482,17 +485,18 @@ a voter that has legitimately fired breaks the vote for a cycle during the
 step: 47 to 59 mV. The larger pair narrows the band but leaves 25 to 97 mV.
 
 The continuous-time detector is chosen. A strike on it asserts or drops its
-output only while the strike current flows, so the forced group moves by a
-fraction of a nanosecond, and the synchronizer with two samples in a row keeps
+output only until its nodes recover, held to 1.0 ns, so the forced group moves
+for about a nanosecond, and the synchronizer with two samples in a row keeps
 a glitch at a capture edge out of the count. It has no vote, so no lone
 decision. With the coarse step gated by three equal fine decisions, a struck
 fine decision in the recovery breaks the run and delays the coarse step, which
-deepens the undershoot by up to 48.5 mV at ss_cold, so the gate is not taken.
+deepens the undershoot by up to 48.4 mV at ss_cold, so the gate is not taken.
 
 Plan
 ^^^^
 
-The chosen path adds two blocks and changes three:
+The plan below carries the fixes of the review that follows it. The chosen
+path adds two blocks and changes three:
 
 .. list-table::
    :header-rows: 1
@@ -508,39 +512,50 @@ The chosen path adds two blocks and changes three:
        1.340 V with VREFI and asserts WLO below it. The surge detector asserts
        WHI above 1.466 V. Each answers within 3 ns of VOUT crossing its edge at
        10 mV overdrive at the input, at every corner, with about 2 mV of
-       hysteresis at VOUT. A 50 fC strike on any of its nodes moves its output
-       for no longer than 0.5 ns.
+       hysteresis at VOUT. A 50 fC strike on any of its nodes, the bias node
+       included, moves its output for no longer than 1.0 ns.
    * - divider
      - Taps for the two edges, with shunts in proportion, as the divider's
        row requires.
    * - passarray
      - 60 counted units and 4 on DEC. The top 24 counted units (EN[59:36])
-       are on when EN or WLO is high, the bottom 24 (EN[23:0]) are on when EN
-       is high and WHI is low, each through one gate in its driver.
+       are on when EN or WLO is high. Every counted unit is off while WHI is
+       high. Each takes one gate in its driver.
    * - calstep_ctrl
      - WLO and WHI pass two flops on the rising CLK edge. A coarse step of
        eight units up (WLO) or down (WHI) follows two synchronized samples in
-       a row, then no coarse step for the next three cycles and none the other
-       way for the next 24; a coarse step against the previous one is half
-       the size, and the full eight returns after 32 cycles without one. The
-       eight-steps from reset and the re-arm after sixteen low decisions are
-       removed, and so is the take-back of sixteen. Single steps, the sink
-       after sixteen high decisions and the count's saturation at 0 and 60
-       stay.
+       a row, and no coarse step follows in the next three cycles. The
+       eight-steps from reset, the re-arm after sixteen low decisions and the
+       take-back of sixteen are removed. Single steps, the sink after sixteen
+       high decisions and the count's saturation at 0 and 60 stay.
 
 The specification's "eight after three equal decisions" stays the size of the
 coarse step. The step now follows the detector's two synchronized samples
-rather than three equal fine decisions, for the reason above.
+rather than three equal fine decisions. Gated by three equal fine decisions as
+well, a struck fine decision in the recovery breaks the run and delays the
+coarse step, which deepens the undershoot by 48.4 mV at ss_cold and 39.3 mV at
+ss_hot. Triggered by three equal fine decisions alone, in both directions, the
+law locks into the ten-unit cycle of the first plan review. This departure from
+the specification's wording is listed in signoff/pending.
 
 The window's inner edges must clear the largest settled cycle at any load.
-With the detectors at -3.5 sigma (33 mV at VOUT) they sit at 1.373 and
-1.433 V. The model's settled cycles at no load, 1, 5 and 10 mA stay within
-1.387 and 1.416 V at every corner, which leaves 14 and 17 mV for the trimmed
-fine offset, at most 2.21 mV at VFB or 4.4 mV at VOUT over the mismatch set. The forced group must not cross the window within the detector's
-delay, or the two detectors hunt: with 24 units at ff_cold (9.6 mA) the model
-stays settled at the inward offset end with a delay of 3 ns and hunts with
-106 to 137 mV of ripple at 4 and 5 ns. That sets the detector's 3 ns, and
-32 units hunt already at 3 ns.
+Referred to VOUT through its own tap, 3.5 sigma is 32.0 mV at the droop edge
+and 35.0 mV at the surge edge, so the inner edges sit at 1.372 and 1.431 V.
+The model's settled cycles at no load, 1, 5 and 10 mA stay within 1.387 and
+1.416 V on the nominal die, and an independent model of the review puts them
+within 1.3797 and 1.4243 V over 0.02 to 10 mA with 4.4 mV of fine offset at
+VOUT (the trimmed 2.21 mV at VFB). That leaves about 7 mV on each side. A
+struck fine decision at light load can then cross the surge edge. With the
+surge detector forcing every counted unit off and no reversal lockout, that
+costs at most 14.0 mV in the model (fine strikes at every sample of the 0, 0.1
+and 1 mA cycles with the detectors at the inward end).
+
+The forced group must not cross the window within the detector's delay, or the
+two detectors hunt: with 24 units at ff_cold (9.6 mA) the model stays settled
+at the inward offset end with a delay of 3 ns and hunts with 106 to 137 mV of
+ripple at 4 and 5 ns, and 32 units hunt already at 3 ns. That sets the
+detector's 3 ns. The review's own model puts the onset at 3.5 ns, so the
+margin is under 0.5 ns.
 
 The model's figures of the chosen path, for the rows that the transistor work
 must hold (nominal offsets; the offset ends are in the tables above):
@@ -554,50 +569,66 @@ must hold (nominal offsets; the offset ends are in the tables above):
      - ss_hot
      - ff_cold
    * - No load to 10 mA in 20 ns, under (300 mV)
-     - 113 mV
-     - 174 mV
-     - 149 mV
-     - 123 mV
+     - 104 mV
+     - 173 mV
+     - 161 mV
+     - 115 mV
    * - 10 mA to no load in 20 ns, over (300 mV)
-     - 120 mV
+     - 96 mV
+     - 105 mV
+     - 92 mV
+     - 100 mV
+   * - 10 mA again 20 to 300 ns after a release, under (300 mV)
+     - 121 mV
      - 198 mV
-     - 180 mV
-     - 99 mV
+     - 172 mV
+     - 113 mV
    * - Highest VOUT after the 1 to 5 mA step (1.50 V)
      - 1.44 V
-     - 1.42 V
-     - 1.42 V
-     - 1.44 V
-   * - Start-up peak at 10 mA (1.60 V)
-     - 1.47 V
+     - 1.43 V
      - 1.43 V
      - 1.44 V
-     - 1.48 V
+   * - Start-up peak, from reset at 0, 0.1, 1 and 10 mA (1.60 V)
+     - 1.51 V
+     - 1.50 V
+     - 1.50 V
+     - 1.52 V
    * - Within 20 mV after the full step (300 ns, no coarse reversal)
-     - 150 ns, 0
+     - 105 ns, 0
      - 180 ns, 0
-     - 155 ns, 0
-     - 160 ns, 0
+     - 165 ns, 0
+     - 110 ns, 0
+   * - Within 20 mV after start-up at 10 mA (300 ns)
+     - 120 ns
+     - 65 ns
+     - 115 ns
+     - 110 ns
    * - Within 20 mV after the release to no load (300 ns)
-     - never (no-load cycle 22.5 mV)
-     - 225 ns
-     - 250 ns
+     - never (no-load cycle 22.6 mV)
+     - 150 ns
+     - 170 ns
      - never (no-load cycle 28.3 mV)
    * - Strike excursion, every comparator at every sample (25 mV)
-     - 15.8 mV
+     - 19.7 mV
      - 24.1 mV
-     - 18.1 mV
-     - 19.9 mV
+     - 21.0 mV
+     - 22.8 mV
    * - Worst 1 to 5 mA undershoot (200 mV, locked 250 mV)
      - 82.7 mV
-     - 87.8 mV
-     - 83.5 mV
+     - 83.9 mV
+     - 81.7 mV
      - 81.2 mV
    * - Ripple at 10 mA (40 mV)
      - 7.2 mV
      - 8.55 mV
      - 6.52 mV
      - 12.3 mV
+
+With the detectors at the outward end of their offset spread the worst figures
+are 206 mV under for the full step, 142 mV over for the release, 217 mV for
+the step after a release and 1.55 V at start-up. Every figure is from
+``python3 -m model.large_signal`` on the block runs of ``make model`` of the
+commit that holds it.
 
 The current above the load is the landed 65.9 uA at tt (CI run of commit
 2221ccd) and 77.8 uA at ff_cold (regulator testbench, tree of 2026-12-25)
@@ -606,10 +637,96 @@ This is a budget, not a model figure.
 
 No candidate meets the settling row after the release to no load at tt and
 ff_cold. After the release the loop settles into its no-load cycle, which is
-22.5 and 28.3 mV peak to peak there with any path, because one low decision at
+22.6 and 28.3 mV peak to peak there with any path, because one low decision at
 no load turns on the proportional group and a counted unit together (at
 ff_cold one unit is 0.40 mA). Smaller sinks and groups of three to six units
 were tried in the model and left ff_cold at 20 to 44 mV. The row stays a goal
 for the drawn pass array, where a smaller unit at the bottom of the count is
-the lever. The strike excursion at ss_cold, 24.1 mV during the full step, has
-1 mV of margin in the model.
+the lever. The strike excursion at ss_cold, 24.1 mV from a fine decision struck
+during the full step, has 0.9 mV of margin in the model.
+
+Review of the large-signal plan
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The plan above, before these fixes, was reviewed by one reviewer who had only
+the specification and the plan. It worked by reading, hand arithmetic and a
+cycle model of its own (50 ps steps, triode unit current), which came within
+about 35 % of the plan's figures, and did not check the detector's circuit,
+the synchronizer's failure rate, the controller's timing with the added logic,
+layout or CPU time. Each fix was run in the project's model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A full step soon after a release. At ss_cold, 10 mA to no load and
+       back to 10 mA 60 to 220 ns later: the release leaves coarse steps down,
+       the 24-cycle reversal lockout then blocks the steps up for 120 ns and
+       halving makes the first ones four units. 394 to 449 mV under in the
+       reviewer's model against 233 mV for the step alone, 329 mV at ss_hot.
+     - serious
+     - No reversal lockout and no halving; the three-cycle hold-off stays.
+       The step after a release is now 113 to 198 mV under (217 mV at the
+       outward offset end), with no coarse reversal at any offset end.
+     - ``back_to_back`` in ``model/large_signal.py`` (gaps of 20 to 300 ns,
+       both orders) at every corner and at the outward end. The full-step
+       testbench of the transistor work takes a release-then-step pair.
+   * - R2
+     - Start-up from reset at no load, which the plan did not run. During the
+       ramp the count reaches 36 while WLO holds the top 24 units on. When
+       WLO drops, WHI removes only EN[23:0], 12 units stay on, and the locked
+       coarse step down lets VOUT reach 1.661 to 1.685 V at tt, ss_cold and
+       ss_hot and 1.630 to 1.679 V at ff_cold.
+     - serious
+     - WHI forces every counted unit off, with fix R1. Start-up peaks at 1.50
+       to 1.52 V over 0, 0.1, 1 and 10 mA, and 1.55 V at the outward end. The
+       release overshoot fell from 99 to 198 mV to 92 to 105 mV.
+     - ``startup`` in ``model/large_signal.py`` at 0, 0.1, 1 and 10 mA at
+       every corner. The start-up testbench of the transistor work adds a
+       no-load start-up peak.
+   * - R3
+     - The plan's 0.5 ns detector upset was not shown. A detector at 30 uA or
+       less recovers from a held node in 0.59 to 1.9 ns by hand (10 fF at
+       5 to 15 uA), and a 2 ns WLO or WHI pulse at ff_cold and 10 mA gives
+       29.5 to 32.6 mV. The delay margin before hunting is under 0.5 ns, so a
+       glitch filter cannot absorb it.
+     - moderate
+     - The detector's upset for a strike on any node, the bias node included,
+       is held to 1.0 ns, and the model strikes with 1.0 ns. With every
+       counted unit forced off by WHI, 1.2 ns gives 28.3 mV at ff_cold and
+       1.0 ns gives 22.8 mV.
+     - ``strike_glitch`` with ``DETECTOR_UPSET_NS`` in ``model/large_signal.py``.
+       The transistor work sweeps a strike over every detector node at every
+       corner and prints the pulse width on WLO and WHI.
+   * - R4
+     - The specification's law ("eight after three equal decisions") is not
+       followed: a run of low fine decisions with VOUT between the detector
+       edges gives only single steps.
+     - moderate
+     - No fix. Gating the coarse step by three equal fine decisions as well
+       costs 48.4 mV of strike excursion at ss_cold, and triggering it by
+       them alone locks into the ten-unit cycle of the first plan review.
+       The eight-unit size is kept and the departure is written down in
+       signoff/pending.
+     - The ``droop_detector_three_equal`` rows of the tables above. The
+       controller's testbench of the transistor work adds three equal
+       decisions with WLO and WHI low and expects single steps.
+   * - R5
+     - The inner-edge margins were given with the fine divider ratio. Through
+       each tap 3.5 sigma is 32.0 and 35.0 mV, so the inner edges are 1.372
+       and 1.431 V. One struck fine decision in the no-load cycle lifts VOUT
+       to 1.432 V at tt and 1.435 to 1.437 V at ff_cold, over the surge edge.
+       At ff_cold the settled cycle over 0.02 to 10 mA with 4.4 mV of fine
+       offset spans 1.3797 to 1.4243 V, leaving 7.8 and 6.8 mV.
+     - minor
+     - Margins are now stated through each tap's ratio with light loads, and
+       fix R1 removes the consequence: the struck fine decision at light load
+       with the detectors at the inward end costs at most 14.0 mV.
+     - ``offset_corners`` (each side through its own tap) and
+       ``light_load_strikes`` in ``model/large_signal.py``.
