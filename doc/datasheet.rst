@@ -170,8 +170,11 @@ no periodic noise analysis and its devices are silent in transient, so the
 input pair is held in evaluation at its balanced point and the density from
 ``.noise`` is integrated over a noise bandwidth of 1/(2 t_int). This gives
 261 uV rms at tt. The ripple that is compared with the transistors leaves the
-noise out, as the transistor testbenches must. The agreement goal is judged at
-tt (CI run of commit 2221ccd).
+noise out, as the transistor testbenches must. The model finds its trim code
+on the corner's die at 27 C, 1.8 V and 5 mA, as the testbenches do, by running
+the block decks a second time at those conditions. The locked agreement goal
+is judged at tt, and goals of the project's own hold the same 25 % at the
+other three corners (CI run of commit f2d0103).
 
 .. list-table::
    :header-rows: 1
@@ -201,17 +204,17 @@ tt (CI run of commit 2221ccd).
      - 10.5
      - 10.5
    * - ff_cold
-     - 11.75 mV
+     - 19.47 mV
      - 20.00 mV
-     - 20.9 mV
-     - 36.5
+     - 21.0 mV
+     - 36.2
      - 36.2
 
-The model's ripple lies 1.1 % above the transistors' at tt, within the 25 %
-goal, and within 1 % of them at both ss corners, but 41 % below them at
-ff_cold, where the model also searches its trim code at the corner (code -1)
-and the testbenches hold the code found at 27 C (code 0). The model's spare
-units agree within 0.3 units at every corner. ``make model`` runs the records
+The model's ripple lies 1.1 % above the transistors' at tt, 0.6 % above them
+at both ss corners and 2.6 % below them at ff_cold, and its spare units agree
+within 0.03 units at every corner. Until the trim search moved to 27 C the
+model searched its code at the corner and found code -1 at ff_cold, where its
+ripple was 41 % low (see the design failures). ``make model`` runs the records
 that are too long for CI on the same model and writes *Model records*. Near
 7 to 10 MHz the model passes a supply tone almost unattenuated (-1.3 to 1.6 dB
 of rejection at ss_cold, tt and ss_hot), and at ss_cold the rejection below
@@ -220,7 +223,9 @@ range, where all 58 counted units are on. At 2 MHz it is 28.6 dB or more. Over
 forty step timings the worst undershoot of a 1 to 5 mA step in the model is
 195 mV at ss_cold, against the transistors' 185.8 mV over twelve timings. The
 records also compare proportional groups of four, six and eight units at
-every corner.
+every corner. *Design review*, *Large-signal path*, compares the candidates for
+full-range load steps in the same model and gives the chosen path's figures,
+which are model figures of a design not yet built.
 
 Controller
 ----------

@@ -475,3 +475,21 @@ with four proportional units and the small trim bank, and was not rerun. The
 hazard stays: where the trip point lies near the boundary between two cycle
 shapes, one trim step can move the ripple by half, so the agreement depends on
 both finding the same code.
+
+Coarse law of the model kept the sink off and its steps halved
+--------------------------------------------------------------
+
+The first runs of the large-signal candidates held VOUT near 1.83 V at no load
+at ff_cold with a forced group, and their full steps at ss_cold came out worse
+than the landed design (566 against 508 mV, loop model runs on the block runs
+of ``signoff sim`` of the model testbench, tree of 2026-12-25). Two slips in the
+model's coarse law caused this. A coarse step bypassed the landed law's
+bookkeeping, so the high run that turns the sink on after sixteen high
+decisions skipped the count of fifteen and the sink never came on. The law
+also checked for a reversal before the quiet stretch that restores the full
+size, so once start-up had ended with a step down, every later step up was
+taken as a reversal and the size stayed halved (two units in place of eight).
+A coarse step now runs the landed law first and only overrides the count, and
+a quiet stretch restores the full size before any reversal is judged. Tests in
+``tests/test_model_large_signal.py`` cover the sink after sixteen coarse
+requests down and a step the other way after a quiet stretch.

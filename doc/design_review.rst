@@ -552,10 +552,10 @@ and 1 mA cycles with the detectors at the inward end).
 
 The forced group must not cross the window within the detector's delay, or the
 two detectors hunt: with 24 units at ff_cold (9.6 mA) the model stays settled
-at the inward offset end with a delay of 3 ns and hunts with 106 to 137 mV of
-ripple at 4 and 5 ns, and 32 units hunt already at 3 ns. That sets the
-detector's 3 ns. The review's own model puts the onset at 3.5 ns, so the
-margin is under 0.5 ns.
+at the inward offset end with delays of 3 and 3.5 ns and hunts with 108 and
+113 mV of ripple at 4 and 5 ns, and 32 units hunt already at 3 ns (104 mV).
+That sets the detector's 3 ns. The review's own model puts the onset at
+3.5 ns, so the margin is 0.5 to 1 ns.
 
 The model's figures of the chosen path, for the rows that the transistor work
 must hold (nominal offsets; the offset ends are in the tables above):
@@ -626,9 +626,11 @@ must hold (nominal offsets; the offset ends are in the tables above):
 
 With the detectors at the outward end of their offset spread the worst figures
 are 206 mV under for the full step, 142 mV over for the release, 217 mV for
-the step after a release and 1.55 V at start-up. Every figure is from
-``python3 -m model.large_signal`` on the block runs of ``make model`` of the
-commit that holds it.
+the step after a release and 1.55 V at start-up. The figures of this section
+come from the tables above (``python3 -m model.large_signal`` on the block runs
+of ``make model``, tree d4fc155), except the settled envelopes, the detector
+delay sweep and the strike width sweep, which are loop model runs on the same
+block runs (tree of 2026-12-25).
 
 The current above the load is the landed 65.9 uA at tt (CI run of commit
 2221ccd) and 77.8 uA at ff_cold (regulator testbench, tree of 2026-12-25)

@@ -67,6 +67,7 @@ figure "schematic", because some blocks of its testbench are schematics.
 | Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 18.4 dB | ss_cold | extracted core | CI run of commit 2221ccd |
 | Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.635 V, missed | ff_cold | extracted core | CI run of commit 2221ccd |
 | Model ripple at tt against the transistors (goal) | within 25 % | 12.02 against 11.89 mV, 1.1 % | tt | model | CI run of commit 2221ccd |
+| Model ripple at the other corners against the transistors (own goals) | within 25 % | 19.47 against 20.00 mV, 2.6 % | ff_cold | model | CI run of commit f2d0103 |
 | Controller against its reference model (logic_failures) | 0 | 0 | none | RTL | CI run of commit 2221ccd |
 | Unknown outputs after reset (logic_unknowns) | 0 | 0 | none | RTL | CI run of commit 2221ccd |
 | Controller setup slack (flow_setup_slack) | at least 0 ns | 0.162 ns | slow | routed | CI run of commit 2221ccd |
@@ -177,30 +178,31 @@ every configuration, and prints `signoff/pending`. The crossings of the
 operating ranges (for example ss at 1.9 V and -40 C) are run outside CI and
 recorded in *Crossings of the operating ranges*.
 
-A CI run takes about 15 minutes on 8 cores and 94 CPU-minutes (the CI run of
-commit a5d43ab in a clean clone with an empty HOME: 866 s, 92.9 CPU-minutes of
-user time and 0.8 of system time, with the same figures row for row as the
-CI run of commit 2221ccd). Each ngspice run is single-threaded, so a 2-core
-machine needs about 50 minutes. The times of the testbenches in the run of
-commit a5d43ab, each on one core (the flow on two threads), were:
+A CI run takes about 14 minutes on 8 cores and 85 CPU-minutes (the CI run of
+commit f2d0103 in a clean clone with an empty HOME: 804 s, 82.4 CPU-minutes of
+user time and 1.9 of system time). Each ngspice run is single-threaded, so a
+2-core machine needs about 45 minutes. The times of the testbenches in that
+run, each on one core (the flow on two threads), were:
 
 | Testbench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| regulator | 159 s | 159 s | 158 s | 174 s | 650 s |
-| startup | 149 s | 148 s | 149 s | 165 s | 611 s |
-| loadstep | 283 s | 372 s | 343 s | 301 s | 1299 s |
-| strike_regulator | 172 s | 182 s | 133 s | 155 s | 642 s |
-| supply_tone | 125 s | 120 s | 122 s | 136 s | 503 s |
-| decision | 63 s | 61 s | 61 s | 61 s | 246 s |
-| strike_window | 68 s | 70 s | 65 s | 68 s | 271 s |
-| offset (31 or 30 runs) | 116 s | 168 s | 171 s | 186 s | 641 s |
-| model | 32 s | 35 s | 33 s | 33 s | 133 s |
+| regulator | 153 s | 140 s | 141 s | 157 s | 591 s |
+| startup | 141 s | 132 s | 135 s | 145 s | 554 s |
+| loadstep | 279 s | 364 s | 336 s | 298 s | 1276 s |
+| strike_regulator | 155 s | 161 s | 114 s | 140 s | 571 s |
+| supply_tone | 103 s | 114 s | 107 s | 111 s | 436 s |
+| decision | 48 s | 49 s | 50 s | 49 s | 197 s |
+| strike_window | 74 s | 74 s | 69 s | 68 s | 284 s |
+| offset (31 or 30 runs) | 100 s | 138 s | 154 s | 171 s | 563 s |
+| model | 25 s | 53 s | 52 s | 50 s | 180 s |
 | logic | | | | | 8 s |
 | flow (wall) | | | | | 114 s |
-| All testbenches of `signoff/calstep_ldo.toml` | | | | | 5118 s |
+| All testbenches of `signoff/calstep_ldo.toml` | | | | | 4774 s |
 
-The three planted faults took 130 s on several cores, the three block
-configurations 20 s together, and the tests, controller library and layouts
+The model testbench runs its block decks twice away from tt, once at the
+corner and once on the same die at 27 C and 1.8 V for the trim search.
+The three planted faults took 105 s on several cores, the three block
+configurations 25 s together, and the tests, controller library and layouts
 about 1.5 minutes. The loadstep testbench is the longest, because its twelve
 steps wait for the 1 mA limit cycle after each release, which takes longest at
 ss_cold.
