@@ -119,26 +119,21 @@ def startup(loop, vdd, code, loads=STARTUP_LOADS_MA, stop_ns=1500.0):
 
 def back_to_back(loop, vdd, code, gaps=BACK_TO_BACK_GAPS_NS):
     """The full step soon after a release, and the release soon after a full step, over several gaps."""
-    worst = {"again_undershoot_mv": -math.inf, "again_overshoot_mv": -math.inf}
-    for gap in gaps:
-        # Release at 1.2 us from a settled 10 mA, then 10 mA again after the gap
-        down, up = ramp(STEP_AT_NS, 10.0, 0.0), ramp(STEP_AT_NS + gap, 0.0, 10.0)
-        profile = lambda time, down=down, up=up, gap=gap: down(time) if time < STEP_AT_NS + gap else up(time)
+    def pair(first, second, gap, sign):
+        # Apply the first edge at 1.2 us and the second after the gap, then take the far side of the second
+        profile = lambda time: first(time) if time < STEP_AT_NS + gap else second(time)
         waveform = loop.run(int((STEP_AT_NS + gap + LOOK_NS) / PERIOD_NS) + 1,
                             Conditions(load_ma=profile, vin_v=vdd, code=code, noise=False))
         before = waveform.mean_v(STEP_AT_NS - 200.0, STEP_AT_NS)
         _, vout = waveform.window(STEP_AT_NS + gap, STEP_AT_NS + gap + LOOK_NS)
-        worst["again_undershoot_mv"] = max(worst["again_undershoot_mv"], (before - vout.min()) * 1e3)
+        return (before - vout.min() if sign < 0 else vout.max() - before) * 1e3
 
-        # Step from no load at 1.2 us, then release after the gap
-        up, down = ramp(STEP_AT_NS, 0.0, 10.0), ramp(STEP_AT_NS + gap, 10.0, 0.0)
-        profile = lambda time, down=down, up=up, gap=gap: up(time) if time < STEP_AT_NS + gap else down(time)
-        waveform = loop.run(int((STEP_AT_NS + gap + LOOK_NS) / PERIOD_NS) + 1,
-                            Conditions(load_ma=profile, vin_v=vdd, code=code, noise=False))
-        before = waveform.mean_v(STEP_AT_NS - 200.0, STEP_AT_NS)
-        _, vout = waveform.window(STEP_AT_NS + gap, STEP_AT_NS + gap + LOOK_NS)
-        worst["again_overshoot_mv"] = max(worst["again_overshoot_mv"], (vout.max() - before) * 1e3)
-    return worst
+    return {
+        "again_undershoot_mv": max(pair(ramp(STEP_AT_NS, 10.0, 0.0), ramp(STEP_AT_NS + gap, 0.0, 10.0), gap, -1)
+                                   for gap in gaps),
+        "again_overshoot_mv": max(pair(ramp(STEP_AT_NS, 0.0, 10.0), ramp(STEP_AT_NS + gap, 10.0, 0.0), gap, 1)
+                                  for gap in gaps),
+    }
 
 
 def load_steps(loop, vdd, code, timings=STEP_TIMINGS, settle=1000.0, after=300.0):
@@ -187,31 +182,20 @@ def strikes(loop, vdd, code):
     names = comparator_names(loop)
     results = {}
 
-    def struck_run(profile_cycles, conditions_of, name, cycle):
+    def struck_run(cycle, name):
         if name != "fine" and continuous:
-            return loop.run(profile_cycles, conditions_of(glitches=strike_glitch(loop, cycle, name)))
-        return loop.run(profile_cycles, conditions_of(flips=strike_flips(loop, cycle, name)))
+            return {"glitches": strike_glitch(loop, cycle, name)}
+        return {"flips": strike_flips(loop, cycle, name)}
 
     def family(name):
         return "fine" if name == "fine" else "window"
 
     # Settled cycles at 10 mA and at no load
     for load in (10.0, 0.0):
-        first = int(1500.0 / PERIOD_NS)
-        cycles = first + 80
-        conditions_of = lambda load=load, **extra: Conditions(load_ma=load, vin_v=vdd, code=code, noise=False,
-                                                              **extra)
-        calm = loop.run(cycles + 40, conditions_of())
-        period, _ = sweep_cycles(calm.decisions[first - 200:first])
         for name in names:
             key = f"strike_settled_{load:g}ma_{family(name)}_mv"
-            for offset in range(period):
-                cycle = first + offset
-                struck = struck_run(cycles + offset, conditions_of, name, cycle)
-                _, calm_v = calm.window(750.0, cycle * PERIOD_NS)
-                _, struck_v = struck.window(cycle * PERIOD_NS, cycle * PERIOD_NS + 300.0)
-                results[key] = max(results.get(key, 0.0), (struck_v.max() - calm_v.max()) * 1e3,
-                                   (calm_v.min() - struck_v.min()) * 1e3)
+            strike_of = lambda cycle, name=name: struck_run(cycle, name)
+            results[key] = max(results.get(key, 0.0), settled_strike_mv(loop, vdd, code, load, strike_of))
 
     # Every sample of the full step and of its release
     end = STEP_AT_NS + HOLD_NS + LOOK_NS
@@ -222,7 +206,7 @@ def strikes(loop, vdd, code):
             key = f"strike_{label}_{family(name)}_mv"
             for sample in range(STRIKE_SAMPLES):
                 cycle = int(event / PERIOD_NS) + sample
-                struck = struck_run(int(end / PERIOD_NS) + 1, conditions_of, name, cycle)
+                struck = loop.run(int(end / PERIOD_NS) + 1, conditions_of(**struck_run(cycle, name)))
                 results[key] = max(results.get(key, 0.0),
                                    envelope_excursion_mv(struck, calm, cycle * PERIOD_NS, cycle * PERIOD_NS + 300.0))
     return results
@@ -282,22 +266,28 @@ def offset_corners(path, sigma_mv):
     }
 
 
+def settled_strike_mv(loop, vdd, code, load, strike_of):
+    """Worst excursion beyond the calm run's envelope for one strike at each sample of one period of the
+    settled cycle at load; strike_of(cycle) gives the run's flips or glitches."""
+    first = int(1500.0 / PERIOD_NS)
+    calm = loop.run(first + 120, Conditions(load_ma=load, vin_v=vdd, code=code, noise=False))
+    period, _ = sweep_cycles(calm.decisions[first - 200:first])
+    worst = 0.0
+    for offset in range(period):
+        cycle = first + offset
+        struck = loop.run(first + 80 + offset, Conditions(load_ma=load, vin_v=vdd, code=code, noise=False,
+                                                          **strike_of(cycle)))
+        _, calm_v = calm.window(750.0, cycle * PERIOD_NS)
+        _, struck_v = struck.window(cycle * PERIOD_NS, cycle * PERIOD_NS + 300.0)
+        worst = max(worst, (struck_v.max() - calm_v.max()) * 1e3, (calm_v.min() - struck_v.min()) * 1e3)
+    return worst
+
+
 def light_load_strikes(loop, vdd, code):
     """Worst excursion for one wrong fine decision at every sample of one period of the settled cycle at light
     loads, where one struck decision lifts VOUT furthest toward the surge edge."""
-    worst = 0.0
-    for load in LIGHT_LOADS_MA:
-        first = int(1500.0 / PERIOD_NS)
-        calm = loop.run(first + 120, Conditions(load_ma=load, vin_v=vdd, code=code, noise=False))
-        period, _ = sweep_cycles(calm.decisions[first - 200:first])
-        for offset in range(period):
-            cycle = first + offset
-            struck = loop.run(first + 80 + offset, Conditions(load_ma=load, vin_v=vdd, code=code, noise=False,
-                                                              flips={cycle: True}))
-            _, calm_v = calm.window(750.0, cycle * PERIOD_NS)
-            _, struck_v = struck.window(cycle * PERIOD_NS, cycle * PERIOD_NS + 300.0)
-            worst = max(worst, (struck_v.max() - calm_v.max()) * 1e3, (calm_v.min() - struck_v.min()) * 1e3)
-    return worst
+    return max(settled_strike_mv(loop, vdd, code, load, lambda cycle: {"flips": {cycle: True}})
+               for load in LIGHT_LOADS_MA)
 
 
 def evaluate(job):

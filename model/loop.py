@@ -226,7 +226,6 @@ class LargeSignal:
     rearm: bool = True
     reset_armed: bool = True
     adaptive: bool = False
-    dec_steers_sink: bool = False
     captures: int = 1
     synchronized: bool = False
     equal_decisions: int = 0
@@ -292,8 +291,6 @@ class Loop:
         controller = path.controller(self.counted_units) if path else Controller(units=self.counted_units)
         windows = path.comparators() if path else []
         continuous = bool(path) and path.sensing == "continuous"
-        # While the sink is on, DEC turns it off in place of turning the proportional units on
-        steered = bool(path) and path.dec_steers_sink
         vout, now = start_v, 0.0
         dec, captured_valid = False, False
         count, proportional, sink, forced = 0, False, False, 0
@@ -355,14 +352,12 @@ class Loop:
                 # Take a midpoint step
                 vin = conditions.vin_at(now)
                 load = conditions.load_at(now)
-                lifted = proportional and not (steered and sink)
                 on = (self.counted_on(count, forced) if path else count) + \
-                    (self.proportional_units if lifted else 0)
-                sinking = sink and not (steered and proportional)
-                half = vout + 0.5 * step * plant.derivative(vout, vin, on, sinking, load)
+                    (self.proportional_units if proportional else 0)
+                half = vout + 0.5 * step * plant.derivative(vout, vin, on, sink, load)
                 vin = conditions.vin_at(now + 0.5 * step)
                 load = conditions.load_at(now + 0.5 * step)
-                vout += step * plant.derivative(half, vin, on, sinking, load)
+                vout += step * plant.derivative(half, vin, on, sink, load)
                 now += step
                 if continuous:
                     detect(now)
