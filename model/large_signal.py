@@ -15,6 +15,7 @@ import numpy as np
 from model import blocks
 from model.build import loop_from
 from model.loop import PERIOD_NS, TARGET_V, VREF_V, Conditions, LargeSignal, ModelError
+from model.make_records import RecordError, parameters_of, trim_code_of, tree
 from model.records import sweep_cycles
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -22,7 +23,6 @@ EDGE_NS = 20.0
 STEP_AT_NS = 1200.0
 HOLD_NS = 800.0
 SETTLE_BAND_MV = 20.0
-SETTLE_LIMIT_NS = 300.0
 SETTLED_STRETCH_NS = 100.0
 LOOK_NS = 600.0
 STEP_TIMINGS = 40
@@ -70,10 +70,6 @@ def reversals(waveform, start_ns, stop_ns):
     """Coarse steps after start_ns that go against the coarse step before them."""
     steps = [direction for cycle, direction, _ in waveform.coarse_steps if start_ns <= cycle * PERIOD_NS <= stop_ns]
     return sum(1 for first, second in zip(steps, steps[1:]) if first != second)
-
-
-def coarse_count(waveform, start_ns, stop_ns):
-    return sum(1 for cycle, _, _ in waveform.coarse_steps if start_ns <= cycle * PERIOD_NS <= stop_ns)
 
 
 def full_step(loop, vdd, code, flips=None, glitches=None, at=STEP_AT_NS, hold=HOLD_NS):
@@ -166,11 +162,11 @@ def comparator_names(loop):
     return ["fine"] + [name for name in (loop.path.comparators() if loop.path else [])]
 
 
-def strike_flips(loop, cycle, name):
+def strike_flips(cycle, name):
     return {cycle: True} if name == "fine" else {(cycle, name): True}
 
 
-def strike_glitch(loop, cycle, name):
+def strike_glitch(cycle, name):
     """A detector strike: its output asserted for its upset time, from the capture edge of the cycle."""
     return [(cycle * PERIOD_NS, name, DETECTOR_UPSET_NS)]
 
@@ -184,8 +180,8 @@ def strikes(loop, vdd, code):
 
     def struck_run(cycle, name):
         if name != "fine" and continuous:
-            return {"glitches": strike_glitch(loop, cycle, name)}
-        return {"flips": strike_flips(loop, cycle, name)}
+            return {"glitches": strike_glitch(cycle, name)}
+        return {"flips": strike_flips(cycle, name)}
 
     def family(name):
         return "fine" if name == "fine" else "window"
@@ -239,7 +235,7 @@ def lone_decision_strikes(loop, vdd, code):
                         if fired:
                             continue
                         if path.sensing == "continuous":
-                            struck = loop.run(cycles, conditions_of(glitches=strike_glitch(loop, cycle, (side, index))))
+                            struck = loop.run(cycles, conditions_of(glitches=strike_glitch(cycle, (side, index))))
                         else:
                             struck = loop.run(cycles, conditions_of(flips={(cycle, (side, index)): True}))
                         worst = max(worst, envelope_excursion_mv(struck, calm, cycle * PERIOD_NS,
@@ -328,13 +324,11 @@ def evaluate(job):
 
 
 def corner_inputs(runs, corner):
-    folder = Path(runs) / corner / "spec" / "model" / corner
-    parameters = blocks.load_parameters(folder / "model_parameters.json")
+    """The block parameters of a corner's model testbench run and the trim code it found at 27 C and 1.8 V."""
     try:
-        code = json.loads((folder / "model_figures.json").read_text())["trim_code"]
-    except (OSError, ValueError, KeyError) as error:
-        raise ModelError(f"no trim code in {folder}: {error}") from None
-    return parameters, code
+        return parameters_of(Path(runs), corner, corner), trim_code_of(Path(runs), corner)
+    except RecordError as error:
+        raise ModelError(str(error)) from None
 
 
 def run_all(runs, candidates, workers, with_strikes=True, corners=CORNERS, with_offsets=True):
@@ -460,7 +454,6 @@ def main(argv=None):
                         "large_signal_candidates.rst")
     parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
     arguments = parser.parse_args(argv)
-    from model.make_records import RecordError, tree
     try:
         run_name = f"make model, tree {tree()}, {datetime.date.today().isoformat()}"
     except RecordError as error:

@@ -206,8 +206,8 @@ class LargeSignal:
     through a gate. The controller takes the votes on the edge that captures
     DEC, one edge later where they pass a synchronizer first, and steps coarse
     after captures of them in a row and equal_decisions equal decisions of the
-    fine comparator in the same direction. Without sensing, the coarse path is asked for by runs longer than the
-    settled runs (adaptive).
+    fine comparator in the same direction. Without sensing, the coarse path is
+    asked for by runs longer than the settled runs (adaptive).
     """
     name: str
     sensing: str = "clocked"        # clocked, continuous or none
