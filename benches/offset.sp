@@ -81,6 +81,13 @@ cw_outn OUTN 0 3f
 * codes below and above the flip, 5 code 0 and 6 the held code at the corner.
 * Control state lives in the const plot because every analysis opens a plot of
 * its own.
+*
+* The code is the one that the search on the regulator's mean output finds.
+* The regulator's mean at 5 mA sits loop_bias above the trip point referred to
+* VOUT, so the search aims the trip point at the VFB - VREFI that this die's
+* own divider gives at 1.400 V less that bias. Held-out regulator runs at tt,
+* 27 C, 1.8 V and 5 mA without mismatch put the bias at -0.22, +0.66 and
+* +0.17 mV at codes 0, -1 and +1, and their mean is used.
 .control
 set noaskquit
 save dec vin vfb vout vrefi temp_probe
@@ -105,12 +112,15 @@ destroy all
 * moves a trip point by a few millivolts, so those spans are narrow. At 27 C and
 * 1.8 V the corner stages would repeat stages 1 and 3 or 4, which stand in.
 let resolution = 0.2m
+let loop_bias = 0.2m
 let wide_span = 25.6m
 let side_span = 3.2m
 let corner_span = 6.4m
 let trip = vector(7)*0
+let target = 0
+let divider = 0
+let ratio_27 = 0.5
 let void = 0
-let dec_zero = 0
 let code = 0
 let held = 0
 let held_trip = 0
@@ -146,6 +156,9 @@ while stage le 6
     set vrefi = $&vrefi_now
     setplot const
     destroy all
+    let ratio_27 = $ratio
+    let divider = $ratio*1.4 - $vrefi
+    let target = $ratio*(1.4 - loop_bias) - $vrefi
   end
   if stage = 5
     set ratio = $corner_ratio
@@ -170,18 +183,18 @@ while stage le 6
   if stage = 3
     let run = (code_low ge -15)
     let code = code_low
-    let low = -side_span
-    let high = 0
+    let low = target - side_span
+    let high = target
     let open_high = 0
   end
   if stage = 4
     let run = (code_high le 15)
     let code = code_high
-    let low = 0
-    let high = side_span
+    let low = target
+    let high = target + side_span
     let open_low = 0
     if code_low ge -15
-      let high = -2*trip[3]
+      let high = 3*target - 2*trip[3]
       let open_high = 0
     end
   end
@@ -202,14 +215,14 @@ while stage le 6
   let more = run
   let first = 1
 
-  * bisect the input, or the code at zero input
+  * bisect the input, or the code at the target
   while more
 
     * set the code and VFB of this trial
     let mid = (low + high)/2
     if by_code
       let code = floor(mid)
-      let mid = 0
+      let mid = target
     end
     let mag = abs(code)
     let b3 = floor(mag/8)
@@ -225,21 +238,14 @@ while stage le 6
     let vset = ($vrefi + mid)/$ratio
     alter vout dc = vset
 
-    * read DEC after two cycles, code 0 at zero input is known from stage 1
-    if by_code and (code eq 0)
-      let q = dec_zero
-    else
-      tran 20p 8.3n 0 100p
-      let last = length(v(dec)) - 1
-      let q_now = v(dec)[last] gt vdd_now/2
-      set q_set = $&q_now
-      setplot const
-      destroy all
-      let q = $q_set
-    end
-    if (stage eq 1) and first
-      let dec_zero = q
-    end
+    * read DEC after two cycles
+    tran 20p 8.3n 0 100p
+    let last = length(v(dec)) - 1
+    let q_now = v(dec)[last] gt vdd_now/2
+    set q_set = $&q_now
+    setplot const
+    destroy all
+    let q = $q_set
 
     * keep the half that holds the flip
     if by_code
@@ -258,8 +264,8 @@ while stage le 6
       let more = (high - low gt resolution*1.001)
     end
 
-    * The first trial above the flip is at minus the lower trip point, and
-    * DEC high there holds the lower code without a search.
+    * The first trial above the flip is the lower trip point mirrored about
+    * the target, and DEC high there holds the lower code without a search.
     if (stage eq 4) and first and (code_low ge -15) and q
       let more = 0
       let run = 0
@@ -282,10 +288,10 @@ while stage le 6
     echo stage $&stage code $&code trip $&trip_now mV
   end
   if (stage eq 4) and (run eq 0) and (code_high le 15)
-    echo stage 4 code $&code not searched as DEC is high at minus the lower trip
+    echo stage 4 code $&code not searched as DEC is high at the mirrored lower trip
   end
 
-  * hold the code whose trip point lies nearer zero
+  * hold the code whose trip point lies nearer the target
   if stage = 4
     let held = code_low
     let held_trip = trip[3]
@@ -310,12 +316,16 @@ else
   let correction_mv = (trip[6] - trip[5])*1000
   let correction_27_mv = (held_trip - trip[1])*1000
   let residual_27_mv = held_trip*1000
+  let divider_mv = divider*1000
+  let output_error_mv = (held_trip - target)/ratio_27*1000
   echo untrimmed_mv = $&untrimmed_mv
   echo code = $&held
   echo trimmed_mv = $&trimmed_mv
   echo correction_mv = $&correction_mv
   echo correction_27_mv = $&correction_27_mv
   echo residual_27_mv = $&residual_27_mv
+  echo divider_mv = $&divider_mv
+  echo output_error_mv = $&output_error_mv
 end
 .endc
 .end

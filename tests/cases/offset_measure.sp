@@ -1,15 +1,15 @@
 * offset measurement known answer
 .param vdd = 1.62
-.param offset = 7.3m lsb = 1.1m drift = 20u
+.param offset = 7.3m lsb = 1.1m drift = 20u ratio = 0.5
 .temp 100
 
 * supply and temperature probe at the 1.62 V, 100 C corner
 vin vin 0 {vdd}
 btemp temp_probe 0 v=temper
 
-* output from a source, VFB at half of it, VREFI at 0.7 V
+* output from a source, VFB at the divider ratio of it, VREFI at 0.7 V
 vout vout 0 1.4
-efb vfb 0 vout 0 0.5
+efb vfb 0 vout 0 {ratio}
 vrefi vrefi 0 0.7
 
 * trim code pins set by the search
