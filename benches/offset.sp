@@ -317,6 +317,7 @@ else
   let correction_27_mv = (held_trip - trip[1])*1000
   let residual_27_mv = held_trip*1000
   let divider_mv = divider*1000
+  let target_mv = target*1000
   let output_error_mv = (held_trip - target)/ratio_27*1000
   echo untrimmed_mv = $&untrimmed_mv
   echo code = $&held
@@ -325,6 +326,7 @@ else
   echo correction_27_mv = $&correction_27_mv
   echo residual_27_mv = $&residual_27_mv
   echo divider_mv = $&divider_mv
+  echo target_mv = $&target_mv
   echo output_error_mv = $&output_error_mv
 end
 .endc

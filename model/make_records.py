@@ -99,19 +99,20 @@ def trim_curve_of(runs, temp):
 
 
 def offset_population(runs):
-    """Untrimmed offsets of the mismatch set at typical."""
+    """Offsets, divider errors at VFB and search targets of the mismatch set at typical."""
     samples = sorted((runs / "offset" / "spec" / "offset").glob("tt_sample_*"))
     if not samples:
         raise RecordError("no offset samples in the run folder")
-    untrimmed, trimmed = [], []
+    names = ("untrimmed_mv", "trimmed_mv", "divider_mv", "target_mv")
+    values = {name: [] for name in names}
     for sample in samples:
         log = sample / "run.log"
         if not log.is_file():
             raise RecordError(f"missing run log {log}")
         text = log.read_text()
-        untrimmed.append(one_value(log, "untrimmed_mv", text))
-        trimmed.append(one_value(log, "trimmed_mv", text))
-    return np.array(untrimmed), np.array(trimmed)
+        for name in names:
+            values[name].append(one_value(log, name, text))
+    return {name: np.array(value) for name, value in values.items()}
 
 
 def strike_phases(runs, corner):
@@ -196,19 +197,24 @@ def main(argv=None):
 
         # Trim yield at typical, with the step at both temperature ends
         print("trim yield over a drawn population", flush=True)
-        untrimmed, trimmed = offset_population(runs)
+        population = offset_population(runs)
+        untrimmed = population["untrimmed_mv"]
+        divider = (float(population["divider_mv"].mean()), float(population["divider_mv"].std(ddof=1)))
+        aim = float((population["target_mv"] - population["divider_mv"]).mean())
         curves = {name: trim_curve_of(runs, temp) for name, temp in (("27", "27.0"), ("-40", "-40.0"),
                                                                      ("125", "125.0"))}
-        offset, code, residual = trim_yield(float(untrimmed.mean()), float(untrimmed.std(ddof=1)), curves)
+        offset, code, residual = trim_yield(float(untrimmed.mean()), float(untrimmed.std(ddof=1)), curves,
+                                            divider_mv=divider, aim_mv=aim)
         records["trim"] = {
             "samples": len(untrimmed), "mean_mv": float(untrimmed.mean()), "sigma_mv": float(untrimmed.std(ddof=1)),
+            "divider_mean_mv": divider[0], "divider_sigma_mv": divider[1], "aim_mv": aim,
             "range_mv": {name: (curve[0], curve[-1]) for name, curve in curves.items()}, "dies": len(offset),
             "yield_2mv_27": float(np.mean(np.abs(residual["27"]) <= LIMITS["trimmed_typical_mv"])),
             "yield_5mv": {name: float(np.mean(np.abs(values) <= LIMITS["trimmed_mv"]))
                           for name, values in residual.items()},
             "untrimmed_beyond_5mv": float(np.mean(np.abs(offset) > LIMITS["trimmed_mv"])),
             "codes_at_end": float(np.mean(np.abs(code) == 15)),
-            "set_trimmed_mv": float(np.max(np.abs(trimmed))),
+            "set_trimmed_mv": float(np.max(np.abs(population["trimmed_mv"]))),
         }
     except (RecordError, ModelError, blocks.BlockError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -332,14 +338,19 @@ def write_report(records, misses, path):
         ]
     lines += [
         "",
-        f"Trim yield over {trim['dies']} drawn dies, from the mean ({trim['mean_mv']:.2f} mV) and sigma "
-        f"({trim['sigma_mv']:.2f} mV) of the {trim['samples']} samples of the offset testbench at tt, and the trip "
-        f"point of every code at tt without mismatch (codes -15 and +15 at {trim['range_mv']['27'][0]:.1f} and "
+        f"Trim yield over {trim['dies']} drawn dies. The untrimmed offset is drawn from the mean "
+        f"({trim['mean_mv']:.2f} mV) and sigma ({trim['sigma_mv']:.2f} mV) of the {trim['samples']} samples of the "
+        f"offset testbench at tt, and the divider's error at VFB apart from it, from their mean "
+        f"({trim['divider_mean_mv']:.3f} mV) and sigma ({trim['divider_sigma_mv']:.3f} mV). Each die takes the code "
+        f"that the search on the mean output finds, which aims the trip point at the die's divider error "
+        f"{trim['aim_mv']:+.2f} mV for the loop's bias, and keeps it at -40 and 125 C. The trip point of every "
+        f"code comes from tt without mismatch (codes -15 and +15 at {trim['range_mv']['27'][0]:.1f} and "
         f"{trim['range_mv']['27'][1]:.1f} mV at 27 C, {trim['range_mv']['-40'][0]:.1f} and "
         f"{trim['range_mv']['-40'][1]:.1f} mV at -40 C, {trim['range_mv']['125'][0]:.1f} and "
-        f"{trim['range_mv']['125'][1]:.1f} mV at 125 C): {100 * trim['yield_2mv_27']:.2f} % within 2 mV at 27 C, "
-        f"{100 * trim['yield_5mv']['-40']:.2f} % and {100 * trim['yield_5mv']['125']:.2f} % within 5 mV at -40 C "
-        f"and 125 C. Before trim {100 * trim['untrimmed_beyond_5mv']:.1f} % lie beyond 5 mV, and "
+        f"{trim['range_mv']['125'][1]:.1f} mV at 125 C). The comparator's offset at the held code lies within "
+        f"2 mV at 27 C on {100 * trim['yield_2mv_27']:.2f} % of the dies, and within 5 mV on "
+        f"{100 * trim['yield_5mv']['-40']:.2f} % at -40 C and {100 * trim['yield_5mv']['125']:.2f} % at 125 C. "
+        f"Before trim {100 * trim['untrimmed_beyond_5mv']:.1f} % lie beyond 5 mV, and "
         f"{100 * trim['codes_at_end']:.2f} % need a code at the end of the range.",
         "",
         "Proportional group",

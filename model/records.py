@@ -80,26 +80,32 @@ def strike_sweep(loop, vdd, code, after_ns=300.0):
     return (period if repeats else None), results
 
 
-def trim_yield(mean_mv, sigma_mv, curves, dies=100000, seed=7):
+def trim_yield(mean_mv, sigma_mv, curves, divider_mv=(0.0, 0.0), aim_mv=0.0, dies=100000, seed=7):
     """Offset before and after trim over a drawn population.
 
     curves holds the trip point of codes -15 to +15 without mismatch at 27 C
     and at other temperatures. A die's trip point at code c is its mismatch m
     plus the curve at c. The input pair's threshold mismatch sets m, which is
-    taken not to change with temperature. The tester picks the code that brings
-    the trip point nearest zero at 27 C, and the die keeps it at every
-    temperature. Returns the untrimmed offsets at 27 C, the codes and the
-    residual at each temperature of curves.
+    taken not to change with temperature. divider_mv holds the mean and sigma of
+    the divider's error at VFB (VFB - VREFI with VOUT at 1.400 V), drawn apart
+    from m. The tester searches the mean output at 27 C, which brings the trip
+    point nearest the die's divider error plus aim_mv (the loop's bias referred
+    to VFB), and the die keeps that code at every temperature. Returns the
+    untrimmed offsets at 27 C, the codes and the comparator offset left at each
+    temperature of curves.
     """
     if sigma_mv <= 0:
         raise ModelError("trim yield needs a positive sigma")
+    if divider_mv[1] < 0:
+        raise ModelError("trim yield needs a divider sigma of zero or more")
     nominal = np.asarray(curves["27"], dtype=float)
     if len(nominal) != 31 or any(len(curve) != 31 for curve in curves.values()):
         raise ModelError("each trim curve needs the 31 codes from -15 to +15")
     rng = np.random.default_rng(seed)
     offset = rng.normal(mean_mv, sigma_mv, dies)
+    target = rng.normal(divider_mv[0], divider_mv[1], dies) + aim_mv
     mismatch = offset - nominal[15]
-    index = np.argmin(np.abs(mismatch[:, None] + nominal[None, :]), axis=1)
+    index = np.argmin(np.abs(mismatch[:, None] + nominal[None, :] - target[:, None]), axis=1)
     residual = {name: mismatch + np.asarray(curve, dtype=float)[index] for name, curve in curves.items()}
     return offset, index - 15, residual
 

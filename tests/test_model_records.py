@@ -86,6 +86,22 @@ def test_trim_picks_the_code_against_the_offset(mean_mv, code_sign):
     assert np.allclose(np.abs(residual["125"]), 1.2, atol=0.05)
 
 
+@pytest.mark.parametrize("divider_mv, aim_mv, expected_code", [(1.6, 0.0, -3), (-1.6, 0.0, -7), (0.0, -0.8, -6),
+                                                                 (1.6, -0.8, -4)])
+def test_trim_leaves_the_divider_error_in_the_comparator(divider_mv, aim_mv, expected_code):
+    print(f"case trim yield with {divider_mv} mV at VFB from the divider, aim {aim_mv} mV", flush=True)
+    _, code, residual = trim_yield(4.0, 0.01, {"27": LINEAR}, divider_mv=(divider_mv, 0.001), aim_mv=aim_mv,
+                                   dies=200)
+    assert np.all(code == expected_code)
+    assert np.allclose(residual["27"], divider_mv + aim_mv, atol=0.05)
+
+
+def test_trim_rejects_a_negative_divider_sigma():
+    print("case negative divider sigma", flush=True)
+    with pytest.raises(ModelError):
+        trim_yield(0.0, 3.0, {"27": LINEAR}, divider_mv=(0.0, -0.1), dies=10)
+
+
 def test_trim_saturates_at_the_end_of_the_range():
     print("case trim at the end of the range", flush=True)
     _, code, residual = trim_yield(20.0, 0.01, {"27": LINEAR}, dies=50)

@@ -13,7 +13,7 @@ BENCH = ROOT / "benches" / "offset.sp"
 CASE = ROOT / "tests" / "cases" / "offset_measure.sp"
 TIMEOUT = 120
 FIGURES = ["untrimmed_mv", "code", "trimmed_mv", "correction_mv", "correction_27_mv", "residual_27_mv",
-           "divider_mv", "output_error_mv"]
+           "divider_mv", "target_mv", "output_error_mv"]
 
 # The bench ends each trip point on a 0.2 mV bracket
 TRIP_MV = 0.11
@@ -70,6 +70,7 @@ def expected(offset_mv, ratio, code, corner_trip_mv):
         "untrimmed_mv": (offset_mv, TRIP_MV), "code": (code, 1e-9), "trimmed_mv": (abs(corner_trip_mv), TRIP_MV),
         "correction_mv": (0.99 * code, DIFFERENCE_MV), "correction_27_mv": (1.1 * code, DIFFERENCE_MV),
         "residual_27_mv": (held_mv, TRIP_MV), "divider_mv": ((ratio * 1.4 - 0.7) * 1e3, 1e-6),
+        "target_mv": (target_mv, 1e-6),
         "output_error_mv": ((held_mv - target_mv) / ratio, TRIP_MV / ratio)}
 
 
