@@ -493,3 +493,42 @@ A coarse step now runs the landed law first and only overrides the count, and
 a quiet stretch restores the full size before any reversal is judged. Tests in
 ``tests/test_model_large_signal.py`` cover the sink after sixteen coarse
 requests down and a step the other way after a quiet stretch.
+
+Trimmed offset held the divider's ratio error
+---------------------------------------------
+
+The offset testbench bisected the trim code with VOUT set so that VFB - VREFI
+was zero through the sample's own divider ratio. That is the code nearest the
+comparator's own trip point, and it gave 0.73 mV at tt. A chip is trimmed by
+the search on the mean output at 27 C, 1.8 V and 5 mA, which brings VOUT to
+1.400 V and so cancels the divider's ratio error with the comparator trim.
+The comparator is then left holding that error. With the code chosen as the
+mean-output search chooses it, the trimmed offset reached 2.32 mV at tt, with
+3 of 30 samples above 2 mV, and 2.37, 3.45 and 2.13 mV held at ss_cold, ss_hot
+and ff_cold (``signoff sim`` of the offset testbench at each corner, tree of
+commit a125f4c). The two res_high_po arms of 0.69 by 75 um gave about 1.1 mV
+sigma at VFB.
+
+Each arm is now eight segments of 5.73 by 77.6 um, 3560 um2 an arm, at the
+same 35.8 kOhm. The divider's error at VFB is 0.19 mV sigma (0.26 permil of
+the ratio over 200 samples at tt), and the trimmed offset is 1.09 mV at tt and
+1.66, 1.85 and 1.51 mV held at ss_cold, ss_hot and ff_cold over the 30
+samples, and 1.12 mV at tt and 2.63 mV at ss_hot over 200 (``signoff sim`` of
+the offset testbench, tree of commit 156c391). The 5.73 um width is one of the
+kit's standard widths of the resistor.
+
+The larger arms carry about 390 fF of poly capacitance each. Over the
+substrate the upper arm's share pulled the ratio to 0.415 at 30 MHz in an AC
+run of the divider. The upper arm therefore lies in an n-well tied to VOUT,
+so that each arm's capacitance hangs from its outer end and the two arms are
+the same network seen from VFB. The ratio above 10 MHz is then 0.4980 with
+5 fF on VFB, against 0.4966 before. The reference arm is four of the same
+segments and its capacitor grew from 31.1 to 31.6 um, which matches VREFI's
+impedance to VFB's within 0.3 % at 300 MHz and keeps the systematic offset at
+0.5 mV. The kickback at a 5 mV overdrive is 8.4 mV peak to peak on VFB and
+8.7 mV on VREFI at tt, against 9.2 and 9.3 mV before.
+
+The mismatch set draws its samples in the order of the netlist's devices, so
+the larger divider changed the comparator's draws as well. The untrimmed sigma
+over the 30 samples fell from 4.77 to 2.81 mV. Over 200 samples it is 3.78 mV
+at tt, so both 30-sample figures lie about two standard errors from it.

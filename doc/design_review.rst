@@ -387,6 +387,13 @@ built yet. They stand in signoff/pending.
        report beside the analog current, with the total quiescent current and
        the current efficiency at 1 mA and 10 mA.
      - Datasheet, *Supply current*.
+   * - S10
+     - At the mean-output search's code the comparator kept the divider's
+       ratio error, 2.32 mV at tt.
+     - serious
+     - Arms of eight 5.73 um segments, the upper one in an n-well at VOUT.
+     - offset_trimmed_typical, divider_ratio_error, fault
+       divider_narrow_segments.
 
 Large-signal path
 -----------------
@@ -547,7 +554,7 @@ within 1.3797 and 1.4243 V over 0.02 to 10 mA with 4.4 mV of fine offset at
 VOUT (the trimmed 2.21 mV at VFB). That leaves about 7 mV on each side. A
 struck fine decision at light load can then cross the surge edge. With the
 surge detector forcing every counted unit off and no reversal lockout, that
-costs at most 14.0 mV in the model (fine strikes at every sample of the 0, 0.1
+costs at most 20.6 mV in the model (fine strikes at every sample of the 0, 0.1
 and 1 mA cycles with the detectors at the inward end).
 
 The forced group must not cross the window within the detector's delay, or the
@@ -571,7 +578,7 @@ must hold (nominal offsets; the offset ends are in the tables above):
    * - No load to 10 mA in 20 ns, under (300 mV)
      - 104 mV
      - 173 mV
-     - 161 mV
+     - 160 mV
      - 115 mV
    * - 10 mA to no load in 20 ns, over (300 mV)
      - 96 mV
@@ -581,11 +588,11 @@ must hold (nominal offsets; the offset ends are in the tables above):
    * - 10 mA again 20 to 300 ns after a release, under (300 mV)
      - 121 mV
      - 198 mV
-     - 172 mV
+     - 174 mV
      - 113 mV
    * - Highest VOUT after the 1 to 5 mA step (1.50 V)
      - 1.44 V
-     - 1.43 V
+     - 1.42 V
      - 1.43 V
      - 1.44 V
    * - Start-up peak, from reset at 0, 0.1, 1 and 10 mA (1.60 V)
@@ -609,28 +616,29 @@ must hold (nominal offsets; the offset ends are in the tables above):
      - 170 ns
      - never (no-load cycle 28.3 mV)
    * - Strike excursion, every comparator at every sample (25 mV)
-     - 19.7 mV
+     - 19.6 mV
      - 24.1 mV
      - 21.0 mV
      - 22.8 mV
    * - Worst 1 to 5 mA undershoot (200 mV, locked 250 mV)
      - 82.7 mV
-     - 83.9 mV
-     - 81.7 mV
+     - 85.4 mV
+     - 80.3 mV
      - 81.2 mV
    * - Ripple at 10 mA (40 mV)
      - 7.2 mV
-     - 8.55 mV
-     - 6.52 mV
+     - 8.57 mV
+     - 6.57 mV
      - 12.3 mV
 
 With the detectors at the outward end of their offset spread the worst figures
-are 206 mV under for the full step, 142 mV over for the release, 217 mV for
+are 192 mV under for the full step, 142 mV over for the release, 217 mV for
 the step after a release and 1.55 V at start-up. The figures of this section
 come from the tables above (``python3 -m model.large_signal`` on the block runs
-of ``make model``, tree d4fc155), except the settled envelopes, the detector
-delay sweep and the strike width sweep, which are loop model runs on the same
-block runs (tree of 2026-12-25).
+of ``make model``, on the tree that the tables name), which were run again on
+the divider of eight segments an arm. The settled envelopes, the detector delay
+sweep and the strike width sweep are loop model runs on the block runs of tree
+d4fc155, with the earlier divider, and were not run again.
 
 The current above the load is the landed 65.9 uA at tt (CI run of commit
 2221ccd) and 77.8 uA at ff_cold (regulator testbench, tree of 2026-12-25)
@@ -729,6 +737,6 @@ layout or CPU time. Each fix was run in the project's model.
      - minor
      - Margins are now stated through each tap's ratio with light loads, and
        fix R1 removes the consequence: the struck fine decision at light load
-       with the detectors at the inward end costs at most 14.0 mV.
+       with the detectors at the inward end costs at most 20.6 mV.
      - ``offset_corners`` (each side through its own tap) and
        ``light_load_strikes`` in ``model/large_signal.py``.
