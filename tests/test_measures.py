@@ -414,6 +414,10 @@ KNOWN = [
     known("strike_regulator", "one_high_three_low", [(STRIKE_PATTERN, "high_run = 1 low_run = 3 pattern = 4"),
                                                      (STRIKE_STEPS, "rise = 9m fall = 3m")], {
         "strikes": (4, 1e-6), "strikes_changed": (4, 1e-6), "excursion_mv": (9.0, STRIKE_TOLERANCE)}),
+    # Every input positive, as with the trip point moved 6 mV by the trim code:
+    # the struck output follows the unstruck decision, not the input's sign
+    known("strike_regulator", "trip_point_moved", [("input_offset = 0", "input_offset = 6m")], {
+        "strikes": (4, 1e-6), "strikes_changed": (4, 1e-6), "excursion_mv": (9.0, STRIKE_TOLERANCE)}),
     known("strike_regulator", "no_decision_changed", [("flip_p = 1 flip_n = 1", "flip_p = 0 flip_n = 0")], {
         "strikes": (4, 1e-6), "strikes_changed": (0, 1e-6)}, absent=["excursion_mv"]),
 

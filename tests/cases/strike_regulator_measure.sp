@@ -1,7 +1,7 @@
 * strike measurement known answer
 .param vdd = 1.8
 .param high_run = 2 low_run = 2 pattern = 4 cycle_stop = 10000
-.param flip_p = 1 flip_n = 1 rise = 6m fall = 9m
+.param flip_p = 1 flip_n = 1 rise = 6m fall = 9m input_offset = 0
 
 * Limit cycle of pattern clock cycles, high for the first high_run, until
 * cycle_stop. The input sign changes 1 ns before each clock edge at 2.55 ns +
@@ -20,9 +20,11 @@ binput_phase input_phase 0 v=v(input_count) - {pattern}*floor(v(input_count)/{pa
 bdecision_phase decision_phase 0 v=v(decision_count) - {pattern}*floor(v(decision_count)/{pattern})
 bideal ideal 0 v=(v(decision_phase) < {high_run} && v(decision_count) < {cycle_stop}) ? 1 : 0
 
-* input sign, VREFI - VFB = +5 mV for a high decision
+* input, VREFI - VFB = input_offset + 5 mV for a high decision and
+* input_offset - 5 mV for a low one, as a trim code that moves the trip point
+* gives
 vrefi vrefi 0 0.7
-bfb vfb 0 v=0.7 - 5m*((v(input_phase) < {high_run} && v(input_count) < {cycle_stop}) ? 1 : -1)
+bfb vfb 0 v=0.7 - {input_offset} - 5m*((v(input_phase) < {high_run} && v(input_count) < {cycle_stop}) ? 1 : -1)
 
 * strike nodes and their charge counts
 cp outp 0 50f
