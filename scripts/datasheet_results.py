@@ -95,16 +95,26 @@ def goals_of(folder, name):
     return rows
 
 
+def spec_of(candidates, row, config):
+    """The [[spec]] of a table row, by its about text and, where rows share one, by its corner."""
+    if len(candidates) > 1:
+        corner = row["Where"].split()[0].rstrip(",") if row["Where"] else ""
+        candidates = [spec for spec in candidates if corner in spec.get("corners", [corner])]
+    if len(candidates) != 1:
+        raise ResultsError(f"{config}: {len(candidates)} [[spec]] rows match {row['Row']!r} at {row['Where']!r}")
+    return candidates[0]
+
+
 def results(folder, configs=CONFIGS, goals=("calstep_ldo",)):
     """Rows for the datasheet: one per row of every configuration's table, then the goals."""
     out = []
     for name in configs:
         kind, specs = rows_of(ROOT / "signoff" / f"{name}.toml")
-        by_about = {spec.get("about", ""): spec for spec in specs}
+        by_about = {}
+        for spec in specs:
+            by_about.setdefault(spec.get("about", ""), []).append(spec)
         for row in read_table(folder / name / "spec" / "table.md"):
-            spec = by_about.get(row["Row"])
-            if spec is None:
-                raise ResultsError(f"{name}: no [[spec]] has the about text {row['Row']!r}")
+            spec = spec_of(by_about.get(row["Row"], []), row, name)
             out.append({"config": name, "name": spec["name"], "about": row["Row"], "limit": row["Limit"],
                         "worst": row["Worst"], "unit": row["Unit"], "where": row["Where"],
                         "view": view_of(kind, spec["figure"]), "status": status_of(row["Status"])})

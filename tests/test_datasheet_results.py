@@ -58,3 +58,33 @@ def test_garbled_table_fails(tmp_path, change):
     (folder.parent / "report.json").write_text((CASES / "calstep_ldo" / "report.json").read_text())
     with pytest.raises(results.ResultsError):
         results.results(tmp_path, configs=["calstep_ldo"])
+
+
+SHARED_ABOUT = ("ripple at 10 mA from the loop model on block runs of the corner, with the trim code found on the die "
+                "at 27 C, 1.8 V and 5 mA")
+
+
+def shared_about_table(tmp_path, corners):
+    """A table whose rows share one about text, one row at each corner given."""
+    header = (CASES / "calstep_ldo" / "spec" / "table.md").read_text().splitlines()[:2]
+    rows = [f"| {SHARED_ABOUT} | no limit | {6 + index}.5 | mV | {corner} | {6 + index}.5 | {6 + index}.5 | "
+            "measured on the schematic (stretch) |" for index, corner in enumerate(corners)]
+    folder = tmp_path / "calstep_ldo" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text("\n".join(header + rows) + "\n")
+    (folder.parent / "report.json").write_text('{"checks": {"goals": {"items": []}}}')
+
+
+def test_rows_sharing_an_about_text_go_by_corner(tmp_path):
+    print("case rows sharing an about text", flush=True)
+    shared_about_table(tmp_path, ["ff_cold", "ss_cold", "ss_hot"])
+    rows = results.results(tmp_path, configs=["calstep_ldo"])
+    assert [(row["name"], row["worst"]) for row in rows] == [
+        ("model_ripple_ff_cold", "6.5"), ("model_ripple_ss_cold", "7.5"), ("model_ripple_ss_hot", "8.5")]
+
+
+def test_row_sharing_an_about_text_at_no_corner_of_its_rows_fails(tmp_path):
+    print("case shared about text at an unknown corner", flush=True)
+    shared_about_table(tmp_path, ["tt"])
+    with pytest.raises(results.ResultsError):
+        results.results(tmp_path, configs=["calstep_ldo"])
