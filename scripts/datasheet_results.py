@@ -75,6 +75,21 @@ def status_of(text):
     return words
 
 
+def goal_entries(config_path):
+    """The [[goal]] entries of a configuration, each with whose it is and the corners of its rows."""
+    config = tomllib.loads(config_path.read_text())
+    own = config.get("goal", [])
+    locked = tomllib.loads((ROOT / config["include"]).read_text()).get("goal", []) if config.get("include") else []
+    _, specs = rows_of(config_path)
+    corners = {spec["name"]: spec.get("corners") for spec in specs}
+    entries = {}
+    for goal, whose in [(goal, "project's own") for goal in own] + [(goal, "specification") for goal in locked]:
+        names = re.findall(r"spec\.(\w+)", goal.get("value", ""))
+        where = sorted({corner for row in names for corner in (corners.get(row) or ["every corner"])})
+        entries[goal["figure"]] = {"about": f"goal of the {whose}", "where": ", ".join(where) or "every corner"}
+    return entries
+
+
 def goals_of(folder, name):
     """The goal items of a configuration's report.json, as datasheet rows."""
     path = folder / name / "report.json"
@@ -84,13 +99,17 @@ def goals_of(folder, name):
         items = json.loads(path.read_text())["checks"]["goals"]["items"]
     except (ValueError, KeyError, TypeError) as error:
         raise ResultsError(f"{path}: no goal items: {error}")
+    entries = goal_entries(ROOT / "signoff" / f"{name}.toml")
     rows = []
     for item in items:
         match = re.fullmatch(r"(\S+) \((.+)\)", item.get("text", ""))
         if not match or "name" not in item or "status" not in item:
             raise ResultsError(f"{path}: garbled goal item {item!r}")
-        rows.append({"config": name, "name": item["name"], "about": "goal of the specification",
-                     "limit": match.group(2), "worst": match.group(1), "unit": "", "where": "tt",
+        entry = entries.get(item["name"])
+        if entry is None:
+            raise ResultsError(f"{name}: no [[goal]] has the figure {item['name']!r}")
+        rows.append({"config": name, "name": item["name"], "about": entry["about"],
+                     "limit": match.group(2), "worst": match.group(1), "unit": "", "where": entry["where"],
                      "view": "model against transistors", "status": "met" if item["status"] == "pass" else "missed"})
     return rows
 

@@ -88,3 +88,27 @@ def test_row_sharing_an_about_text_at_no_corner_of_its_rows_fails(tmp_path):
     shared_about_table(tmp_path, ["tt"])
     with pytest.raises(results.ResultsError):
         results.results(tmp_path, configs=["calstep_ldo"])
+
+
+def goal_report(tmp_path, name):
+    """The known table with one goal item of the given name."""
+    folder = tmp_path / "calstep_ldo" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text((CASES / "calstep_ldo" / "spec" / "table.md").read_text())
+    (folder.parent / "report.json").write_text('{"checks": {"goals": {"items": [{"name": "%s", "status": "fail", '
+                                               '"text": "73.3 (at most 25)"}]}}}' % name)
+
+
+def test_goal_of_the_project_names_its_corner(tmp_path):
+    print("case goal of the project's own", flush=True)
+    goal_report(tmp_path, "model_ripple_error_ss_cold_pct")
+    goal = results.results(tmp_path, configs=["calstep_ldo"])[-1]
+    assert (goal["about"], goal["where"], goal["worst"], goal["status"]) == (
+        "goal of the project's own", "ss_cold", "73.3", "missed")
+
+
+def test_unknown_goal_fails(tmp_path):
+    print("case unknown goal", flush=True)
+    goal_report(tmp_path, "model_ripple_error_nokit_pct")
+    with pytest.raises(results.ResultsError):
+        results.results(tmp_path, configs=["calstep_ldo"])
