@@ -89,10 +89,13 @@ offset testbench was run with four mismatch samples and seed 7 (samples 70001
 to 70004) to check that the trim holds, which is not the 30-sample row of the
 specification.
 
-Every figure below comes from the signoff sim of the tree of 2026-12-25. Each
-run was made by the command given under its table, with CROSSING replaced by
-the crossing's name, and no more than four runs went at once. Every run
-completed without a simulator error, and every row was met.
+Every figure below comes from the signoff sim of the tree of 2026-12-25,
+except the offset and whole-regulator runs, which were made again with the
+divider of eight segments an arm (tree of 2026-12-26). The comparator, trim
+range, latch, decision and strike window runs were not made again, and the
+trim range, decision and strike window runs load the earlier divider. Each run was made by the command given under its table, with
+CROSSING replaced by the crossing's name, and no more than four runs went at
+once. Every run completed without a simulator error, and every row was met.
 
 Comparator
 ----------
@@ -426,11 +429,13 @@ again with that reading and the DEC net of six proportional units.
 
    signoff sim benches/crossings.toml strike_window -j 2 --out build/crossings/strike_window
 
-The offset testbench finds the trim code at 27 C and 1.8 V for each sample and
-holds it at the crossing. The trimmed offset is the magnitude of the trip point
-there. Sample 70001 was the worst at every crossing but ff_1v7_hot, where
-70003 was. These runs were made again with the grown trim bank and the DEC
-net of six proportional units, one crossing at a time.
+The offset testbench finds the trim code of each sample as the search on the
+mean output at 27 C, 1.8 V and 5 mA finds it, and holds it at the crossing.
+The trimmed offset is the magnitude of the trip point there. Sample 70003 was
+the worst at every crossing but fs_cold, where 70004 was, and ss_passives_low,
+where 70001 was. These runs were made again with the divider of eight segments
+an arm and the code of the mean-output search, one crossing at a time (tree of
+2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -442,43 +447,43 @@ net of six proportional units, one crossing at a time.
      - Result
    * - offset
      - ss_1v9_cold
-     - 1.300 mV
-     - 0.100 mV
+     - 1.205 mV
+     - 0.348 mV
      - met
    * - offset
      - ff_1v7_hot
-     - 0.756 mV
-     - 0.253 mV
+     - 1.502 mV
+     - 0.335 mV
      - met
    * - offset
      - sf_cold
-     - 1.500 mV
-     - 0.066 mV
+     - 0.437 mV
+     - 0.172 mV
      - met
    * - offset
      - sf_hot
-     - 0.700 mV
-     - 0.266 mV
+     - 1.563 mV
+     - 0.628 mV
      - met
    * - offset
      - fs_cold
-     - 1.900 mV
-     - 0.100 mV
+     - 0.841 mV
+     - 0.493 mV
      - met
    * - offset
      - fs_hot
-     - 0.900 mV
-     - 0.100 mV
+     - 1.907 mV
+     - 0.041 mV
      - met
    * - offset
      - ss_passives_low
-     - 1.100 mV
-     - 0.119 mV
+     - 0.950 mV
+     - 0.044 mV
      - met
    * - offset
      - ff_passives_high
-     - 1.700 mV
-     - 0.053 mV
+     - 0.424 mV
+     - 0.165 mV
      - met
 
 ::
@@ -507,69 +512,69 @@ was met at every crossing.
      - Spare units
      - Release to no load (ns)
    * - ss_1v9_cold
-     - 0
-     - 1.4004
+     - -1
+     - 1.3987
      - 7.29
      - 76.4
      - 26.5
      - 31.5
-     - 351.5
+     - 351.4
    * - ff_1v7_hot
      - 0
-     - 1.4018
-     - 11.05
-     - 78.9
+     - 1.4024
+     - 11.17
+     - 82.5
      - 39.2
      - 18.8
-     - 308.0
+     - 307.9
    * - sf_cold
      - 0
-     - 1.4019
-     - 4.56
-     - 74.2
+     - 1.4021
+     - 4.57
+     - 74.3
      - 51.5
      - 6.5
      - 344.0
    * - sf_hot
      - 0
-     - 1.4011
+     - 1.4013
      - 5.08
-     - 78.1
+     - 78.3
      - 46.5
      - 11.5
      - 365.8
    * - fs_cold
      - 0
      - 1.3998
-     - 9.67
+     - 9.66
      - 60.8
      - 39.0
      - 19.0
      - 310.1
    * - fs_hot
      - 0
-     - 1.4009
-     - 5.74
-     - 82.0
+     - 1.4010
+     - 5.75
+     - 82.1
      - 39.5
      - 18.5
      - 359.6
    * - ss_passives_low
-     - 0
-     - 1.4018
-     - 5.42
-     - 81.0
-     - 47.5
-     - 10.5
-     - 386.9
+     - -1
+     - 1.3984
+     - 9.01
+     - 68.1
+     - 47.0
+     - 11.0
+     - 377.0
    * - ff_passives_high
      - 0
-     - 1.4007
-     - 16.06
-     - 70.6
+     - 1.4011
+     - 15.82
+     - 69.7
      - 21.8
      - 36.2
-     - 278.7
+     - 282.5
 
 The limits are 1.370 to 1.430 V for the mean, at most 40 mV of ripple, at
 least 6 spare units and at most 1000 ns for the release. The fewest spare
@@ -578,8 +583,10 @@ least current. That is the thinnest margin of the crossings, and it leaves
 about half a unit for the drawn array's straps there (7.8 of 60 with four
 proportional units before).
 
-Each figure comes from a signoff sim of the tree of commit a5d43ab, with six
-proportional units and 58 counted, made by this command::
+Each figure comes from a signoff sim with the divider of eight segments an
+arm, six proportional units and 58 counted (tree of 2026-12-26), made by this
+command. The nominal dies of ss_1v9_cold and ss_passives_low now hold trim code
+-1, as the nominal ss die does in CI::
 
    signoff sim benches/crossings.toml regulator -j 4 --out build/crossings/regulator
 

@@ -113,15 +113,30 @@ own circuit before it measures at its corner, and ``make trim SEED=7`` runs a
 binary search for one mismatch sample.
 
 Without mismatch at 27 C and 1.8 V, code +1 moves the trip point by +1.60 mV
-and code -1 by -1.65 mV at tt, and codes -15 and +15 put it at -20.85 and
-+23.45 mV against zero. At ss they reach -18.55 and +20.95 mV and at ff
--22.95 and +25.95 mV, which covers 3.5 times the untrimmed offset sigma
-(16.7 mV) at every process (trim_range in the trim block's own
-configuration, CI run of commit 2221ccd). The step grows with
-temperature, since it follows the input pair's I/gm, and *Model records*
-gives the curve at -40, 27 and 125 C. For seed 7, ``make trim`` holds code 2
-and moves the mean output error from -6.02 to -0.16 mV (``make trim SEED=7``
-on the tree of commit 2221ccd).
+and code -1 by -1.65 mV at tt (trim curve of ``make model``, tree of commit
+6cb312c). Codes -15 and +15 put it at -20.95 and +23.35 mV against zero at tt,
+-18.75 and +20.75 mV at ss and -23.05 and +25.95 mV at ff, which covers
+16.7 mV, 3.5 times the largest untrimmed offset sigma measured over 30 samples
+(4.77 mV), at every process (trim_range in the trim block's own
+configuration, CI run of commit 89b57bb). The step grows with temperature,
+since it follows the input pair's I/gm, and *Model records* gives the curve at
+-40, 27 and 125 C. For seed 7, ``make trim`` holds
+code 1 and moves the mean output error from -2.52 to -0.13 mV (``make trim
+SEED=7`` on the tree of commit 156c391).
+
+The search brings the mean output to 1.400 V, so it also cancels the divider's
+ratio error, and the comparator keeps that error as offset. The divider is
+sized for it: each arm is eight res_high_po segments of 5.73 by 77.6 um, and
+its error at VFB is 0.19 mV sigma (0.26 permil of the ratio over 200 mismatch
+samples at tt, ``signoff sim`` of the offset testbench, tree of 2026-12-26). The upper arm lies in an n-well tied to VOUT, so that the poly
+capacitance of both arms hangs from their outer ends and the ratio holds
+0.4980 above 10 MHz (AC run of the divider alone with 5 fF on VFB). The offset testbench takes each sample's code as the
+search on the mean output would find it. It aims the trip point at the
+sample's own divider error less the loop's bias at 5 mA (the mean output sits
+about 0.2 mV above the trip point referred to VOUT), and reports the
+comparator's offset at that code, at 27 C and held at the corner. Over 200
+samples the worst is 1.12 mV at tt and 2.63 mV held at ss_hot, and the
+untrimmed sigma is 3.78 mV at tt (same runs).
 
 Results
 -------
@@ -139,11 +154,12 @@ whenever any block of its testbench is simulated from its schematic, as the
 divider, pass array, discharge and output capacitor are, so the View column
 below gives what each testbench simulates.
 
-The calstep_ldo configuration ends SIGNOFF OPEN. One row of the project's own
-misses its limit after five recorded attempts and stands in
-``signoff/pending``: the start-up peak at 10 mA (1.635 V at ff_cold against
-1.60 V). Every row of the specification is met. The three planted faults are
-caught. The comparator, trim and latch configurations each end SIGNOFF PASS.
+The calstep_ldo configuration ends SIGNOFF OPEN. Two items of the project's
+own miss and stand in ``signoff/pending``: the start-up peak at 10 mA (1.635 V
+at ff_cold against 1.60 V) after five recorded attempts, and the model's
+ripple at ss_cold, 73 % from the transistors' (see *Loop model*). Every row of
+the specification is met. The four planted faults are caught. The comparator,
+trim and latch configurations each end SIGNOFF PASS.
 
 .. include:: results.rst
 
@@ -174,7 +190,7 @@ noise out, as the transistor testbenches must. The model finds its trim code
 on the corner's die at 27 C, 1.8 V and 5 mA, as the testbenches do, by running
 the block decks a second time at those conditions. The locked agreement goal
 is judged at tt, and goals of the project's own hold the same 25 % at the
-other three corners (CI run of commit f2d0103).
+other three corners (CI run of commit 89b57bb).
 
 .. list-table::
    :header-rows: 1
@@ -186,46 +202,52 @@ other three corners (CI run of commit f2d0103).
      - Spare units, model
      - Spare units, transistors
    * - tt
-     - 12.02 mV
+     - 12.01 mV
      - 11.89 mV
      - 12.9 mV
      - 27.0
      - 27.0
    * - ss_cold
      - 6.90 mV
-     - 6.86 mV
-     - 10.9 mV
+     - 3.98 mV
+     - 11.0 mV
      - 8.0
-     - 8.0
+     - 8.5
    * - ss_hot
-     - 4.33 mV
-     - 4.31 mV
-     - 11.3 mV
-     - 10.5
-     - 10.5
+     - 7.57 mV
+     - 7.18 mV
+     - 11.5 mV
+     - 10.8
+     - 11.0
    * - ff_cold
-     - 19.47 mV
-     - 20.00 mV
+     - 19.79 mV
+     - 19.43 mV
      - 21.0 mV
-     - 36.2
+     - 36.3
      - 36.2
 
-The model's ripple lies 1.1 % above the transistors' at tt, 0.6 % above them
-at both ss corners and 2.6 % below them at ff_cold, and its spare units agree
-within 0.03 units at every corner. Until the trim search moved to 27 C the
-model searched its code at the corner and found code -1 at ff_cold, where its
-ripple was 41 % low (see the design failures). ``make model`` runs the records
-that are too long for CI on the same model and writes *Model records*. Near
-7 to 10 MHz the model passes a supply tone almost unattenuated (-1.3 to 1.6 dB
-of rejection at ss_cold, tt and ss_hot), and at ss_cold the rejection below
-1 MHz is about 15 dB, because VIN then dips to 1.65 V, below the specified
-range, where all 58 counted units are on. At 2 MHz it is 28.6 dB or more. Over
-forty step timings the worst undershoot of a 1 to 5 mA step in the model is
-195 mV at ss_cold, against the transistors' 185.8 mV over twelve timings. The
-records also compare proportional groups of four, six and eight units at
-every corner. *Design review*, *Large-signal path*, compares the candidates for
-full-range load steps in the same model and gives the chosen path's figures,
-which are model figures of a design not yet built.
+The model's ripple lies 1.1 % above the transistors' at tt, 5.5 % above them
+at ss_hot and 1.8 % above them at ff_cold. At ss_cold it misses its goal. The
+trim search on the transistors of the nominal ss die holds code -1, where the
+loop at ss_cold settles into a two-cycle limit cycle of 3.98 mV. The model
+finds code 0 on the same die and gives 6.90 mV, and at code -1 it settles
+into runs of three with 9.99 mV, so it does not reproduce that cycle shape.
+On the transistors the mean output errors at codes 0 and -1 are +1.461 and
+-1.213 mV, close to a tie, and with the earlier divider they were +1.342 and
+-1.349 mV (see the design failures). Until the trim search moved to 27 C the model searched its code at
+the corner and found code -1 at ff_cold, where its ripple was 41 % low.
+``make model`` runs the records that are too long for CI on the same model and
+writes *Model records*. Near 7 to 10 MHz the model passes a supply tone almost
+unattenuated (-1.3 to 0.5 dB of rejection at ss_cold, tt and ss_hot), and at
+ss_cold the rejection below 1 MHz is about 15 dB, because VIN then dips to
+1.65 V, below the specified range, where all 58 counted units are on. At
+2 MHz it is 29.4 dB or more. Over forty step timings the worst undershoot of a
+1 to 5 mA step in the model is 189 mV at ss_cold, against the transistors'
+185.0 mV over twelve timings. The records also compare proportional groups of
+four, six and eight units at every corner. *Design review*, *Large-signal
+path*, compares the candidates for full-range load steps in the same model and
+gives the chosen path's figures, which are model figures of a design not yet
+built.
 
 Controller
 ----------
@@ -275,7 +297,7 @@ flow script states, divided by 1.8 V. It is not from a transistor run, and
 the supply_current row of the specification (analog blocks above the load)
 leaves it out. The analog currents come from the regulator testbench at 10 mA
 and from the 100 ns before the first load step of the loadstep testbench at
-1 mA, both at tt (CI run of commit 2221ccd). The current efficiency is the
+1 mA, both at tt (CI run of commit 89b57bb). The current efficiency is the
 load current over the VIN current.
 
 .. list-table::
@@ -304,7 +326,7 @@ load current over the VIN current.
 
 The controller's power does not follow the load in this estimate, because the
 flow script gives every register output the same activity at any load. At
-ff_cold the analog current above a 1 mA load is 146 uA (loadstep testbench).
+ff_cold the analog current above a 1 mA load is 148 uA (loadstep testbench).
 
 Curves
 ------
@@ -329,34 +351,34 @@ Curves
 .. figure:: figures/model_spectrum.png
 
    VOUT spectrum at 10 mA from the loop model with noise, 200 us at each
-   corner (``make model``, tree of commit 07607e8).
+   corner (``make model``, tree of commit 6cb312c).
 
 .. figure:: figures/strike_window_phases.png
 
    Phases of the precharge half-period in which a 50 fC strike on the output
    that should stay high gives a wrong latched decision (strike window
-   testbench at each corner in ``make model``, tree of commit 07607e8).
+   testbench at each corner in ``make model``, tree of commit 6cb312c).
 
 .. figure:: figures/model_strike_excursion.png
 
    VOUT excursion from one wrong decision at each cycle of the limit cycle
-   (loop model, ``make model``, tree of commit 07607e8).
+   (loop model, ``make model``, tree of commit 6cb312c).
 
 .. figure:: figures/trim_yield.png
 
    Offset before and after trim: the 30 samples of the offset testbench at tt
    and a model population drawn from their mean and sigma, trimmed on the
-   transistor trim curve (``make model``, tree of commit 07607e8).
+   transistor trim curve (``make model``, tree of commit 6cb312c).
 
 .. figure:: figures/model_supply_rejection.png
 
    Rejection of a 50 mV supply tone against frequency (loop model, ``make
-   model``, tree of commit 07607e8).
+   model``, tree of commit 6cb312c).
 
 .. figure:: figures/model_load_step.png
 
    Undershoot of a 1 to 5 mA step at forty phases of the 1 mA limit cycle
-   (loop model, ``make model``, tree of commit 07607e8).
+   (loop model, ``make model``, tree of commit 6cb312c).
 
 Layout
 ------
@@ -447,7 +469,7 @@ Every whole-regulator testbench first searches the trim code at 27 C, 1.8 V and
    * - ``loadstep``
      - Twelve 1 to 5 mA steps with 20 ns edges, timed over one period of the measured 1 mA limit cycle, each released to 1 mA 180 ns later; the current above the load at 1 mA
    * - ``strike_regulator``
-     - 50 fC strikes at each decision of one limit-cycle period, 100 ps after the clock edge, on the output that should stay high
+     - 50 fC strikes at each decision of one limit-cycle period, 100 ps after the clock edge, on the output that stays high at that phase of the unstruck cycle
    * - ``supply_tone``
      - 50 mV at 2 MHz on VIN, 10 mA
    * - ``decision``

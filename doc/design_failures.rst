@@ -510,12 +510,13 @@ commit a125f4c). The two res_high_po arms of 0.69 by 75 um gave about 1.1 mV
 sigma at VFB.
 
 Each arm is now eight segments of 5.73 by 77.6 um, 3560 um2 an arm, at the
-same 35.8 kOhm. The divider's error at VFB is 0.19 mV sigma (0.26 permil of
-the ratio over 200 samples at tt), and the trimmed offset is 1.09 mV at tt and
-1.66, 1.85 and 1.51 mV held at ss_cold, ss_hot and ff_cold over the 30
-samples, and 1.12 mV at tt and 2.63 mV at ss_hot over 200 (``signoff sim`` of
-the offset testbench, tree of commit 156c391). The 5.73 um width is one of the
-kit's standard widths of the resistor.
+same 35.8 kOhm. The 5.73 um width is one of the kit's standard widths of the
+resistor. The trimmed offset is 1.09 mV at tt and 1.66, 1.85 and 1.51 mV held
+at ss_cold, ss_hot and ff_cold over the 30 samples (CI run of commit
+89b57bb). Over 200 samples the divider's error at VFB is 0.19 mV sigma
+(0.26 permil of the ratio), and the trimmed offset is 1.12 mV at tt and
+2.63 mV held at ss_hot (``signoff sim`` of the offset testbench, tree of
+2026-12-26).
 
 The larger arms carry about 390 fF of poly capacitance each. Over the
 substrate the upper arm's share pulled the ratio to 0.415 at 30 MHz in an AC
@@ -532,3 +533,27 @@ The mismatch set draws its samples in the order of the netlist's devices, so
 the larger divider changed the comparator's draws as well. The untrimmed sigma
 over the 30 samples fell from 4.77 to 2.81 mV. Over 200 samples it is 3.78 mV
 at tt, so both 30-sample figures lie about two standard errors from it.
+
+Regulator strikes aimed by the sign of the input
+------------------------------------------------
+
+With the divider of eight segments an arm, the trim search on the nominal ss
+die at 27 C found mean output errors of +1.461 and -1.213 mV at codes 0 and -1
+and held code -1. The earlier divider had given +1.342 and -1.349 mV and code
+0, so the choice had turned on 7 uV. At code -1 the trip point lies about 1 mV
+from zero input, and at ss_cold the loop settles into a two-cycle limit cycle
+of 3.98 mV whose inputs all lie within 1 mV of zero. The strike testbench took
+the sign of the input as the decision that a strike should upset and counted a
+decision as changed only against an input beyond 1 mV. It therefore struck
+the output that falls anyway, counted no changed decision, and gave no
+excursion at ss_cold (CI run of commit df6d95a). The testbench now strikes the
+output that stays high at the same phase of the unstruck cycle one period
+earlier, and judges a changed decision against that cycle. Every strike then
+changes its decision at every corner.
+
+The same change of code leaves the loop model apart from the transistors at
+ss_cold. The model finds code 0 on the ss die and gives 6.90 mV of ripple
+there, and at code -1 it settles into runs of three with 9.99 mV, while the
+transistors run the two-cycle limit cycle with 3.98 mV (loop model on the block
+runs of the CI run of commit df6d95a). The project's agreement goal at ss_cold
+is listed as open.

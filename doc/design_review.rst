@@ -188,18 +188,20 @@ comparator, trim bank and latch extracted, unless the row names another run.
      - moderate
      - The strikes are timed from the limit cycle measured before the first
        strike, one at each decision of one period, 100 ps after the
-       comparator's own clock edge. Each goes to a decision at least 1 mV from
-       the trip point, on OUTP for a high decision and OUTN for a low one,
-       chosen by the input read just before it. Each is measured against the
-       envelope of the unstruck cycles just before it. The testbench prints
-       the number of strikes and of changed decisions, and no excursion when
-       none changed. At first the strikes at ss_hot landed before the
-       buffered clock edge and changed nothing, so that corner gave no figure.
-     - strike_regulator at every corner (ff_cold: 3 strikes, 3 changed,
-       7.9 mV; ss_hot: 3 strikes, 1 changed, 3.4 mV; every corner changed at
-       least one decision). Known-answer cases in
-       ``tests/test_measures.py`` cover a period of four and five, one
-       polarity only, no changed decision and missing waveforms.
+       comparator's own clock edge. Each strikes OUTP where the unstruck
+       cycle one period earlier decided high at that phase and OUTN where it
+       decided low, and a changed decision is judged against that cycle. Each
+       is measured against the envelope of the unstruck cycles just before
+       it. The testbench prints the number of strikes and of changed
+       decisions, and no excursion when none changed. At first the strikes at
+       ss_hot landed before the buffered clock edge and changed nothing, so
+       that corner gave no figure.
+     - strike_regulator at every corner, every strike changing its decision
+       (tt: 4 of 4, 6.89 mV; ss_cold: 2 of 2, 3.65 mV; ss_hot: 4 of 4,
+       3.98 mV; ff_cold: 3 of 3, 8.93 mV; CI run of commit 89b57bb).
+       Known-answer cases in ``tests/test_measures.py`` cover a period of
+       four and five, one polarity only, every input on one side of zero, no
+       changed decision and missing waveforms.
    * - L3
      - No figure bounded overshoot, and start-up at 10 mA peaked at 1.71 V at
        ff_cold.
@@ -357,10 +359,12 @@ built yet. They stand in signoff/pending.
        device whatever the sign. The block is judged by the trip point at
        codes -15 and +15 at 27 C and 1.8 V.
      - Rows trim_range_low and trim_range_high of the trim configuration:
-       -18.55 and +20.95 mV at ss, -20.85 and +23.45 mV at tt. The old bank
-       gives -13.05 and +14.75 mV at tt and fails both. The offset rows hold
-       (0.73 mV at tt, 2.21 mV at ss_hot, CI run of commit 2221ccd), and
-       *Model records* has the trim curve and yield.
+       -18.75 and +20.75 mV at ss, -20.95 and +23.35 mV at tt (CI run of
+       commit 89b57bb). The old bank gave -13.05 and +14.75 mV at tt with the
+       earlier divider and fails both. The offset rows hold
+       (1.09 mV at tt, 1.85 mV at ss_hot at the code of the mean-output
+       search, CI run of commit 89b57bb), and *Model records* has the trim
+       curve and yield.
    * - S6
      - The strike window testbench read DEC at the falling edge that ends
        evaluation, while the controller captures at the next rising edge. At

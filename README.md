@@ -34,13 +34,14 @@ internal nodes.
 ## Results
 
 The figures below are the worst over the corners of each row (tt, ss_cold,
-ss_hot, ff_cold) from the CI run of commit 2221ccd, which ended SIGNOFF OPEN
-for calstep_ldo: its one failing row, the start-up peak of the project's own,
-is listed in `signoff/pending` after five recorded attempts. Every row of the
-specification is met. The comparator, trim bank and latch configurations each
-ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives every row with
-its corner and view, from a table generated from that run by
-`scripts/datasheet_results.py`.
+ss_hot, ff_cold) from the CI run of commit 89b57bb, which ended SIGNOFF OPEN for
+calstep_ldo. Two items fail and are listed in `signoff/pending`: the start-up
+peak, a row of the project's own, after five recorded attempts, and the
+model's ripple at ss_cold, a goal of the project's own, which lies 73 % from
+the transistors' there. Every row of the specification is met. The comparator,
+trim bank and latch configurations each ended SIGNOFF PASS. The datasheet
+(`doc/datasheet.rst`) gives every row with its corner and view, from a table
+generated from that run by `scripts/datasheet_results.py`.
 
 The comparator, the trim bank and the SR latch are simulated from their
 extracted netlists (capacitance only) in every testbench. The other analog
@@ -50,30 +51,38 @@ slow-corner clock to output. In the table, "extracted core" means these three
 blocks extracted and the rest on schematics. The sign-off tool labels such a
 figure "schematic", because some blocks of its testbench are schematics.
 
+The trimmed offset is the comparator's offset at the code that the search on
+the mean output finds for each mismatch sample, so it holds the divider's
+ratio error as well. The untrimmed sigma over the 30 samples is 2.81 mV, and
+3.78 mV over 200 samples at tt (`signoff sim` of the offset testbench, tree of
+2026-12-26). The 30-sample figure moved from 4.77 mV when the divider grew,
+because the kit's mismatch draws follow the order of the netlist's devices.
+
 | Figure | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Mean VOUT at 10 mA (mean_output) | 1.370 to 1.430 V | 1.4019 V | ss_hot | extracted core | CI run of commit 2221ccd |
-| Ripple, peak to peak (ripple) | at most 40 mV | 20.00 mV | ff_cold | extracted core | CI run of commit 2221ccd |
-| Supply current above the load (supply_current) | at most 200 uA | 65.9 uA | tt | extracted core | CI run of commit 2221ccd |
-| Start-up to within 30 mV at 10 mA (startup) | at most 1000 ns | 200.5 ns | ff_cold | extracted core | CI run of commit 2221ccd |
-| Undershoot, 1 to 5 mA in 20 ns, twelve timings (undershoot) | at most 250 mV | 185.8 mV | ss_cold | extracted core | CI run of commit 2221ccd |
-| The same with margin (undershoot_margin, own row) | at most 200 mV | 185.8 mV | ss_cold | extracted core | CI run of commit 2221ccd |
-| Comparator decision at 5 mV (decision_time) | at most 2.0 ns | 1.658 ns | ss_cold | extracted core | CI run of commit 2221ccd |
-| Trimmed offset, 30 samples (offset_trimmed) | at most 5 mV (2 mV at tt) | 2.21 mV (0.73 mV at tt) | ss_hot | extracted core | CI run of commit 2221ccd |
-| Untrimmed offset sigma (offset_sigma_untrimmed) | reported | 4.77 mV | tt | extracted core | CI run of commit 2221ccd |
-| Trim range at codes -15 and +15, 27 C (trim_range_low, trim_range_high, own rows) | beyond -16.7 and +16.7 mV | -18.55 and +20.95 mV | ss process, 27 C | extracted | CI run of commit 2221ccd |
-| Strike window, 50 fC (strike_window) | at most 20 % | 17.5 % | tt | extracted core | CI run of commit 2221ccd |
-| VOUT excursion from a strike (strike_excursion) | at most 25 mV | 10.84 mV | ff_cold | extracted core | CI run of commit 2221ccd |
-| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 18.4 dB | ss_cold | extracted core | CI run of commit 2221ccd |
-| Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.635 V, missed | ff_cold | extracted core | CI run of commit 2221ccd |
-| Model ripple at tt against the transistors (goal) | within 25 % | 12.02 against 11.89 mV, 1.1 % | tt | model | CI run of commit 2221ccd |
-| Model ripple at the other corners against the transistors (own goals) | within 25 % | 19.47 against 20.00 mV, 2.6 % | ff_cold | model | CI run of commit f2d0103 |
-| Controller against its reference model (logic_failures) | 0 | 0 | none | RTL | CI run of commit 2221ccd |
-| Unknown outputs after reset (logic_unknowns) | 0 | 0 | none | RTL | CI run of commit 2221ccd |
-| Controller setup slack (flow_setup_slack) | at least 0 ns | 0.162 ns | slow | routed | CI run of commit 2221ccd |
-| Controller hold slack (flow_hold_slack) | at least 0 ns | 0.304 ns | fast | routed | CI run of commit 2221ccd |
-| Detailed-route violations (flow_route_violations) | 0 | 0 | none | routed | CI run of commit 2221ccd |
-| Controller power at 200 MHz (flow_power, stretch) | reported | 1523 uW | typical view | routed | CI run of commit 2221ccd |
+| Mean VOUT at 10 mA (mean_output) | 1.370 to 1.430 V | 1.3985 V | ss_hot | extracted core | CI run of commit 89b57bb |
+| Ripple, peak to peak (ripple) | at most 40 mV | 19.43 mV | ff_cold | extracted core | CI run of commit 89b57bb |
+| Supply current above the load (supply_current) | at most 200 uA | 66.3 uA | tt | extracted core | CI run of commit 89b57bb |
+| Start-up to within 30 mV at 10 mA (startup) | at most 1000 ns | 200.5 ns | ff_cold | extracted core | CI run of commit 89b57bb |
+| Undershoot, 1 to 5 mA in 20 ns, twelve timings (undershoot) | at most 250 mV | 185.0 mV | ss_cold | extracted core | CI run of commit 89b57bb |
+| The same with margin (undershoot_margin, own row) | at most 200 mV | 185.0 mV | ss_cold | extracted core | CI run of commit 89b57bb |
+| Comparator decision at 5 mV (decision_time) | at most 2.0 ns | 1.656 ns | ss_cold | extracted core | CI run of commit 89b57bb |
+| Trimmed offset at the mean-output code, 30 samples (offset_trimmed) | at most 5 mV (2 mV at tt) | 1.85 mV (1.09 mV at tt) | ss_hot | extracted core | CI run of commit 89b57bb |
+| Untrimmed offset sigma (offset_sigma_untrimmed) | reported | 2.81 mV | tt | extracted core | CI run of commit 89b57bb |
+| Divider error at VFB, three sigma (divider_ratio_error, own row) | at most 0.7 mV | 0.60 mV | tt | extracted core | CI run of commit 89b57bb |
+| Trim range at codes -15 and +15, 27 C (trim_range_low, trim_range_high, own rows) | beyond -16.7 and +16.7 mV | -18.75 and +20.75 mV | ss process, 27 C | extracted | CI run of commit 89b57bb |
+| Strike window, 50 fC (strike_window) | at most 20 % | 17.5 % | tt | extracted core | CI run of commit 89b57bb |
+| VOUT excursion from a strike (strike_excursion) | at most 25 mV | 8.93 mV | ff_cold | extracted core | CI run of commit 89b57bb |
+| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 31.6 dB | ss_hot | extracted core | CI run of commit 89b57bb |
+| Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.635 V, missed | ff_cold | extracted core | CI run of commit 89b57bb |
+| Model ripple at tt against the transistors (goal) | within 25 % | 12.01 against 11.89 mV, 1.1 % | tt | model | CI run of commit 89b57bb |
+| Model ripple at the other corners against the transistors (own goals, ss_cold open) | within 25 % | 6.90 against 3.98 mV, 73 %, missed | ss_cold | model | CI run of commit 89b57bb |
+| Controller against its reference model (logic_failures) | 0 | 0 | none | RTL | CI run of commit 89b57bb |
+| Unknown outputs after reset (logic_unknowns) | 0 | 0 | none | RTL | CI run of commit 89b57bb |
+| Controller setup slack (flow_setup_slack) | at least 0 ns | 0.162 ns | slow | routed | CI run of commit 89b57bb |
+| Controller hold slack (flow_hold_slack) | at least 0 ns | 0.304 ns | fast | routed | CI run of commit 89b57bb |
+| Detailed-route violations (flow_route_violations) | 0 | 0 | none | routed | CI run of commit 89b57bb |
+| Controller power at 200 MHz (flow_power, stretch) | reported | 1523 uW | typical view | routed | CI run of commit 89b57bb |
 
 ![VOUT and DEC at 10 mA and after the release to no load, tt](doc/figures/regulator_tt.png)
 
@@ -90,7 +99,8 @@ load. The `model` testbench measures every parameter on transistors at its own
 corner through the netlists that sign-off gives it, runs the same block decks
 on that die at 27 C and 1.8 V, finds the trim code there as the testbenches
 do, and then prints the model's ripple, mean and spare units at the corner.
-Its ripple is held within 25 % of the transistors' at every corner. `make
+Its ripple is held within 25 % of the transistors' at every corner, and at
+ss_cold it misses (see *Results*). `make
 model` runs the records that are too long for CI on the same model (the VOUT
 spectrum, the strike at every cycle of the limit cycle, supply rejection
 against frequency, the load step at every phase, trim yield over 100,000
@@ -165,8 +175,8 @@ make test
 `make trim SEED=7` takes one mismatch sample with a fixed seed, binary-searches
 the 5-bit trim code against the mean output at 5 mA, 27 C, 1.8 V and typical,
 and prints the code with the mean output error before and after.
-For seed 7 it holds code 2 and moves the error from -6.02 to -0.16 mV
-(`make trim SEED=7` on the tree of commit 2221ccd).
+For seed 7 it holds code 1 and moves the error from -2.52 to -0.13 mV
+(`make trim SEED=7` on the tree of commit 156c391).
 
 `make corners` runs every testbench at every corner with the mismatch set
 through `signoff run`, and `make strike` sweeps the strike phase across the
@@ -178,32 +188,36 @@ every configuration, and prints `signoff/pending`. The crossings of the
 operating ranges (for example ss at 1.9 V and -40 C) are run outside CI and
 recorded in *Crossings of the operating ranges*.
 
-A CI run takes about 14 minutes on 8 cores and 85 CPU-minutes (the CI run of
-commit f2d0103 in a clean clone with an empty HOME: 804 s, 82.4 CPU-minutes of
-user time and 1.9 of system time). Each ngspice run is single-threaded, so a
-2-core machine needs about 45 minutes. The times of the testbenches in that
-run, each on one core (the flow on two threads), were:
+A CI run takes about 21 minutes on 8 cores and 133 CPU-minutes (the CI run of
+commit 89b57bb in a clean clone with an empty HOME: 1242 s, 131.8 CPU-minutes
+of user time and 1.3 of system time). That is over the 100 CPU-minutes that CI
+should stay within. Most of the rise from the 85 CPU-minutes of the CI run of
+commit f2d0103 comes from the machine: on it the regulator testbench at tt took
+219 s with the earlier divider and 224 s with the present one, against the
+153 s of that run. Each ngspice run is single-threaded, so a 2-core machine
+needs about 67 minutes. The times of the testbenches in the CI run of commit
+89b57bb, each on one core (the flow on two threads), were:
 
 | Testbench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| regulator | 153 s | 140 s | 141 s | 157 s | 591 s |
-| startup | 141 s | 132 s | 135 s | 145 s | 554 s |
-| loadstep | 279 s | 364 s | 336 s | 298 s | 1276 s |
-| strike_regulator | 155 s | 161 s | 114 s | 140 s | 571 s |
-| supply_tone | 103 s | 114 s | 107 s | 111 s | 436 s |
-| decision | 48 s | 49 s | 50 s | 49 s | 197 s |
-| strike_window | 74 s | 74 s | 69 s | 68 s | 284 s |
-| offset (31 or 30 runs) | 100 s | 138 s | 154 s | 171 s | 563 s |
-| model | 25 s | 53 s | 52 s | 50 s | 180 s |
-| logic | | | | | 8 s |
-| flow (wall) | | | | | 114 s |
-| All testbenches of `signoff/calstep_ldo.toml` | | | | | 4774 s |
+| regulator | 236 s | 242 s | 233 s | 258 s | 969 s |
+| startup | 222 s | 223 s | 216 s | 242 s | 903 s |
+| loadstep | 404 s | 523 s | 498 s | 442 s | 1867 s |
+| strike_regulator | 212 s | 169 s | 200 s | 209 s | 790 s |
+| supply_tone | 168 s | 160 s | 153 s | 170 s | 651 s |
+| decision | 79 s | 98 s | 98 s | 80 s | 355 s |
+| strike_window | 101 s | 102 s | 96 s | 100 s | 399 s |
+| offset (31 or 30 runs) | 180 s | 276 s | 269 s | 261 s | 986 s |
+| model | 41 s | 79 s | 82 s | 79 s | 281 s |
+| logic | | | | | 11 s |
+| flow (wall) | | | | | 159 s |
+| All testbenches of `signoff/calstep_ldo.toml` | | | | | 7371 s |
 
 The model testbench runs its block decks twice away from tt, once at the
 corner and once on the same die at 27 C and 1.8 V for the trim search.
-The three planted faults took 105 s on several cores, the three block
-configurations 25 s together, and the tests, controller library and layouts
-about 1.5 minutes. The loadstep testbench is the longest, because its twelve
+The four planted faults took 180 s on several cores, the three block
+configurations 27 s together, and the installs, tests, controller library
+and layouts about 50 s. The loadstep testbench is the longest, because its twelve
 steps wait for the 1 mA limit cycle after each release, which takes longest at
 ss_cold.
 
