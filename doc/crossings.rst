@@ -92,10 +92,11 @@ specification.
 Every figure below comes from the signoff sim of the tree of 2026-12-25,
 except the offset and whole-regulator runs, which were made again with the
 divider of eight segments an arm (tree of 2026-12-26). The comparator, trim
-range, latch, decision and strike window runs were not made again, and the
-trim range, decision and strike window runs load the earlier divider. Each run was made by the command given under its table, with
-CROSSING replaced by the crossing's name, and no more than four runs went at
-once. Every run completed without a simulator error, and every row was met.
+range, latch, decision and strike window runs were not made again, and all of
+them but the latch's load the earlier divider. Each run was made by the
+command given under its table, with CROSSING replaced by the crossing's name,
+and no more than four runs went at once. Every run completed without a
+simulator error, and every row was met.
 
 Comparator
 ----------
