@@ -108,7 +108,7 @@ echo corner supply $corner_vdd V, temperature $corner_temp C
 setplot const
 destroy all
 
-* A code beside the flip trips within one code step of zero, and the corner
+* A code beside the flip trips within one code step of the target, and the corner
 * moves a trip point by a few millivolts, so those spans are narrow. At 27 C and
 * 1.8 V the corner stages would repeat stages 1 and 3 or 4, which stand in.
 let resolution = 0.2m
