@@ -128,31 +128,32 @@ The search brings the mean output to 1.400 V, so it also cancels the divider's
 ratio error, and the comparator keeps that error as offset. The divider is
 sized for it: each arm is eight res_high_po segments of 5.73 by 77.6 um, and
 its error at VFB is 0.19 mV sigma (0.26 permil of the ratio over 200 mismatch
-samples at tt, ``signoff sim`` of the offset testbench, tree of 2026-12-26). The upper arm lies in an n-well tied to VOUT, so that the poly
-capacitance of both arms hangs from their outer ends and the ratio holds
-0.4980 above 10 MHz (AC run of the divider alone with 5 fF on VFB). The offset testbench takes each sample's code as the
-search on the mean output would find it. It aims the trip point at the
-sample's own divider error less the loop's bias at 5 mA (the mean output sits
-about 0.2 mV above the trip point referred to VOUT), and reports the
-comparator's offset at that code, at 27 C and held at the corner. Over 200
+samples at tt, ``signoff sim`` of the offset testbench, tree of 2026-12-26).
+The upper arm lies in an n-well tied to VOUT, so that the poly capacitance of
+both arms hangs from their outer ends and the ratio holds 0.4980 above 10 MHz
+(AC run of the divider alone with 5 fF on VFB). The offset testbench takes each
+sample's code as the search on the mean output would find it. It aims the trip
+point at the sample's own divider error less the loop's bias at 5 mA (the mean
+output sits about 0.2 mV above the trip point referred to VOUT), and reports
+the comparator's offset at that code, at 27 C and held at the corner. Over 200
 samples the worst is 1.12 mV at tt and 2.63 mV held at ss_hot, and the
 untrimmed sigma is 3.78 mV at tt (same runs).
 
 Results
 -------
 
-The comparator, trim bank and latch are simulated from their extracted
-netlists (capacitance only) in every testbench. The divider, pass array,
-discharge, output capacitor and the kit's clock and logic cells are simulated
-from their schematics with junction areas and estimated wire loads. The
-controller runs in the loop through d_cosim with the routed design's clock to
-output at the slow corner, 2.135 ns, and the loop model takes the same delay.
-Both keep it at every corner. The routed controller answers in 0.704 ns at the
-fast corner (flow testbench, CI run of commit 2221ccd), so the loop figures at tt
-and ff_cold are pessimistic. The sign-off tool labels a figure "schematic"
-whenever any block of its testbench is simulated from its schematic, as the
-divider, pass array, discharge and output capacitor are, so the View column
-below gives what each testbench simulates.
+The comparator, trim bank and latch are simulated from their extracted netlists
+(capacitance only) in every testbench. The divider, pass array, discharge,
+output capacitor and the kit's clock and logic cells are simulated from their
+schematics with junction areas and estimated wire loads. The controller runs in
+the loop through d_cosim with the routed design's clock to output at the slow
+corner, 2.135 ns, and the loop model takes the same delay. Both keep it at
+every corner. The routed controller answers in 0.704 ns at the fast corner
+(flow testbench, CI run of commit 2221ccd), so the loop figures at tt and
+ff_cold are pessimistic. The sign-off tool labels a figure "schematic" whenever
+any block of its testbench is simulated from its schematic, as the divider,
+pass array, discharge and output capacitor are, so the View column below gives
+what each testbench simulates.
 
 The calstep_ldo configuration ends SIGNOFF OPEN. Two items of the project's
 own miss and stand in ``signoff/pending``: the start-up peak at 10 mA (1.635 V
@@ -226,28 +227,28 @@ other three corners (CI run of commit 89b57bb).
      - 36.3
      - 36.2
 
-The model's ripple lies 1.1 % above the transistors' at tt, 5.5 % above them
-at ss_hot and 1.8 % above them at ff_cold. At ss_cold it misses its goal. The
-trim search on the transistors of the nominal ss die holds code -1, where the
-loop at ss_cold settles into a two-cycle limit cycle of 3.98 mV. The model
-finds code 0 on the same die and gives 6.90 mV, and at code -1 it settles
-into runs of three with 9.99 mV, so it does not reproduce that cycle shape.
-On the transistors the mean output errors at codes 0 and -1 are +1.461 and
--1.213 mV, close to a tie, and with the earlier divider they were +1.342 and
--1.349 mV (see the design failures). Until the trim search moved to 27 C the model searched its code at
-the corner and found code -1 at ff_cold, where its ripple was 41 % low.
-``make model`` runs the records that are too long for CI on the same model and
-writes *Model records*. Near 7 to 10 MHz the model passes a supply tone almost
-unattenuated (-1.3 to 0.5 dB of rejection at ss_cold, tt and ss_hot), and at
-ss_cold the rejection below 1 MHz is about 15 dB, because VIN then dips to
-1.65 V, below the specified range, where all 58 counted units are on. At
-2 MHz it is 29.4 dB or more. Over forty step timings the worst undershoot of a
-1 to 5 mA step in the model is 189 mV at ss_cold, against the transistors'
-185.0 mV over twelve timings. The records also compare proportional groups of
-four, six and eight units at every corner. *Design review*, *Large-signal
-path*, compares the candidates for full-range load steps in the same model and
-gives the chosen path's figures, which are model figures of a design not yet
-built.
+The model's ripple lies 1.1 % above the transistors' at tt, 5.5 % above them at
+ss_hot and 1.8 % above them at ff_cold. At ss_cold it misses its goal. The trim
+search on the transistors of the nominal ss die holds code -1, where the loop
+at ss_cold settles into a two-cycle limit cycle of 3.98 mV. The model finds
+code 0 on the same die and gives 6.90 mV, and at code -1 it settles into runs
+of three with 9.99 mV, so it does not reproduce that cycle shape. On the
+transistors the mean output errors at codes 0 and -1 are +1.461 and -1.213 mV,
+close to a tie, and with the earlier divider they were +1.342 and -1.349 mV
+(see the design failures). Until the trim search moved to 27 C the model
+searched its code at the corner and found code -1 at ff_cold, where its ripple
+was 41 % low. ``make model`` runs the records that are too long for CI on the
+same model and writes *Model records*. Near 7 to 10 MHz the model passes a
+supply tone almost unattenuated (-1.3 to 0.5 dB of rejection at ss_cold, tt and
+ss_hot), and at ss_cold the rejection below 1 MHz is about 15 dB, because VIN
+then dips to 1.65 V, below the specified range, where all 58 counted units are
+on. At 2 MHz it is 29.4 dB or more. Over forty step timings the worst
+undershoot of a 1 to 5 mA step in the model is 189 mV at ss_cold, against the
+transistors' 185.0 mV over twelve timings. The records also compare
+proportional groups of four, six and eight units at every corner. *Design
+review*, *Large-signal path*, compares the candidates for full-range load steps
+in the same model and gives the chosen path's figures, which are model figures
+of a design not yet built.
 
 Controller
 ----------
