@@ -188,36 +188,38 @@ every configuration, and prints `signoff/pending`. The crossings of the
 operating ranges (for example ss at 1.9 V and -40 C) are run outside CI and
 recorded in *Crossings of the operating ranges*.
 
-A CI run takes about 21 minutes on 8 cores and 133 CPU-minutes (the CI run of
-commit 89b57bb in a clean clone with an empty HOME: 1242 s, 131.8 CPU-minutes
-of user time and 1.3 of system time). That is over the 100 CPU-minutes that CI
-should stay within. Most of the rise from the 85 CPU-minutes of the CI run of
-commit f2d0103 comes from the machine: on it the regulator testbench at tt took
-219 s with the earlier divider and 224 s with the present one, against the
-153 s of that run. Each ngspice run is single-threaded, so a 2-core machine
-needs about 67 minutes. The times of the testbenches in the CI run of commit
-89b57bb, each on one core (the flow on two threads), were:
+A CI run takes about 18 minutes on 8 cores and 120 CPU-minutes (the CI run of
+commit dfaa65a in a clean clone with an empty HOME: 1084 s, 118.4 CPU-minutes
+of user time and 1.2 of system time). Its figures equal those of the CI run of
+commit 89b57bb row for row, which took 133 CPU-minutes. That is over the 100
+CPU-minutes that CI should stay within. Most of the rise from the 85
+CPU-minutes of the CI run of commit f2d0103 comes from the machine: on it the
+regulator testbench at tt took 219 s with the earlier divider and 224 s with
+the present one, against the 153 s of that run. Each ngspice run is
+single-threaded, so a 2-core machine needs about 60 minutes. The times of the
+testbenches in the CI run of commit dfaa65a, each on one core (the flow on two
+threads), were:
 
 | Testbench | tt | ss_cold | ss_hot | ff_cold | Total |
 |---|---|---|---|---|---|
-| regulator | 236 s | 242 s | 233 s | 258 s | 969 s |
-| startup | 222 s | 223 s | 216 s | 242 s | 903 s |
-| loadstep | 404 s | 523 s | 498 s | 442 s | 1867 s |
-| strike_regulator | 212 s | 169 s | 200 s | 209 s | 790 s |
-| supply_tone | 168 s | 160 s | 153 s | 170 s | 651 s |
-| decision | 79 s | 98 s | 98 s | 80 s | 355 s |
-| strike_window | 101 s | 102 s | 96 s | 100 s | 399 s |
-| offset (31 or 30 runs) | 180 s | 276 s | 269 s | 261 s | 986 s |
-| model | 41 s | 79 s | 82 s | 79 s | 281 s |
-| logic | | | | | 11 s |
-| flow (wall) | | | | | 159 s |
-| All testbenches of `signoff/calstep_ldo.toml` | | | | | 7371 s |
+| regulator | 204 s | 207 s | 200 s | 221 s | 832 s |
+| startup | 192 s | 194 s | 188 s | 207 s | 781 s |
+| loadstep | 322 s | 414 s | 392 s | 351 s | 1479 s |
+| strike_regulator | 186 s | 142 s | 173 s | 180 s | 681 s |
+| supply_tone | 142 s | 142 s | 145 s | 164 s | 593 s |
+| decision | 80 s | 74 s | 74 s | 84 s | 312 s |
+| strike_window | 80 s | 83 s | 75 s | 76 s | 314 s |
+| offset (31 or 30 runs) | 134 s | 218 s | 202 s | 217 s | 771 s |
+| model | 38 s | 81 s | 82 s | 80 s | 281 s |
+| logic | | | | | 10 s |
+| flow (wall) | | | | | 150 s |
+| All testbenches of `signoff/calstep_ldo.toml` | | | | | 6204 s |
 
 The model testbench runs its block decks twice away from tt, once at the
 corner and once on the same die at 27 C and 1.8 V for the trim search.
-The four planted faults took 180 s on several cores, the three block
-configurations 27 s together, and the installs, tests, controller library
-and layouts about 50 s. The loadstep testbench is the longest, because its twelve
+The four planted faults took 174 s on several cores, the three block
+configurations 29 s together, and the installs, tests, controller library
+and layouts about 53 s. The loadstep testbench is the longest, because its twelve
 steps wait for the 1 mA limit cycle after each release, which takes longest at
 ss_cold.
 
