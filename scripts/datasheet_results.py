@@ -29,14 +29,17 @@ class ResultsError(Exception):
     """A sign-off table that is missing or garbled."""
 
 
+def config_parts(config_path):
+    """A configuration and the locked file that it includes, or an empty one."""
+    config = tomllib.loads(config_path.read_text())
+    include = config.get("include")
+    return config, tomllib.loads((ROOT / include).read_text()) if include else {}
+
+
 def rows_of(config_path):
     """Row name, figure and about text of each [[spec]] of a configuration and its includes."""
-    config = tomllib.loads(config_path.read_text())
-    rows = list(config.get("spec", []))
-    include = config.get("include")
-    if include:
-        rows += tomllib.loads((ROOT / include).read_text()).get("spec", [])
-    return config.get("kind"), rows
+    config, locked = config_parts(config_path)
+    return config.get("kind"), list(config.get("spec", [])) + locked.get("spec", [])
 
 
 def read_table(path):
@@ -77,13 +80,12 @@ def status_of(text):
 
 def goal_entries(config_path):
     """The [[goal]] entries of a configuration, each with whose it is and the corners of its rows."""
-    config = tomllib.loads(config_path.read_text())
-    own = config.get("goal", [])
-    locked = tomllib.loads((ROOT / config["include"]).read_text()).get("goal", []) if config.get("include") else []
-    _, specs = rows_of(config_path)
+    config, locked = config_parts(config_path)
+    specs = config.get("spec", []) + locked.get("spec", [])
     corners = {spec["name"]: spec.get("corners") for spec in specs}
     entries = {}
-    for goal, whose in [(goal, "project's own") for goal in own] + [(goal, "specification") for goal in locked]:
+    for goal, whose in ([(goal, "project's own") for goal in config.get("goal", [])] +
+                        [(goal, "specification") for goal in locked.get("goal", [])]):
         names = re.findall(r"spec\.(\w+)", goal.get("value", ""))
         where = sorted({corner for row in names for corner in (corners.get(row) or ["every corner"])})
         entries[goal["figure"]] = {"about": f"goal of the {whose}", "where": ", ".join(where) or "every corner"}
