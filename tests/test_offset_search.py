@@ -1,17 +1,15 @@
 """Offset bench search against known answers"""
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
+import case_deck
 import pytest
+from case_deck import control_block
 from ngspice_output import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "offset.sp"
 CASE = ROOT / "tests" / "cases" / "offset_measure.sp"
-TIMEOUT = 120
 FIGURES = ["untrimmed_mv", "code", "trimmed_mv", "correction_mv", "correction_27_mv", "residual_27_mv",
            "divider_mv", "target_mv", "output_error_mv"]
 
@@ -20,35 +18,9 @@ TRIP_MV = 0.11
 DIFFERENCE_MV = 0.21
 
 
-def control_block(text, where):
-    """Return the start and end of the only .control block of a deck, and its lines."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], f"{where}: no single .control block"
-    return starts[0], ends[0], lines
-
-
-def compose(edits):
-    """Put the bench's .control block into the case deck, after the case's edits."""
-    case = CASE.read_text()
-    for old, new in edits:
-        assert case.count(old) == 1, f"{old!r} is not in the case deck exactly once"
-        case = case.replace(old, new)
-    start, end, bench = control_block(BENCH.read_text(), "offset bench")
-    case_start, case_end, lines = control_block(case, "offset case")
-    return "\n".join(lines[:case_start] + bench[start:end + 1] + lines[case_end + 1:]) + "\n"
-
-
 def simulate(name, edits, folder):
     """Run the composed case on one thread and return its exit code and figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is needed")
-    path = folder / f"offset_{name}.sp"
-    path.write_text(compose(edits))
-    print(f"offset {name}: running ngspice", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    result = case_deck.simulate(BENCH, CASE, edits, name, folder)
     return result.returncode, printed(result.stdout)
 
 

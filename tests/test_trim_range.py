@@ -1,18 +1,16 @@
 """Trim range bench measurement against known answers"""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
+import case_deck
 import pytest
+from case_deck import control_block
 from ngspice_output import OutputError, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "trim_range.sp"
 CASE = ROOT / "tests" / "cases" / "trim_range_measure.sp"
-TIMEOUT = 120
 FIGURES = ["range_low_mv", "range_high_mv"]
 
 # Half the 0.1 mV bracket that the bench ends on
@@ -20,35 +18,9 @@ TOLERANCE_MV = 0.051
 
 
 
-def control_block(text, where):
-    """Return the lines of the only .control block of a deck."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], f"{where}: no single .control block"
-    return starts[0], ends[0], lines
-
-
-def compose(edits):
-    """Put the bench's .control block into the case deck, after the case's parameter edits."""
-    case = CASE.read_text()
-    for old, new in edits:
-        assert case.count(old) == 1, f"{old!r} is not in the case deck exactly once"
-        case = case.replace(old, new)
-    start, end, bench = control_block(BENCH.read_text(), "trim_range bench")
-    case_start, case_end, lines = control_block(case, "trim_range case")
-    return "\n".join(lines[:case_start] + bench[start:end + 1] + lines[case_end + 1:]) + "\n"
-
-
 def simulate(name, edits, folder):
     """Run the composed case on one thread and return its figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is needed")
-    path = folder / f"trim_range_{name}.sp"
-    path.write_text(compose(edits))
-    print(f"trim_range {name}: running ngspice", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    result = case_deck.simulate(BENCH, CASE, edits, name, folder)
     assert result.returncode == 0, f"{name}: ngspice exited with {result.returncode}\n{result.stderr[-2000:]}"
     return printed(result.stdout)
 
