@@ -162,6 +162,12 @@ ripple at ss_cold, 73 % from the transistors' (see *Loop model*). Every row of
 the specification is met. The four planted faults are caught. The comparator,
 trim and latch configurations each end SIGNOFF PASS.
 
+The supply rejection depends on the held trim code. On the ss die it is
+31.6 dB or more at code -1 (CI run of commit 89b57bb) but was 18.4 dB at
+ss_cold at code 0 (CI run of commit 2221ccd, earlier divider). The nominal ss
+die's mean output errors at codes 0 and -1 are +1.461 and -1.213 mV (CI run of
+commit 89b57bb), so a die with ordinary mismatch holds code 0 as readily as -1.
+
 .. include:: results.rst
 
 Loop model

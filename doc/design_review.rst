@@ -398,6 +398,12 @@ built yet. They stand in signoff/pending.
      - Arms of eight 5.73 um segments, the upper one in an n-well at VOUT.
      - offset_trimmed_typical, divider_ratio_error, fault
        divider_narrow_segments.
+   * - S11
+     - The worst supply rejection given, 31.6 dB, holds only at the ss die's
+       code -1; code 0 gave 18.4 dB at ss_cold.
+     - minor
+     - The README and datasheet name the code of each figure.
+     - README results table; datasheet, *Results*.
 
 Large-signal path
 -----------------

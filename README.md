@@ -73,7 +73,7 @@ because the kit's mismatch draws follow the order of the netlist's devices.
 | Trim range at codes -15 and +15, 27 C (trim_range_low, trim_range_high, own rows) | beyond -16.7 and +16.7 mV | -18.75 and +20.75 mV | ss process, 27 C | extracted | CI run of commit 89b57bb |
 | Strike window, 50 fC (strike_window) | at most 20 % | 17.5 % | tt | extracted core | CI run of commit 89b57bb |
 | VOUT excursion from a strike (strike_excursion) | at most 25 mV | 8.93 mV | ff_cold | extracted core | CI run of commit 89b57bb |
-| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 31.6 dB | ss_hot | extracted core | CI run of commit 89b57bb |
+| Supply rejection at 2 MHz (supply_rejection, stretch) | at least 15 dB | 31.6 dB with the nominal dies' codes (-1 at ss); 18.4 dB at ss_cold with code 0 | ss_hot; ss_cold | extracted core | CI run of commit 89b57bb; CI run of commit 2221ccd, earlier divider |
 | Start-up peak at 10 mA (startup_peak, own row, open) | at most 1.60 V | 1.635 V, missed | ff_cold | extracted core | CI run of commit 89b57bb |
 | Model ripple at tt against the transistors (goal) | within 25 % | 12.01 against 11.89 mV, 1.1 % | tt | model | CI run of commit 89b57bb |
 | Model ripple at the other corners against the transistors (own goals, ss_cold open) | within 25 % | 6.90 against 3.98 mV, 73 %, missed | ss_cold | model | CI run of commit 89b57bb |
